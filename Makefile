@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := tfs_pixel
+SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
+
+.PHONY: all layout netlists test signoff venv clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: layout netlists
+
+venv: $(VENV)/done
+
+# The venv sees the system site-packages so that KLayout's module comes from PYTHON_EXE.
+$(VENV)/done: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/spice/%.spice)
+
+build/tcl/%.tcl: $(SOURCES) $(VENV)/done
+	$(PYTHON) -m aralia layout $* --out build
+
+build/gds/%.gds: build/tcl/%.tcl tcl/write_cell.tcl
+	CELL=$* BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) tcl/write_cell.tcl </dev/null
+
+build/spice/%.spice: $(SOURCES) $(VENV)/done
+	$(PYTHON) -m aralia netlist $* --out build
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/tfs_pixel.toml
+
+clean:
+	rm -rf build/tcl build/mag build/gds build/spice build/signoff

@@ -1,0 +1,196 @@
+from dataclasses import dataclass, field, replace
+
+from ..devices import Drawn, Finger, MosStrip, Photodiode, Pin, Tap
+from ..kit import Kit, nm
+from ..layout import Box, Layout, magic_script
+from ..primitives import GuardRing, PowerSwitch
+from ..devices import PIN_PITCH
+from ..route import Router, RoutingError, lifted
+from ..spice import render
+
+PORTS = ("VDD", "VSS", "RST", "RSTB", "ROWACK", "ROWACKB", "ROWREQB", "COLREQB")
+PROBES = ("N", "VP", "X", "PC")
+
+
+@dataclass(frozen=True)
+class PixelSizes:
+    """W and L in um of each device, as in the device table of the architecture."""
+
+    power_gate: tuple[float, float] = (0.84, 0.5)
+    reset: tuple[float, float] = (0.42, 1.0)
+    feedback: tuple[float, float] = (0.42, 0.15)
+    request: tuple[float, float] = (0.42, 0.15)
+    event_p: tuple[float, float] = (1.0, 0.15)
+    event_n: tuple[float, float] = (0.42, 0.15)
+    pull_down: tuple[float, float] = (0.42, 0.15)
+    power_off: tuple[float, float] = (1.5, 0.15)
+    pc_reset: tuple[float, float] = (0.42, 0.5)
+    keeper_p: tuple[float, float] = (0.42, 2.0)
+    keeper_n: tuple[float, float] = (0.42, 1.0)
+    photodiode: tuple[float, float] = (10.0, 10.0)
+
+
+@dataclass
+class TfsPixel:
+    sizes: PixelSizes = field(default_factory=PixelSizes)
+    name: str = "tfs_pixel"
+    cell_width: float = 20.0
+    cell_height: float = 20.0
+    channel_tracks: int = 11
+
+    # NETLIST
+
+    def power_switch(self) -> PowerSwitch:
+        w, l = self.sizes.power_gate
+        return PowerSwitch(w, l, 2, "PC", "VDD", "VP", ("M1A", "M1B"))
+
+    def strips(self) -> dict[str, MosStrip]:
+        s = self.sizes
+        n, p = "nfet_01v8", "pfet_01v8"
+        return {
+            "feedback_row": MosStrip(n, s.feedback[0], [
+                Finger("M3", "X", s.feedback[1], "top"), Finger("M4", "RSTB", s.feedback[1], "bottom"),
+                Finger("M5", "ROWACKB", s.request[1], "top", flip=True), Finger("M11", "X", s.request[1], "bottom", flip=True)],
+                ["N", "F", "VSS", "R1", "ROWREQB"], "VSS", [True, False, True, False, True]),
+            "column_row": MosStrip(n, s.request[0], [
+                Finger("M9", "ROWACK", s.request[1], "top"), Finger("M10", "X", s.request[1], "bottom"),
+                Finger("M7", "N", s.event_n[1], "top", flip=True), Finger("M12", "PC", s.pull_down[1], "bottom"),
+                Finger("M18", "PC", s.pull_down[1], "top", flip=True)],
+                ["COLREQB", "C1", "VSS", "X", "VSS", "VP"], "VSS", [True, False, True, True, True, True]),
+            "latch_row": MosStrip(n, s.pc_reset[0], [
+                Finger("M15B", "RST", s.pc_reset[1], "bottom", flip=True), Finger("M15A", "RST", s.pc_reset[1], "bottom", flip=True),
+                Finger("M17A", "VP", s.keeper_n[1], "top"), Finger("M17B", "VP", s.keeper_n[1], "top")],
+                ["VSS", "m15_1", "PC", "m17_1", "VSS"], "VSS", [True, False, True, False, True]),
+            "power_off": MosStrip(p, s.power_off[0], [
+                Finger("M14", "COLREQB", s.power_off[1], "bottom", flip=True), Finger("M13", "ROWACKB", s.power_off[1], "top", flip=True)],
+                ["VDD", "P1", "PC"], "VDD", [True, False, True]),
+            "keeper": MosStrip(p, s.keeper_p[0], [Finger("M16", "VP", s.keeper_p[1], "top")], ["PC", "VDD"], "VDD"),
+            "reset": MosStrip(p, s.reset[0], [Finger("M2", "RSTB", s.reset[1], "bottom")], ["N", "VP"], "VP"),
+            "event": MosStrip(p, s.event_p[0], [Finger("M6", "N", s.event_p[1], "top", flip=True)], ["VP", "X"], "VP"),
+        }
+
+    def photodiode(self) -> Photodiode:
+        return Photodiode(*self.sizes.photodiode, cathode="N", anode="VSS")
+
+    def devices(self, kit: Kit) -> list[dict]:
+        found = self.power_switch().devices(kit)
+        for strip in self.strips().values():
+            found += strip.devices(kit)
+        order = ["M1A", "M1B", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
+                 "M15A", "M15B", "M16", "M17A", "M17B", "M18"]
+        return sorted(found, key=lambda d: order.index(d["name"]))
+
+    def spice(self, kit: Kit) -> str:
+        return render("tfs_pixel.spice.j2", name=self.name, ports=PORTS, diode=self.photodiode().device_line(),
+                      devices=self.devices(kit))
+
+    # LAYOUT
+
+    def layout(self, kit: Kit) -> Layout:
+        r = kit.rules
+        out = Layout(self.name)
+        pins: list[Pin] = []
+        width, height = nm(self.cell_width), nm(self.cell_height)
+
+        def place(drawn: Drawn, x: int, y: int) -> Drawn:
+            box = drawn.bbox()
+            moved = drawn.moved(x - box.x0, y - box.y0)
+            out.extend(moved.layout)
+            pins.extend(moved.pins)
+            return moved
+
+        def place_row(pieces: list[Drawn], x: int, y_of, spread: int, avoid: list[int] = ()) -> list[Drawn]:
+            placed = []
+            for piece in pieces:
+                box = piece.bbox()
+                first = min(p.x for p in piece.pins) - box.x0
+                if placed:
+                    last = max(p.x for p in placed[-1].pins)
+                    x = max(placed[-1].bbox().x1 + 300, last + spread - first)
+                while any(abs(p.x - box.x0 + x - a) < PIN_PITCH for p in piece.pins for a in avoid):
+                    x += 50
+                placed.append(place(piece, x, y_of(piece)))
+            return placed
+
+        def well(pieces: list[Drawn]) -> Box:
+            boxes = [s.box for d in pieces for s in d.layout.shapes if s.layer in ("pdiff", "nsubdiff")]
+            box = boxes[0]
+            for b in boxes[1:]:
+                box = box.union(b)
+            return out.paint("nwell", box.grown(r["nwell_pdiff_enclosure"]))
+
+        # Place the photodiode and its ring
+        margin = 200
+        diode = self.photodiode()
+        ring = GuardRing(diode.width, diode.height, net="VSS")
+        _, ring_outer = ring.boxes(kit)
+        place(ring.draw(kit), margin, margin)
+        pd = place(diode.draw(kit), margin - ring_outer.x0, margin - ring_outer.y0)
+        ring_top = margin + ring_outer.height
+        diode_column = pd.pins[0].x
+
+        # Place the transistor band: NMOS row, channel, PMOS row
+        strips = self.strips()
+        nmos = [strips[n].draw(kit) for n in ("feedback_row", "column_row", "latch_row")]
+        nmos_y = ring_top + 250
+        nmos = place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, [diode_column])
+        nmos_top = max(p.y for d in nmos for p in d.pins)
+
+        wide = 700
+        switch = replace(self.power_switch(), spread=wide).draw(kit)
+        pmos_vdd = [switch] + [replace(strips[n], spread=wide).draw(kit) for n in ("power_off", "keeper")]
+        pmos_vp = [replace(strips[n], spread=wide).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
+        vdd_y = height - 250
+        top_pad = vdd_y - 420
+
+        def pmos_y(d: Drawn) -> int:
+            return top_pad - max(p.y for p in d.pins) + d.bbox().y0
+
+        pins_before = len(pins)
+        vdd_pieces = place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, wide)
+        vdd_well = well(vdd_pieces)
+        vp_x = vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"]
+        vp_pieces = place_row(pmos_vp, vp_x, pmos_y, wide)
+        well(vp_pieces)
+        pins[pins_before:] = [lifted(p) for p in pins[pins_before:]]
+        pmos_bottom = min(p.y for p in pins[pins_before:])
+
+        # Route the rows
+        router = Router(kit, out)
+        pitch = router.track_pitch
+        vss_y = ring_top - nm(ring.width) // 2
+        channel = list(range(vss_y + pitch, pmos_bottom - pitch + 1, pitch))
+        by_net: dict[str, list[Pin]] = {}
+        for pin in pins:
+            by_net.setdefault(pin.net, []).append(pin)
+        router.route("VSS", by_net.pop("VSS"), [vss_y], 0, width)
+        router.route("VDD", by_net.pop("VDD"), [vdd_y], 0, width)
+        column_x = width - 500
+        free = list(channel)
+        for net in ("ROWREQB", "ROWACK", "ROWACKB", "RST", "RSTB"):
+            y = router.route(net, by_net.pop(net), free, 0, width)
+            free.remove(y)
+        column_y = router.route("COLREQB", by_net.pop("COLREQB"), free, None, column_x + 200)
+        for net in sorted(by_net, key=lambda n: -len(by_net[n])):
+            router.route(net, by_net[net], free)
+
+        # Run COLREQB on met3 across the full height
+        for layer, box in router._via2(column_x, column_y):
+            out.paint(layer, box, "COLREQB")
+        out.paint("m3", Box(column_x - 200, 0, column_x + 200, height), "COLREQB")
+
+        # Label ports and probes
+        for index, port in enumerate(PORTS):
+            layer = "m3" if port == "COLREQB" else "m2"
+            shape = next(s for s in out.shapes if s.layer == layer and s.net == port and s.box.width >= width - 10
+                         or s.layer == layer and s.net == port and s.box.height >= height - 10)
+            box = shape.box
+            tag = Box(box.x0, box.y0, box.x0 + 300, box.y1) if layer == "m2" else Box(box.x0, box.y1 - 300, box.x1, box.y1)
+            out.label(port, layer, tag, index + 1)
+        for probe in PROBES:
+            shape = next(s for s in out.shapes if s.layer == "m2" and s.net == probe)
+            out.label(probe, "m2", shape.box)
+        return out
+
+    def tcl(self, kit: Kit) -> str:
+        return magic_script(self.layout(kit))

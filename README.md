@@ -1,0 +1,40 @@
+# aralia-layout
+
+aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`.
+
+## Required tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| Magic 8.3 | draws the layouts from the written Tcl and writes GDS |
+| netgen, ngspice 45, KLayout | called by `signoff` |
+| Python 3.11 at `PYTHON_EXE` | with KLayout's Python module; `make venv` adds Jinja2, numpy, pandas and pytest |
+| the sky130A kit under `PDK_ROOT` | models, Magic technology and DRC decks |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and nothing is released while that list holds a row.
+
+## Set-up
+
+```
+make signoff    # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
+make test       # the test suite
+```
+
+`make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/aralia/kit.py` | the kit's rules in one table, model bins, input checks |
+| `src/aralia/devices.py` | MOS strips, taps and the photodiode, drawn from paint and contact commands |
+| `src/aralia/primitives/` | power-gate switch and guard ring |
+| `src/aralia/route.py` | met1 and met3 stubs to met2 tracks |
+| `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
+| `src/aralia/templates/` | Jinja2 SPICE templates |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `doc/` | design notes and the design review table |
+| `studies/` | schematic studies behind the sizes |
+
+The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
