@@ -138,7 +138,7 @@ def test_power_switch_drawing(kit, region):
 
     # one poly net
     assert region(shapes, "poly").count() == 1
-    assert region(shapes, "pc").count() == 2
+    assert region(shapes, "pc").count() == 1
 
     # well and tap
     rule = kit.rules["nwell_pdiff_enclosure"]

@@ -53,7 +53,9 @@ class MosStrip:
     """Devices in series on one diffusion, each finger a gate, every node a net.
 
     Nodes whose flag in `contacted` is False are series nodes with no contact.
-    Gate pads go above ("top") or below ("bottom") the diffusion.
+    Gate pads go above ("top") or below ("bottom") the diffusion. With `joined`, every
+    gate runs into one poly bar on the first finger's side, contacted once at `pad_at`
+    (a fraction of the bar's length).
     """
 
     device: str
@@ -63,6 +65,8 @@ class MosStrip:
     body: str
     contacted: list[bool] | None = None
     spread: int = PIN_PITCH
+    joined: bool = False
+    pad_at: float = 0.5
 
     def __post_init__(self):
         if self.device not in MOS_DEVICES:
@@ -75,6 +79,10 @@ class MosStrip:
             raise RuleError(f"{len(self.nodes)} nodes need {len(self.nodes)} contact flags, got {len(self.contacted)}")
         if not (self.contacted[0] and self.contacted[-1]):
             raise RuleError("the end nodes of a strip need contacts")
+        if self.joined and len({(f.gate, f.pad) for f in self.fingers}) != 1:
+            raise RuleError("joined gates need one gate net and one pad side")
+        if not 0 <= self.pad_at <= 1:
+            raise RuleError(f"pad_at = {self.pad_at:g} lies outside the gate bar")
 
     def devices(self, kit: Kit) -> list[dict]:
         out = []
@@ -136,6 +144,22 @@ class MosStrip:
                                 cx + licon // 2, w - r["diff_licon_enclosure_end"] + r["li_licon_enclosure_end"]), node)
             mcon_pad(out, kit, cx, w // 2, node)
             pins.append(Pin(node, cx, w // 2))
+
+        # Gates joined by one poly bar
+        if self.joined:
+            finger = self.fingers[0]
+            py = pad_y_top if finger.pad == "top" else pad_y_bottom
+            for g0, g1 in gates:
+                out.paint("poly", Box(g0, min(-r["poly_endcap"], py), g1, max(w + r["poly_endcap"], py)))
+            left = gates[0][0] + pad_w // 2
+            right = gates[-1][1] - pad_w // 2
+            gx = left + round((right - left) * self.pad_at / 5) * 5 if right > left else (gates[0][0] + gates[-1][1]) // 2
+            out.paint("poly", Box(min(gates[0][0], gx - pad_w // 2), py - pad_h // 2, max(gates[-1][1], gx + pad_w // 2), py + pad_h // 2))
+            out.paint("pc", Box.centred(gx, py, licon, licon))
+            out.paint("li", Box.centred(gx, py, licon + 60, licon + 2 * r["li_licon_enclosure_end"]), finger.gate)
+            mcon_pad(out, kit, gx, py, finger.gate)
+            pins.append(Pin(finger.gate, gx, py, "gate"))
+            return Drawn(out, pins)
 
         # Gates with a poly contact pad on the chosen side
         for finger, (g0, g1) in zip(self.fingers, gates):

@@ -45,7 +45,7 @@ class Router:
         return [("via1", Box.centred(x, y, v, v)), ("m1", Box.centred(x, y, v, v + 2 * e)),
                 ("m2", Box.centred(x, y, v + 2 * e, v))]
 
-    def _via2(self, x: int, y: int) -> list[tuple[str, Box]]:
+    def via2(self, x: int, y: int) -> list[tuple[str, Box]]:
         r = self.kit.rules
         v = r["via2"]
         pad = v + 2 * r["m3_via2_enclosure"]
@@ -60,13 +60,14 @@ class Router:
         right = max(xs) + v // 2 + e if x1 is None else x1
         shapes = [("m2", Box(left, y - r["via1"] // 2, right, y + r["via1"] // 2))]
         for p in pins:
+            # Stubs are as wide as their pads, so a pin next to its track leaves no notch
             if p.stub == "m1":
-                half = r["m1_width"] // 2 + 5
+                half = r["mcon"] // 2 + r["m1_mcon_enclosure_end"]
                 shapes.append(("m1", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
                 shapes += self._via1(p.x, y)
             else:
-                half = r["m3_width"] // 2
-                shapes += self._via1(p.x, p.y) + self._via2(p.x, p.y) + self._via2(p.x, y)
+                half = max(r["via2"] // 2 + r["m3_via2_enclosure"], r["m3_width"] // 2)
+                shapes += self._via1(p.x, p.y) + self.via2(p.x, p.y) + self.via2(p.x, y)
                 shapes.append(("m3", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
         return shapes
 

@@ -1,10 +1,10 @@
 from dataclasses import dataclass, field, replace
+from itertools import product
 
-from ..devices import Drawn, Finger, MosStrip, Photodiode, Pin, Tap
+from ..devices import PIN_PITCH, Drawn, Finger, MosStrip, Photodiode, Pin, Tap
 from ..kit import Kit, nm
 from ..layout import Box, Layout, magic_script
 from ..primitives import GuardRing, PowerSwitch
-from ..devices import PIN_PITCH
 from ..route import Router, RoutingError, lifted
 from ..spice import render
 
@@ -16,17 +16,17 @@ PROBES = ("N", "VP", "X", "PC")
 class PixelSizes:
     """W and L in um of each device, as in the device table of the architecture."""
 
-    power_gate: tuple[float, float] = (0.84, 0.5)
+    power_gate: tuple[float, float] = (0.6, 3.5)
     reset: tuple[float, float] = (0.42, 1.0)
     feedback: tuple[float, float] = (0.42, 0.15)
     request: tuple[float, float] = (0.42, 0.15)
-    event_p: tuple[float, float] = (1.0, 0.15)
-    event_n: tuple[float, float] = (0.42, 0.15)
+    event_p: tuple[float, float] = (1.0, 1.0)
+    event_n: tuple[float, float] = (0.42, 1.0)
     pull_down: tuple[float, float] = (0.42, 0.15)
     power_off: tuple[float, float] = (1.5, 0.15)
-    pc_reset: tuple[float, float] = (0.42, 0.5)
+    pc_reset: tuple[float, float] = (0.42, 3.0)
     keeper_p: tuple[float, float] = (0.42, 2.0)
-    keeper_n: tuple[float, float] = (0.42, 1.0)
+    keeper_n: tuple[float, float] = (0.42, 3.0)
     photodiode: tuple[float, float] = (10.0, 10.0)
 
 
@@ -36,7 +36,6 @@ class TfsPixel:
     name: str = "tfs_pixel"
     cell_width: float = 20.0
     cell_height: float = 20.0
-    channel_tracks: int = 11
 
     # NETLIST
 
@@ -57,10 +56,12 @@ class TfsPixel:
                 Finger("M7", "N", s.event_n[1], "top", flip=True), Finger("M12", "PC", s.pull_down[1], "bottom"),
                 Finger("M18", "PC", s.pull_down[1], "top", flip=True)],
                 ["COLREQB", "C1", "VSS", "X", "VSS", "VP"], "VSS", [True, False, True, True, True, True]),
-            "latch_row": MosStrip(n, s.pc_reset[0], [
-                Finger("M15B", "RST", s.pc_reset[1], "bottom", flip=True), Finger("M15A", "RST", s.pc_reset[1], "bottom", flip=True),
+            "clear": MosStrip(n, s.pc_reset[0], [
+                Finger("M15A", "RST", s.pc_reset[1], "top"), Finger("M15B", "RST", s.pc_reset[1], "top")],
+                ["PC", "m15_1", "VSS"], "VSS", [True, False, True], joined=True),
+            "keeper_n": MosStrip(n, s.keeper_n[0], [
                 Finger("M17A", "VP", s.keeper_n[1], "top"), Finger("M17B", "VP", s.keeper_n[1], "top")],
-                ["VSS", "m15_1", "PC", "m17_1", "VSS"], "VSS", [True, False, True, False, True]),
+                ["PC", "m17_1", "VSS"], "VSS", [True, False, True], joined=True),
             "power_off": MosStrip(p, s.power_off[0], [
                 Finger("M14", "COLREQB", s.power_off[1], "bottom", flip=True), Finger("M13", "ROWACKB", s.power_off[1], "top", flip=True)],
                 ["VDD", "P1", "PC"], "VDD", [True, False, True]),
@@ -91,6 +92,7 @@ class TfsPixel:
         out = Layout(self.name)
         pins: list[Pin] = []
         width, height = nm(self.cell_width), nm(self.cell_height)
+        wide = 700
 
         def place(drawn: Drawn, x: int, y: int) -> Drawn:
             box = drawn.bbox()
@@ -99,15 +101,20 @@ class TfsPixel:
             pins.extend(moved.pins)
             return moved
 
-        def place_row(pieces: list[Drawn], x: int, y_of, spread: int, avoid: list[int] = ()) -> list[Drawn]:
+        # Two stubs of one net may share a column, but not come closer than the pitch
+        def clear_of(drawn: Drawn, dx: int, taken: list[Pin], spread: int) -> bool:
+            return all(abs(p.x + dx - q.x) >= spread or (p.net == q.net and p.x + dx == q.x)
+                       for p in drawn.pins for q in taken)
+
+        def place_row(pieces: list[Drawn], x: int, y_of, spread: int, avoid: list[Pin] = ()) -> list[Drawn]:
             placed = []
             for piece in pieces:
                 box = piece.bbox()
-                first = min(p.x for p in piece.pins) - box.x0
                 if placed:
                     last = max(p.x for p in placed[-1].pins)
+                    first = min(p.x for p in piece.pins) - box.x0
                     x = max(placed[-1].bbox().x1 + 300, last + spread - first)
-                while any(abs(p.x - box.x0 + x - a) < PIN_PITCH for p in piece.pins for a in avoid):
+                while not clear_of(piece, x - box.x0, list(avoid), PIN_PITCH):
                     x += 50
                 placed.append(place(piece, x, y_of(piece)))
             return placed
@@ -127,33 +134,64 @@ class TfsPixel:
         place(ring.draw(kit), margin, margin)
         pd = place(diode.draw(kit), margin - ring_outer.x0, margin - ring_outer.y0)
         ring_top = margin + ring_outer.height
-        diode_column = pd.pins[0].x
+        ring_right = margin + ring_outer.width
 
-        # Place the transistor band: NMOS row, channel, PMOS row
+        # Place the NMOS row above the ring
         strips = self.strips()
-        nmos = [strips[n].draw(kit) for n in ("feedback_row", "column_row", "latch_row")]
+        nmos = [strips[n].draw(kit) for n in ("feedback_row", "column_row")]
         nmos_y = ring_top + 250
-        nmos = place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, [diode_column])
-        nmos_top = max(p.y for d in nmos for p in d.pins)
+        place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, pd.pins)
+        nmos_top = max(p.y for p in pins if p.y > ring_top)
 
-        wide = 700
-        switch = replace(self.power_switch(), spread=wide).draw(kit)
-        pmos_vdd = [switch] + [replace(strips[n], spread=wide).draw(kit) for n in ("power_off", "keeper")]
-        pmos_vp = [replace(strips[n], spread=wide).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
+        # Place the PMOS row under the VDD rail
         vdd_y = height - 250
         top_pad = vdd_y - 420
 
         def pmos_y(d: Drawn) -> int:
             return top_pad - max(p.y for p in d.pins) + d.bbox().y0
 
-        pins_before = len(pins)
-        vdd_pieces = place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, wide)
-        vdd_well = well(vdd_pieces)
-        vp_x = vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"]
-        vp_pieces = place_row(pmos_vp, vp_x, pmos_y, wide)
-        well(vp_pieces)
-        pins[pins_before:] = [lifted(p) for p in pins[pins_before:]]
-        pmos_bottom = min(p.y for p in pins[pins_before:])
+        pmos_vdd = [replace(strips[n], spread=wide).draw(kit) for n in ("power_off", "keeper")] + [Tap("n", 0.65, "VDD").draw(kit)]
+        pmos_vp = [replace(strips[n], spread=wide).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
+        first_pmos = len(pins)
+        vdd_well = well(place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, wide))
+        well(place_row(pmos_vp, vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"], pmos_y, wide))
+        pins[first_pmos:] = [lifted(p) for p in pins[first_pmos:]]
+        pmos_bottom = min(p.y for p in pins[first_pmos:])
+
+        # Place the long-channel stacks beside the photodiode
+        # Their met1 stubs run straight up into the band, so no two of their pins may share a column.
+        def mirrored(strip: MosStrip) -> MosStrip:
+            return replace(strip, nodes=strip.nodes[::-1], fingers=strip.fingers[::-1], contacted=strip.contacted[::-1])
+
+        def fit(pieces: list[Drawn]) -> list[int] | None:
+            taken: list[Pin] = []
+            xs = []
+            for piece in pieces:
+                box = piece.bbox()
+                space = r["nwell_ptap_space"] if piece.layout.on("nwell") else r["diff_space"]
+                x, last = ring_right + space, width + margin - space - box.width
+                while x <= last and not clear_of(piece, x - box.x0, taken, PIN_PITCH):
+                    x += 50
+                if x > last:
+                    return None
+                xs.append(x)
+                taken += [replace(p, x=p.x + x - box.x0) for p in piece.pins]
+            return xs
+
+        spots = (0.1, 0.3, 0.5, 0.7, 0.9)
+        switches = [replace(self.power_switch(), pad_at=a, tap_at=b).draw(kit) for a in spots for b in spots]
+        clears, keepers = ([replace(strip, pad_at=a).draw(kit) for strip in (strips[name], mirrored(strips[name]))
+                            for a in spots] for name in ("clear", "keeper_n"))
+        for region in product(switches, clears, keepers):
+            xs = fit(list(region))
+            if xs is not None:
+                break
+        else:
+            raise RoutingError(f"{self.name}: the long-channel stacks find no free pin columns beside the photodiode")
+        y = ring_top - 300
+        for piece, x in zip(region, xs):
+            placed = place(piece, x, y - piece.bbox().height)
+            y = placed.bbox().y0 - 300
 
         # Route the rows
         router = Router(kit, out)
@@ -175,15 +213,15 @@ class TfsPixel:
             router.route(net, by_net[net], free)
 
         # Run COLREQB on met3 across the full height
-        for layer, box in router._via2(column_x, column_y):
+        for layer, box in router.via2(column_x, column_y):
             out.paint(layer, box, "COLREQB")
         out.paint("m3", Box(column_x - 200, 0, column_x + 200, height), "COLREQB")
 
         # Label ports and probes
         for index, port in enumerate(PORTS):
             layer = "m3" if port == "COLREQB" else "m2"
-            shape = next(s for s in out.shapes if s.layer == layer and s.net == port and s.box.width >= width - 10
-                         or s.layer == layer and s.net == port and s.box.height >= height - 10)
+            shape = next(s for s in out.shapes if s.layer == layer and s.net == port
+                         and (s.box.width >= width or s.box.height >= height))
             box = shape.box
             tag = Box(box.x0, box.y0, box.x0 + 300, box.y1) if layer == "m2" else Box(box.x0, box.y1 - 300, box.x1, box.y1)
             out.label(port, layer, tag, index + 1)

@@ -1,8 +1,7 @@
 from dataclasses import dataclass
 
 from ..devices import PIN_PITCH, Drawn, Finger, MosStrip, Tap
-from ..kit import Kit, RuleError, nm
-from ..layout import Box
+from ..kit import Kit, RuleError
 from ..spice import render
 
 
@@ -18,6 +17,9 @@ class PowerSwitch:
     output: str = "VP"
     names: tuple[str, ...] = ("M1A", "M1B")
     spread: int = PIN_PITCH
+    pad_at: float = 0.5
+    tap_length: float = 1.0
+    tap_at: float = 0.0
 
     def __post_init__(self):
         if self.stack < 1 or len(self.names) != self.stack:
@@ -28,7 +30,7 @@ class PowerSwitch:
         inner = [f"{self.names[0].lower()}_{i}" for i in range(1, self.stack)]
         return MosStrip("pfet_01v8", self.width, [Finger(n, self.gate, self.length, "top") for n in self.names],
                         [self.output, *inner, self.supply], self.supply,
-                        [True] + [False] * (self.stack - 1) + [True], self.spread)
+                        [True] + [False] * (self.stack - 1) + [True], self.spread, joined=True, pad_at=self.pad_at)
 
     def devices(self, kit: Kit) -> list[dict]:
         return self.strip.devices(kit)
@@ -40,20 +42,14 @@ class PowerSwitch:
         r = kit.rules
         drawn = self.strip.draw(kit)
         out = drawn.layout
-        gate_pins = [p for p in drawn.pins if p.kind == "gate"]
-        pads = [s.box for s in out.shapes if s.layer == "poly" and s.box.y0 > nm(self.width)]
-        if len(pads) > 1:
-            out.paint("poly", Box(min(b.x0 for b in pads), pads[0].y0, max(b.x1 for b in pads), pads[0].y1))
-        pins = [p for p in drawn.pins if p.kind != "gate"] + gate_pins[:1]
+        pins = list(drawn.pins)
         strip_box = out.bbox({"pdiff"})
-        tap = Tap("n", 0.65, self.supply).draw(kit)
+        # Put the n-tap under the strip so that the switch is no wider than its stack
+        tap = Tap("n", self.tap_length, self.supply).draw(kit)
         tap_box = tap.bbox()
-        last = max(p.x for p in pins)
-        dx = max(strip_box.x1 + r["diff_space"] - tap_box.x0, last + self.spread - tap.pins[0].x)
-        dy = strip_box.y0 + (strip_box.height - tap_box.height) // 2
-        tap = tap.moved(dx, dy)
+        x = strip_box.x0 + round(self.tap_at * (strip_box.width - tap_box.width) / 5) * 5
+        tap = tap.moved(x - tap_box.x0, strip_box.y0 - r["poly_endcap"] - r["poly_diff_space"] - r["diff_space"] - tap_box.y1)
         out.extend(tap.layout)
         pins += tap.pins
-        diff = strip_box.union(tap.bbox())
-        out.paint("nwell", diff.grown(r["nwell_pdiff_enclosure"]))
+        out.paint("nwell", strip_box.union(tap.bbox()).grown(r["nwell_pdiff_enclosure"]))
         return Drawn(out, pins)
