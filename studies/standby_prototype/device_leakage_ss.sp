@@ -1,0 +1,10 @@
+off-current of single devices, ss -40 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.option gmin=1e-20 abstol=1e-21 itl1=20000
+.control
+set corner = "ss -40 C"
+.endc
+.include pixels.cir
+.include device_leakage.cir
+.end
