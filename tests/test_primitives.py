@@ -280,3 +280,36 @@ def test_strip_devices(kit):
     devices = strip(["A", "B", "C"], [True, False, True]).devices(kit)
     assert [(d["name"], d["d"], d["g"], d["s"], d["w"], d["l"]) for d in devices] == [
         ("MA", "A", "GA", "B", 0.42, 0.15), ("MB", "B", "GB", "C", 0.42, 0.5)]
+
+
+# JOINED GATES
+
+
+def joined_strip(gates=("G", "G"), pads=("top", "top"), pad_at=0.5):
+    fingers = [Finger(f"M{i}", gate, 1.0, pad) for i, (gate, pad) in enumerate(zip(gates, pads))]
+    return MosStrip("nfet_01v8", 0.42, fingers, ["A", "m", "B"], "VSS", [True, False, True], joined=True, pad_at=pad_at)
+
+
+def test_joined_strip_has_one_gate_contact(kit, region):
+    drawn = joined_strip().draw(kit)
+    gate_pins = [p for p in drawn.pins if p.kind == "gate"]
+    assert [p.net for p in gate_pins] == ["G"]
+    assert region(drawn.layout.shapes, "pc").count() == 1
+    assert region(drawn.layout.shapes, "poly").count() == 1
+
+
+def test_joined_pad_moves_along_the_bar(kit):
+    left, right = (next(p.x for p in joined_strip(pad_at=a).draw(kit).pins if p.kind == "gate") for a in (0.0, 1.0))
+    assert right - left > 1000
+
+
+@pytest.mark.parametrize("gates, pads", [(("G", "H"), ("top", "top")), (("G", "G"), ("top", "bottom"))])
+def test_joined_gates_need_one_net_and_side(gates, pads):
+    with pytest.raises(RuleError, match="joined gates need one gate net"):
+        joined_strip(gates, pads)
+
+
+@pytest.mark.parametrize("pad_at", [-0.05, 1.05])
+def test_joined_pad_outside_the_bar_fails(pad_at):
+    with pytest.raises(RuleError, match="outside the gate bar"):
+        joined_strip(pad_at=pad_at)
