@@ -1,0 +1,6 @@
+extracted tfs_pixel standby current, ss -40 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.option gmin=1e-16 abstol=1e-17 itl1=20000
+.include extracted.cir
+.end

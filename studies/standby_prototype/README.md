@@ -138,9 +138,21 @@ The pfet_01v8 GIDL is not smooth in W and L. It follows each bin's fit, and neig
 
 M13/M14 at 1.5/0.15 set both latches in under 4 ns against the 0.42/3 keeper stack, and the longer M15 stack still clears them against M16.
 
+## Extracted tfs_pixel
+
+`extracted_{tt,ss,ff}.sp` put the layout's extracted netlist (`signoff extract signoff/tfs_pixel.toml`) in the same standby state by the same nodesets, at gmin 1e-16, and print its VDD current. Run them with `make extracted`.
+
+| Corner | i_gen2_pa, extracted | i_gen2_pa, schematic | PC (V) | VP (V) |
+|---|---|---|---|---|
+| TT 27 C | 0.0705 | 0.0706 | 1.8 | 5.6e-11 |
+| SS -40 C | 0.0167 | 0.0166 | 1.8 | 3.7e-11 |
+| FF 85 C | 2.86 | 3.07 | 1.8 | 7.8e-10 |
+
+At FF 85 C the extracted figure is 7 % under the schematic one, whose diffusions are all 0.29 um long. We did not trace that difference device by device. These runs have no gmin check and no reference pixel, so they give no ratio.
+
 ## Not run
 
-- Extracted netlists. These are schematic figures with our own diffusion areas.
+- Extracted netlists of tfs_pixel_gen1, which is not drawn yet. The figures above are schematic figures with our own diffusion areas, except those of the section Extracted tfs_pixel.
 - The n-well to substrate diodes. Both pixels have an n-well at VDD, and gen2 has the VP well as well, which sits at 0 V in standby.
 - The bench's own method (flash, closed-loop AER, samples at 1 ms and 10 ms). We used the operating point.
 - Mismatch at SS -40 C and FF 85 C, the spike time at SS and FF, the threshold of gen1, and the spike time for M6 at 0.15 and 0.5.
