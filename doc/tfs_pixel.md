@@ -39,6 +39,16 @@ The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate si
 - The power gate and the M15 and M17 stacks are too long for the rows. They sit beside the photodiode, each a single strip with its gates joined in poly.
 - Every pin is joined to one met2 track per net. NMOS pins and the stacks beside the photodiode climb on met1, PMOS pins drop on met3, so the two rows never compete for a column.
 
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml`, figures pixel_width and pixel_height |
+| drc, lvs, pex | pass | the same run |
+| standby current, extracted, in its standby state | 0.0705 pA at TT, 0.0167 pA at SS -40 C, 2.86 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
+
+The benches of the specification are not built yet. Their rows stand in `signoff/pending`.
+
 ## Row AER rule
 
 The second review found that a pixel firing as ROWACK falls can pull its column low after its row is released, and an unfired pixel of the next acknowledged row in that column then sets its PC and powers off. The schematic study "Two-row handshake" (Results) reproduced it at TT with a naive row AER.
