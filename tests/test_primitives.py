@@ -43,18 +43,17 @@ def test_magic_script_paints_each_shape_in_microns():
     assert painted(tcl) == [Shape("ndiff", Box(0, 0, 420, 150)), Shape("poly", Box(-85, -130, 85, 280))]
 
 
-def test_magic_script_labels_ports_and_boundary():
+def test_magic_script_labels_ports():
     layout = Layout("cell")
     layout.paint("m2", Box(0, 0, 20000, 260))
     layout.labels.append(Label("VSS", "m2", Box(0, 0, 300, 260), 2))
     layout.labels.append(Label("N", "m2", Box(0, 0, 300, 260)))
-    lines = magic_script(layout, Box(0, 0, 20000, 20000)).splitlines()
+    lines = magic_script(layout).splitlines()
     vss = lines.index("label VSS c m2")
     assert lines[vss - 1] == "box values 0.000um 0.000um 0.300um 0.260um"
     assert lines[vss + 1] == "port make 2"
     probe = lines.index("label N c m2")
-    assert not lines[probe + 1].startswith("port")
-    assert "property FIXED_BBOX {0 0 4000 4000}" in lines
+    assert not any(line.startswith("port") for line in lines[probe + 1:])
 
 
 def test_bbox_takes_the_extremes_in_either_order():

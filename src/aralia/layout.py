@@ -103,7 +103,7 @@ def um(value: int) -> str:
     return f"{value / 1000:.3f}um"
 
 
-def magic_script(layout: Layout, boundary: Box | None = None) -> str:
+def magic_script(layout: Layout) -> str:
     lines = [
         "drc off",
         "snap internal",
@@ -122,6 +122,4 @@ def magic_script(layout: Layout, boundary: Box | None = None) -> str:
         if label.port is not None:
             lines.append(f"port make {label.port}")
             lines.append("port use signal; port class bidirectional")
-    if boundary is not None:
-        lines += ["", "# BOUNDARY", f"property FIXED_BBOX {{{boundary.x0 // 5} {boundary.y0 // 5} {boundary.x1 // 5} {boundary.y1 // 5}}}"]
     return "\n".join(lines) + "\n"
