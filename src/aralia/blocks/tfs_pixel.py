@@ -92,7 +92,7 @@ class TfsPixel:
         out = Layout(self.name)
         pins: list[Pin] = []
         width, height = nm(self.cell_width), nm(self.cell_height)
-        wide = 700
+        met3_pitch = r["via2"] + 2 * r["m3_via2_enclosure"] + r["m3_space"]
 
         def place(drawn: Drawn, x: int, y: int) -> Drawn:
             box = drawn.bbox()
@@ -141,7 +141,6 @@ class TfsPixel:
         nmos = [strips[n].draw(kit) for n in ("feedback_row", "column_row")]
         nmos_y = ring_top + 250
         place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, pd.pins)
-        nmos_top = max(p.y for p in pins if p.y > ring_top)
 
         # Place the PMOS row under the VDD rail
         vdd_y = height - 250
@@ -150,11 +149,11 @@ class TfsPixel:
         def pmos_y(d: Drawn) -> int:
             return top_pad - max(p.y for p in d.pins) + d.bbox().y0
 
-        pmos_vdd = [replace(strips[n], spread=wide).draw(kit) for n in ("power_off", "keeper")] + [Tap("n", 0.65, "VDD").draw(kit)]
-        pmos_vp = [replace(strips[n], spread=wide).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
+        pmos_vdd = [replace(strips[n], spread=met3_pitch).draw(kit) for n in ("power_off", "keeper")] + [Tap("n", 0.65, "VDD").draw(kit)]
+        pmos_vp = [replace(strips[n], spread=met3_pitch).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
         first_pmos = len(pins)
-        vdd_well = well(place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, wide))
-        well(place_row(pmos_vp, vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"], pmos_y, wide))
+        vdd_well = well(place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, met3_pitch))
+        well(place_row(pmos_vp, vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"], pmos_y, met3_pitch))
         pins[first_pmos:] = [lifted(p) for p in pins[first_pmos:]]
         pmos_bottom = min(p.y for p in pins[first_pmos:])
 
