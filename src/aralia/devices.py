@@ -39,6 +39,14 @@ def mcon_pad(layout: Layout, kit: Kit, x: int, y: int, net: str | None = None) -
     layout.paint("m1", Box.centred(x, y, side, side), net)
 
 
+def gate_contact(layout: Layout, kit: Kit, x: int, y: int, net: str) -> Pin:
+    r = kit.rules
+    layout.paint("pc", Box.centred(x, y, r["licon"], r["licon"]))
+    layout.paint("li", Box.centred(x, y, r["licon"] + 60, r["licon"] + 2 * r["li_licon_enclosure_end"]), net)
+    mcon_pad(layout, kit, x, y, net)
+    return Pin(net, x, y, "gate")
+
+
 @dataclass
 class Finger:
     name: str
@@ -155,10 +163,7 @@ class MosStrip:
             right = gates[-1][1] - pad_w // 2
             gx = left + round((right - left) * self.pad_at / 5) * 5 if right > left else (gates[0][0] + gates[-1][1]) // 2
             out.paint("poly", Box(min(gates[0][0], gx - pad_w // 2), py - pad_h // 2, max(gates[-1][1], gx + pad_w // 2), py + pad_h // 2))
-            out.paint("pc", Box.centred(gx, py, licon, licon))
-            out.paint("li", Box.centred(gx, py, licon + 60, licon + 2 * r["li_licon_enclosure_end"]), finger.gate)
-            mcon_pad(out, kit, gx, py, finger.gate)
-            pins.append(Pin(finger.gate, gx, py, "gate"))
+            pins.append(gate_contact(out, kit, gx, py, finger.gate))
             return Drawn(out, pins)
 
         # Gates with a poly contact pad on the chosen side
@@ -169,10 +174,7 @@ class MosStrip:
             bottom = min(-r["poly_endcap"], py - pad_h // 2) if finger.pad == "bottom" else -r["poly_endcap"]
             out.paint("poly", Box(g0, bottom, g1, top))
             out.paint("poly", Box(min(g0, gx - pad_w // 2), py - pad_h // 2, max(g1, gx + pad_w // 2), py + pad_h // 2))
-            out.paint("pc", Box.centred(gx, py, licon, licon))
-            out.paint("li", Box.centred(gx, py, licon + 60, licon + 2 * r["li_licon_enclosure_end"]), finger.gate)
-            mcon_pad(out, kit, gx, py, finger.gate)
-            pins.append(Pin(finger.gate, gx, py, "gate"))
+            pins.append(gate_contact(out, kit, gx, py, finger.gate))
         return Drawn(out, pins)
 
 

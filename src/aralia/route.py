@@ -32,6 +32,15 @@ class Router:
         r = self.kit.rules
         return r["via1"] // 2 + r["via2"] // 2 + r["m2_space"]
 
+    @property
+    def met3_pitch(self) -> int:
+        r = self.kit.rules
+        return self._met3_pad() + r["m3_space"]
+
+    def _met3_pad(self) -> int:
+        r = self.kit.rules
+        return max(r["via2"] + 2 * r["m3_via2_enclosure"], r["m3_width"])
+
     def _blocker(self, layer: str, box: Box, net: str):
         space = self.kit.rules[f"{layer}_space"]
         for shape in self.layout.shapes:
@@ -48,9 +57,9 @@ class Router:
     def via2(self, x: int, y: int) -> list[tuple[str, Box]]:
         r = self.kit.rules
         v = r["via2"]
-        pad = v + 2 * r["m3_via2_enclosure"]
+        pad = self._met3_pad()
         return [("via2", Box.centred(x, y, v, v)), ("m2", Box.centred(x, y, v + 2 * r["via2_enclosure_end"], v)),
-                ("m3", Box.centred(x, y, max(pad, r["m3_width"]), max(pad, r["m3_width"])))]
+                ("m3", Box.centred(x, y, pad, pad))]
 
     def plan(self, net: str, pins: list[Pin], y: int, x0: int | None = None, x1: int | None = None) -> list[tuple[str, Box]]:
         r = self.kit.rules
@@ -66,7 +75,7 @@ class Router:
                 shapes.append(("m1", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
                 shapes += self._via1(p.x, y)
             else:
-                half = max(r["via2"] // 2 + r["m3_via2_enclosure"], r["m3_width"] // 2)
+                half = self._met3_pad() // 2
                 shapes += self._via1(p.x, p.y) + self.via2(p.x, p.y) + self.via2(p.x, y)
                 shapes.append(("m3", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
         return shapes

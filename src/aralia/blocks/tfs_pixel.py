@@ -92,7 +92,8 @@ class TfsPixel:
         out = Layout(self.name)
         pins: list[Pin] = []
         width, height = nm(self.cell_width), nm(self.cell_height)
-        met3_pitch = r["via2"] + 2 * r["m3_via2_enclosure"] + r["m3_space"]
+        router = Router(kit, out)
+        met3_pitch = router.met3_pitch
 
         def place(drawn: Drawn, x: int, y: int) -> Drawn:
             box = drawn.bbox()
@@ -193,7 +194,6 @@ class TfsPixel:
             y = placed.bbox().y0 - 300
 
         # Route the rows
-        router = Router(kit, out)
         pitch = router.track_pitch
         vss_y = ring_top - nm(ring.width) // 2
         channel = list(range(vss_y + pitch, pmos_bottom - pitch + 1, pitch))
