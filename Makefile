@@ -24,14 +24,16 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 netlists: $(CELLS:%=build/spice/%.spice)
 
+# The venv's editable install points at the tree that made it, so a fault's copy of the tree
+# names its own sources.
 build/tcl/%.tcl: $(SOURCES) $(VENV)/done
-	$(PYTHON) -m aralia layout $* --out build
+	PYTHONPATH=src $(PYTHON) -m aralia layout $* --out build
 
 build/gds/%.gds: build/tcl/%.tcl tcl/write_cell.tcl
 	CELL=$* BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) tcl/write_cell.tcl </dev/null
 
 build/spice/%.spice: $(SOURCES) $(VENV)/done
-	$(PYTHON) -m aralia netlist $* --out build
+	PYTHONPATH=src $(PYTHON) -m aralia netlist $* --out build
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q

@@ -9,6 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from aralia.blocks import TfsPixel
+from aralia.layout import Box
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 PORTS = ["VDD", "VSS", "RST", "RSTB", "ROWACK", "ROWACKB", "ROWREQB", "COLREQB"]
@@ -341,11 +342,13 @@ def test_ports_are_labelled_in_order(layout):
         assert under, f"label {name} does not sit on {label.layer} of {name}"
 
 
-def test_probes_are_labelled(layout):
+def test_probes_are_labelled_at_the_left_end_of_their_track(layout):
     probes = {label.text: label for label in layout.labels if label.port is None}
     assert sorted(probes) == sorted(PROBES)
     for name, label in probes.items():
-        assert any(s.layer == label.layer and s.net == name and s.box == label.box for s in layout.shapes), name
+        track = next(s.box for s in layout.shapes if s.layer == "m2" and s.net == name)
+        assert label.layer == "m2"
+        assert label.box == Box(track.x0, track.y0, track.x0 + 300, track.y1), name
 
 
 def test_rows_and_column_cross_the_cell(layout):

@@ -224,9 +224,12 @@ class TfsPixel:
             box = shape.box
             tag = Box(box.x0, box.y0, box.x0 + 300, box.y1) if layer == "m2" else Box(box.x0, box.y1 - 300, box.x1, box.y1)
             out.label(port, layer, tag, index + 1)
+        # A probe label over the middle of its track fell beside a via, where Magic's R/C extraction
+        # drew a 5 milliohm resistor. At 1.8 V ngspice resolves such a resistor's current only in
+        # steps of 40 fA, so the labels sit at the track's end like the port tags.
         for probe in PROBES:
-            shape = next(s for s in out.shapes if s.layer == "m2" and s.net == probe)
-            out.label(probe, "m2", shape.box)
+            box = next(s for s in out.shapes if s.layer == "m2" and s.net == probe).box
+            out.label(probe, "m2", Box(box.x0, box.y0, box.x0 + 300, box.y1))
         return out
 
     def tcl(self, kit: Kit) -> str:
