@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, and H1 to H3 from a transient of the extracted pixel kept outside the project. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - After power-off VP stalls at one body-biased PMOS threshold, M17 stays partly on and the pixel draws nA at FF 85 C.
      - high
      - M18 pulls VP to VSS once PC is high.
-     - ``make test`` (schematic against the device table, M18 VP PC VSS VSS). LVS of the layout in ``signoff run signoff/tfs_pixel.toml``. The schematic study "Standby prototype" (Latch set at SS -40 C) holds VP at 8 nV 1 us after ROWACK falls. The standby bench with its samples at 1 ms and 10 ms is open as ``tfs_pixel:spec:standby_ratio``.
+     - ``make test`` (schematic against the device table, M18 VP PC VSS VSS). LVS of the layout in ``signoff run signoff/tfs_pixel.toml``. The schematic study "Standby prototype" (Latch set at SS -40 C) holds VP at 8 nV 1 us after ROWACK falls. Project row ``power_off_state`` (bench power_off) holds VP below 0.1 V 1 us after ROWACK falls on the R/C extraction at every corner, and the fault ``vp_pulldown_off`` (M18 gate on VSS) fails it. The standby bench, with the state checks of H3 in place of the samples at 1 ms and 10 ms, is open as ``tfs_pixel:spec:standby_ratio``.
    * - R2
      - The PC latch falls back when the column buffer restores COLREQB, and the pixel requests again.
      - high
      - M1 with M18 and M16 with M17 form a static latch.
-     - The same schematic study holds PC at 1.79999 V 1 us after ROWACK falls at SS -40 C, with ROWREQB still high. The handshake bench with its state checks is open as ``tfs_pixel:spec:ack_to_gate_off``.
+     - The same schematic study holds PC at 1.79999 V 1 us after ROWACK falls at SS -40 C, with ROWREQB still high. Project row ``power_off_state`` checks PC, VP and ROWREQB 1 us after ROWACK falls at every corner, and the fault ``vp_pulldown_off`` fails it, with the latch fallen back at TT and SS -40 C. The handshake bench with its 1 pA and 10 nA runs is open as ``tfs_pixel:spec:ack_to_gate_off``.
    * - R3
      - The self-reset reference can stick with N near 0.1 V and 25 uA flowing, and the ratio still passes.
      - high
@@ -44,7 +44,7 @@ First review
      - A missing handshake voids the run instead of failing the row.
      - medium
      - Raw crossings go in may_fail, and the decks print a failing value.
-     - Open with the handshake and sweep benches (``tfs_pixel:spec:ack_to_gate_off``, ``tfs_pixel:spec:spike_monotonic``).
+     - The power-off bench lists its crossings in may_fail and keeps failing values when they are missing, which its state check reads as a failure (``make test``, the state check tests). Open with the handshake and sweep benches (``tfs_pixel:spec:ack_to_gate_off``, ``tfs_pixel:spec:spike_monotonic``).
    * - R7
      - The transfer cross-check without dark current misses by 30 times at FF 85 C and 1 pA.
      - medium
@@ -80,3 +80,32 @@ Each case was run as the shortest schematic simulation that could show it.
      - high
      - M6 at 1/1 and M7 at 0.42/1 in both pixels, power gate at 0.6/3.5, M15 and M17 stacks at 0.42/3. The same study then gives 6.18, 12.3 and 15.9, and 5.54 to 6.75 over 40 mismatch samples at TT. tfs_pixel is laid out with these sizes.
      - Project row ``reference_standby`` in ``signoff/tfs_pixel.toml`` (the reference's standby current at most 100 pA), open as ``tfs_pixel:spec:reference_standby`` until tfs_pixel_gen1 and the standby bench exist.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - H1
+     - The power-off edge stops a transient of the extracted pixel. Held: in the study "Power-off transient", trapezoidal integration with 10 ns steps and abstol 1e-18 stopped at TT 5 ns after ROWACK rose ("Timestep too small", node F), and every trapezoidal run left VP microvolts to millivolts off. The first R/C extraction had 5.3 and 7.7 milliohm resistors at the PC and X labels, which made its standby current 59 fA too high. The stops on the C-only netlist at TT and on the R/C netlist at FF 85 C with default options were not reproduced.
+     - high
+     - ``parasitics = "rc"``. Probe labels at the left end of their tracks. Every transient bench uses gear, gmin and abstol 1e-16, steps of at most 1 ns and 1 ns input edges through 200 ohm (tfs_pixel design note, Simulation set-up).
+     - Project row ``power_off_state`` on the R/C extraction at every corner in ``signoff run signoff/tfs_pixel.toml``, where a stopped run fails the row. The study "Power-off transient" ran the same transient at abstol 1e-17 to the end at every corner.
+   * - H2
+     - A row request during global reset. Held: the power-off bench, started from standby with N at 0 V, pulls ROWREQB below VDD/2 82 ns to 102 ns after RST rises, for 13 ns to 17 ns, at all three corners.
+     - medium
+     - The row AER keeps every ROWACK low while RST is high and drops requests made before RST falls (tfs_pixel design note, Row AER rule). When RST falls the pixel is in its reset state at every corner.
+     - Project row ``reset_state`` (PC low, VP and N above 0.9 VDD, both buses released as RST falls) in ``signoff run signoff/tfs_pixel.toml``. The spike bench must check the same state and is open as ``tfs_pixel:spec:spike_spread``.
+   * - H3
+     - Two standby samples a decade apart cannot agree at SS -40 C in a correct pixel.
+     - medium
+     - The standby figure is a DC operating point in the state that the handshake transient reached, with the state checked in both (tfs_pixel design note, Standby figure).
+     - The study "Standby prototype" (Extracted tfs_pixel) gives the R/C-extracted standby current as an operating point with nodesets of the standby state, 0.0704 pA at TT, 0.0161 pA at SS -40 C and 2.864 pA at FF 85 C, with shifts of 2.1 % or less at ten times lower tolerances. The standby bench is open as ``tfs_pixel:spec:standby_ratio``.
+

@@ -1,6 +1,8 @@
 CORNERS := tt ss ff
 DECKS := $(CORNERS:%=device_leakage_%) $(CORNERS:%=standby_%) $(CORNERS:%=sweep_%) mismatch_tt event_tt latch_ss
 EXTRACTED := $(CORNERS:%=build/extracted_%.log)
+NETLIST ?= $(abspath ../../build/extracted/tfs_pixel.spice)
+export NETLIST
 LOGS := $(DECKS:%=build/%.log)
 
 .PHONY: all extracted summary clean
@@ -19,7 +21,7 @@ $(CORNERS:%=build/sweep_%.log) build/mismatch_tt.log: standby_circuit.cir
 # Run signoff extract signoff/tfs_pixel.toml from the repository root first
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): build/extracted_%.log: extracted_%.sp extracted.cir ../../build/extracted/tfs_pixel.spice .spiceinit
+$(EXTRACTED): build/extracted_%.log: extracted_%.sp extracted.cir $(NETLIST) .spiceinit
 	@mkdir -p build
 	ngspice -b $< > $@ 2> build/extracted_$*.err
 

@@ -33,6 +33,8 @@ make test       # the test suite
 | `src/aralia/route.py` | met1 and met3 stubs to met2 tracks |
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
+| `src/aralia/state.py` | the state checks that benches print as figures |
+| `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
 | `studies/` | schematic studies behind the sizes |

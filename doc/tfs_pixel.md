@@ -38,24 +38,85 @@ The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate si
 - The NMOS row sits above the ring, the PMOS row under the VDD rail, with the VDD n-well on the left and the VP n-well (M2 and M6) on the right.
 - The power gate and the M15 and M17 stacks are too long for the rows. They sit beside the photodiode, each a single strip with its gates joined in poly.
 - Every pin is joined to one met2 track per net. NMOS pins and the stacks beside the photodiode climb on met1, PMOS pins drop on met3, so the two rows never compete for a column.
+- Port and probe labels sit at the left end of their tracks (see Extraction).
+
+## Extraction
+
+signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.6 fF of wiring capacitance and 127 resistors.
+
+The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. A layout change that adds a resistor under about 0.1 ohm on a net that sits at VDD in standby brings the error back. Nothing in CI checks for that, so after a layout change read the smallest resistors of the extraction with `awk '/^Rw/ && $4 < 0.1' build/extracted/tfs_pixel.spice`.
+
+## Simulation set-up
+
+Every transient bench of the pixel uses this set-up, from the study "Power-off transient".
+
+| Item | Setting | Why |
+|---|---|---|
+| integration | `method=gear` | trapezoidal integration rings on the R/C netlist and leaves PC and VP microvolts to millivolts off, and at abstol 1e-18 it stopped at the power-off edge |
+| tolerances | `gmin=1e-16 abstol=1e-16` | at least 100 times below the 16 fA standby current at SS -40 C, and runs go through at abstol 1e-17 as well |
+| time step | `tran 1n`, so at most 1 ns | crossings found to within a nanosecond; 10 ns steps ran as well with gear |
+| input edges | 1 ns, through 200 ohm into 100 fF of line | a row driver, not an ideal source on a sub-ohm port resistor |
+| start | `.nodeset` of the standby state (PC at VDD, VP, N and X at 0 V) and of the AER flags | the latch and the AER flags are bistable |
+| AER flags | B-source latches fed back through 1 ps | a flag may set on a Newton iterate while its input is still moving, so times are read from the flags, not from the bus |
+
+A bench never relies on a run that stops. signoff counts a stopped run as a failed row, and the study found no stop with this set-up at any corner.
+
+### Standby figure
+
+The standby bench, not built yet, measures the supply current as a DC operating point in the state that the handshake transient reached, not from the transient's late current (design review, H3).
+
+- The transient runs through reset, the flash and the handshake into dark, and the bench checks the state of both pixels at its end.
+- The operating point takes its nodesets from the transient's end values of the latch, well and stack nodes, and the bench checks the same state again in the operating point.
+- The supply currents of the operating point are the figures. The transient's current over its last 100 us is printed beside them and gates nothing.
+- The operating point is repeated with gmin and abstol ten times lower, and the figures must move by less than 5 %.
+
+The extracted decks of the study "Standby prototype" use the operating point with nodesets of the standby state, which is the same state.
+
+## Power-off bench
+
+`benches/power_off.sp` starts the pixel in standby, with PC set and N discharged as the last frame left it. RST is high from 100 ns to 1.1 us. From the fall of RST a 100 nA photocurrent fires the pixel. The row AER answers the row request 1 ns later, holds ROWACK high for 200 ns and lowers it once the column buffer has restored COLREQB (200 fF, 2 kohm restore switch about 7 ns after the bus falls, 1 Mohm keeper). The bus pull-ups hang on their own supply. `python -m aralia.state power_off` reads the bench's log and prints two figures.
+
+| Figure | 1 when | Row |
+|---|---|---|
+| reset_ok | as RST falls, PC is below 0.1 VDD, VP and N are above 0.9 VDD, and ROWREQB and COLREQB are above 0.9 VDD | reset_state |
+| state_ok | the row request was latched and acknowledged and ROWACK fell, and 1 us later PC is above 0.9 VDD, VP below 0.1 V, and ROWREQB never fell below 0.9 VDD after ROWACK fell | power_off_state |
+
+The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy with its patch, power_off_state fails at every corner: at TT and SS -40 C the latch falls back (PC near 0 V, VP at 1.8 V, ROWREQB low again), and at FF 85 C VP stalls at 0.50 V (design review, R1 and R2).
 
 ## Results
 
 | Figure | Value | Run |
 |---|---|---|
 | width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml`, figures pixel_width and pixel_height |
-| drc, lvs, pex | pass | the same run |
-| standby current, extracted, in its standby state | 0.0705 pA at TT, 0.0167 pA at SS -40 C, 2.86 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
+| drc, lvs, pex | pass, pex with 57.6 fF and 127 resistors of wiring | the same run |
+| reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
+| PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.8 V and 0.58 uV at SS -40 C, 1.8 V and 0.41 uV at FF 85 C | `signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot` |
+| standby current, R/C extraction, in its standby state | 0.0704 pA at TT, 0.0161 pA at SS -40 C, 2.864 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
 
-The benches of the specification are not built yet. Their rows stand in `signoff/pending`.
+The benches of the specification's rows are not built yet. Their rows stand in `signoff/pending`.
 
 ## Row AER rule
 
 The second review found that a pixel firing as ROWACK falls can pull its column low after its row is released, and an unfired pixel of the next acknowledged row in that column then sets its PC and powers off. The schematic study "Two-row handshake" (Results) reproduced it at TT with a naive row AER.
 
-The row AER therefore keeps this rule, and every bench that models it follows it:
+The row AER therefore keeps these rules, and every bench that models it follows them:
 
 - The next ROWACK rises only after the last ROWACK has fallen below 0.1 VDD and every COLREQB is above 0.9 VDD again.
 - The column buffer restores any column below 0.9 VDD, not only one it has latched, so that a column that only sagged does not hold the next acknowledge.
+- Every ROWACK stays low while RST is high, and a row request made before RST falls is dropped.
 
 The rule leaves the late pixel fired and requesting its row again. Where its column was latched, the same event arrives twice, which the periphery must drop. A pixel-level cure (a series device in the set path gated by an inverted X) was noted in the study and not simulated.
+
+### Requests during reset
+
+The later finding H2 is a row request during global reset. RST pulls PC low through the M15 stack, VP comes up through the power gate, and M6 lifts X before M2 has charged N past the inverter threshold. X then falls again as N rises. The power-off bench starts from standby with N at 0 V, the case in which this happens, and shows it at every corner (`signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot`, figures t_reset_request, t_reset_release and reset_rowreqb_min_v):
+
+| Corner | ROWREQB below VDD/2 after RST rises | For | Lowest ROWREQB, one pixel on a 20 kohm pull-up | reset_ok |
+|---|---|---|---|---|
+| TT 27 C | 92 ns | 12.9 ns | 0.85 V | 1 |
+| SS -40 C | 102 ns | 17.2 ns | 0.83 V | 1 |
+| FF 85 C | 82 ns | 13.7 ns | 0.84 V | 1 |
+
+The request is over within 120 ns of the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
+
+The spike bench, not built yet, must check the same reset state when RST falls. The power-off bench does so now with reset_state.

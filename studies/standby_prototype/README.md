@@ -140,15 +140,18 @@ M13/M14 at 1.5/0.15 set both latches in under 4 ns against the 0.42/3 keeper sta
 
 ## Extracted tfs_pixel
 
-`extracted_{tt,ss,ff}.sp` put the layout's extracted netlist (`signoff extract signoff/tfs_pixel.toml`) in the same standby state by the same nodesets, at gmin 1e-16, and print its VDD current. Run them with `make extracted`.
+`extracted_{tt,ss,ff}.sp` put the layout's extracted netlist (`signoff extract signoff/tfs_pixel.toml`, or the file that NETLIST names) in the same standby state by the same nodesets, at gmin 1e-16 and abstol 1e-17, and print its VDD current. They repeat the operating point at gmin 1e-17 and abstol 1e-18 and print the shift. Run them with `make extracted`.
 
-| Corner | i_gen2_pa, extracted | i_gen2_pa, schematic | PC (V) | VP (V) |
-|---|---|---|---|---|
-| TT 27 C | 0.0705 | 0.0706 | 1.8 | 5.6e-11 |
-| SS -40 C | 0.0167 | 0.0166 | 1.8 | 3.7e-11 |
-| FF 85 C | 2.86 | 3.07 | 1.8 | 7.8e-10 |
+| Corner | i_gen2_pa, R/C | Shift at 1e-17 / 1e-18 | i_gen2_pa, C only, e1da5d9 | i_gen2_pa, schematic | PC (V) | VP (V) |
+|---|---|---|---|---|---|---|
+| TT 27 C | 0.0704 | 1.1 % | 0.0705 | 0.0706 | 1.8 | 7.1e-11 |
+| SS -40 C | 0.0161 | 2.1 % | 0.0167 | 0.0166 | 1.8 | 4.6e-11 |
+| FF 85 C | 2.864 | 0.02 % | 2.86 | 3.07 | 1.8 | 1.0e-9 |
 
-At FF 85 C the extracted figure is 7 % under the schematic one, whose diffusions are all 0.29 um long. We did not trace that difference device by device. These runs have no gmin check and no reference pixel, so they give no ratio.
+- The R/C column is the layout with its probe labels at the ends of their tracks, extracted with `parasitics = "rc"`.
+- The C-only column is the first run of these decks, on the layout of commit e1da5d9 extracted with capacitance only. That run had no tolerance check.
+- The R/C extraction of e1da5d9 read 59 fA more at every corner, an error of its milliohm resistors at PC and X (study "Power-off transient", Results).
+- At FF 85 C the extracted figure is 7 % under the schematic one, whose diffusions are all 0.29 um long. We did not trace that difference device by device. These runs have no reference pixel, so they give no ratio.
 
 ## Not run
 
