@@ -1,6 +1,6 @@
 power-off transient of tfs_pixel from standby through reset, a flash and the row handshake
 * Gear integration, because trapezoidal integration rings on the stiff wire segments of the
-* R/C extraction and leaves PC and VP with millivolt errors. See the tfs_pixel design note.
+* R/C extraction and leaves PC and VP with microvolt to millivolt errors. See the tfs_pixel design note.
 .option method=gear gmin=1e-16 abstol=1e-16
 
 .include $ROOT/benches/power_off.cir

@@ -97,7 +97,7 @@ Later findings
      - The power-off edge stops a transient of the extracted pixel. Held: in the study "Power-off transient", trapezoidal integration with 10 ns steps and abstol 1e-18 stopped at TT 5 ns after ROWACK rose ("Timestep too small", node F), and every trapezoidal run left VP microvolts to millivolts off. The first R/C extraction had 5.3 and 7.7 milliohm resistors at the PC and X labels, which made its standby current 59 fA too high. The stops on the C-only netlist at TT and on the R/C netlist at FF 85 C with default options were not reproduced.
      - high
      - ``parasitics = "rc"``. Probe labels at the left end of their tracks. Every transient bench uses gear, gmin and abstol 1e-16, steps of at most 1 ns and 1 ns input edges through 200 ohm (tfs_pixel design note, Simulation set-up).
-     - Project row ``power_off_state`` on the R/C extraction at every corner in ``signoff run signoff/tfs_pixel.toml``, where a stopped run fails the row. The study "Power-off transient" ran the same transient at abstol 1e-17 to the end at every corner.
+     - Project row ``power_off_state`` on the R/C extraction at every corner in ``signoff run signoff/tfs_pixel.toml``, where a stopped run fails the row. Project row ``wire_resistance`` (smallest wire resistor at least 0.25 ohm) in the same run, and the fault ``probe_labels_centred`` fails it. The study "Power-off transient" ran the same transient at abstol 1e-17 to the end at every corner.
    * - H2
      - A row request during global reset. Held: the power-off bench, started from standby with N at 0 V, pulls ROWREQB below VDD/2 82 ns to 102 ns after RST rises, for 13 ns to 17 ns, at all three corners.
      - medium

@@ -33,7 +33,7 @@ make test       # the test suite
 | `src/aralia/route.py` | met1 and met3 stubs to met2 tracks |
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
-| `src/aralia/state.py` | the state checks that benches print as figures |
+| `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |

@@ -44,7 +44,7 @@ The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate si
 
 signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.6 fF of wiring capacitance and 127 resistors.
 
-The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. A layout change that adds a resistor under about 0.1 ohm on a net that sits at VDD in standby brings the error back. Nothing in CI checks for that, so after a layout change read the smallest resistors of the extraction with `awk '/^Rw/ && $4 < 0.1' build/extracted/tfs_pixel.spice`.
+The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. The project row wire_resistance holds the smallest resistor of the extraction at 0.25 ohm or more, where the steps are 0.9 fA. `python -m aralia.wiring` reads it from the netlist that signoff simulates. The fault `probe_labels_centred` puts the labels back over their whole tracks, and its copy fails the row with 5.3 milliohm.
 
 ## Simulation set-up
 
@@ -90,6 +90,7 @@ The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy w
 | width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml`, figures pixel_width and pixel_height |
 | drc, lvs, pex | pass, pex with 57.6 fF and 127 resistors of wiring | the same run |
 | reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
+| wire_resistance | 0.324 ohm, on VDD | the same run, bench wiring |
 | PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.8 V and 0.58 uV at SS -40 C, 1.8 V and 0.41 uV at FF 85 C | `signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot` |
 | standby current, R/C extraction, in its standby state | 0.0704 pA at TT, 0.0161 pA at SS -40 C, 2.864 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
 
