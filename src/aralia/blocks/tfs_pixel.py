@@ -217,19 +217,22 @@ class TfsPixel:
         out.paint("m3", Box(column_x - 200, 0, column_x + 200, height), "COLREQB")
 
         # Label ports and probes
+        def left_end(box: Box) -> Box:
+            return Box(box.x0, box.y0, box.x0 + 300, box.y1)
+
         for index, port in enumerate(PORTS):
             layer = "m3" if port == "COLREQB" else "m2"
             shape = next(s for s in out.shapes if s.layer == layer and s.net == port
                          and (s.box.width >= width or s.box.height >= height))
             box = shape.box
-            tag = Box(box.x0, box.y0, box.x0 + 300, box.y1) if layer == "m2" else Box(box.x0, box.y1 - 300, box.x1, box.y1)
+            tag = left_end(box) if layer == "m2" else Box(box.x0, box.y1 - 300, box.x1, box.y1)
             out.label(port, layer, tag, index + 1)
-        # A probe label over the middle of its track fell beside a via, where Magic's R/C extraction
-        # drew a 5 milliohm resistor. At 1.8 V ngspice resolves such a resistor's current only in
-        # steps of 40 fA, so the labels sit at the track's end like the port tags.
+        # Magic's R/C extraction joined probe labels over the middle of their tracks to the wire
+        # through 5 and 8 milliohm resistors. At 1.8 V ngspice resolves such a resistor's current only
+        # in steps of 30 to 40 fA, so the labels sit at the track's end like the port tags.
         for probe in PROBES:
             box = next(s for s in out.shapes if s.layer == "m2" and s.net == probe).box
-            out.label(probe, "m2", Box(box.x0, box.y0, box.x0 + 300, box.y1))
+            out.label(probe, "m2", left_end(box))
         return out
 
     def tcl(self, kit: Kit) -> str:
