@@ -72,23 +72,28 @@ def test_empty_log_fails():
         readings("", RESET_READINGS)
 
 
+# LIMITS
+
+@pytest.mark.parametrize("check, state, name, passing, failing, what", [
+    (reset_failures, reset_state, "reset_pc_v", 0.179, 0.181, "PC below 0.1 VDD"),
+    (reset_failures, reset_state, "reset_vp_v", 1.621, 1.619, "VP above 0.9 VDD"),
+    (reset_failures, reset_state, "reset_n_v", 1.621, 1.619, "N above 0.9 VDD"),
+    (reset_failures, reset_state, "reset_rowreqb_v", 1.621, 1.619, "ROWREQB released"),
+    (reset_failures, reset_state, "reset_colreqb_v", 1.621, 1.619, "COLREQB released"),
+    (power_off_failures, power_off_state, "after_pc_v", 1.621, 1.619, "PC above 0.9 VDD"),
+    (power_off_failures, power_off_state, "after_vp_v", 0.099, 0.101, "VP below 0.1 V"),
+    (power_off_failures, power_off_state, "after_rowreqb_min_v", 1.621, 1.619, "no second row request"),
+])
+def test_state_limits(check, state, name, passing, failing, what):
+    assert check(state(**{name: passing})) == []
+    failures = check(state(**{name: failing}))
+    assert len(failures) == 1 and failures[0].startswith(what)
+
+
 # RESET STATE
 
 def test_reset_state_of_the_log_holds():
     assert reset_failures(readings(LOG, RESET_READINGS)) == []
-
-
-@pytest.mark.parametrize("name, passing, failing, what", [
-    ("reset_pc_v", 0.179, 0.181, "PC below 0.1 VDD"),
-    ("reset_vp_v", 1.621, 1.619, "VP above 0.9 VDD"),
-    ("reset_n_v", 1.621, 1.619, "N above 0.9 VDD"),
-    ("reset_rowreqb_v", 1.621, 1.619, "ROWREQB released"),
-    ("reset_colreqb_v", 1.621, 1.619, "COLREQB released"),
-])
-def test_reset_state_limits(name, passing, failing, what):
-    assert reset_failures(reset_state(**{name: passing})) == []
-    failures = reset_failures(reset_state(**{name: failing}))
-    assert len(failures) == 1 and failures[0].startswith(what)
 
 
 def test_reset_limits_follow_the_supply():
@@ -101,17 +106,6 @@ def test_reset_limits_follow_the_supply():
 
 def test_power_off_state_of_the_log_holds():
     assert power_off_failures(readings(LOG, POWER_OFF_READINGS)) == []
-
-
-@pytest.mark.parametrize("name, passing, failing, what", [
-    ("after_pc_v", 1.621, 1.619, "PC above 0.9 VDD"),
-    ("after_vp_v", 0.099, 0.101, "VP below 0.1 V"),
-    ("after_rowreqb_min_v", 1.621, 1.619, "no second row request"),
-])
-def test_power_off_state_limits(name, passing, failing, what):
-    assert power_off_failures(power_off_state(**{name: passing})) == []
-    failures = power_off_failures(power_off_state(**{name: failing}))
-    assert len(failures) == 1 and failures[0].startswith(what)
 
 
 @pytest.mark.parametrize("times", [

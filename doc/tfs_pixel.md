@@ -42,7 +42,7 @@ The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate si
 
 ## Extraction
 
-signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.6 fF of wiring capacitance and 127 resistors.
+signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.6 fF of wiring capacitance and 127 resistors (pex of `signoff run signoff/tfs_pixel.toml`).
 
 The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. The project row wire_resistance holds the smallest resistor of the extraction at 0.25 ohm or more, where the steps are 0.9 fA. `python -m aralia.wiring` reads it from the netlist that signoff simulates. The fault `probe_labels_centred` puts the labels back over their whole tracks, and its copy fails the row with 5.3 milliohm.
 
