@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := tfs_pixel
+CELLS := tfs_pixel tfs_pixel_gen1
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
 
 .PHONY: all layout netlists test signoff venv clean

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from aralia.blocks import TfsPixel
+from aralia.blocks import TfsPixel, TfsPixelGen1
 from aralia.layout import Box
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -109,12 +109,12 @@ def parse_subcircuit(text: str) -> Subcircuit:
 # CONNECTION CHECK
 
 
-def connection_misses(text: str) -> list[str]:
+def connection_misses(text: str, table: dict = TABLE, stacks: list = STACKS, series: dict = SERIES) -> list[str]:
     cell = parse_subcircuit(text)
     misses = []
     if cell.ports != PORTS:
         misses.append(f"ports are {' '.join(cell.ports)}, table says {' '.join(PORTS)}")
-    expected = set(TABLE) | {"D1"}
+    expected = set(table) | {"D1"}
     misses += [f"{name}: missing" for name in sorted(expected - set(cell.instances))]
     misses += [f"{name}: not in the table" for name in sorted(set(cell.instances) - expected)]
 
@@ -124,9 +124,9 @@ def connection_misses(text: str) -> list[str]:
         misses.append(f"D1: {' '.join(diode.nodes)} {diode.model}, table says VSS N {DIODE}")
 
     # each transistor, drain and source either way round
-    stacked = {name for pair in STACKS for name in pair}
+    stacked = {name for pair in stacks for name in pair}
     transistors = {}
-    for name, (kind, d, g, s, b) in TABLE.items():
+    for name, (kind, d, g, s, b) in table.items():
         device = cell.instances.get(name)
         if device is None:
             continue
@@ -145,8 +145,8 @@ def connection_misses(text: str) -> list[str]:
             misses.append(f"{name}: D S are {drain} {source}, table says {d} {s}")
 
     # stacked pairs
-    inner_nodes = dict(SERIES)
-    for first, second in STACKS:
+    inner_nodes = dict(series)
+    for first, second in stacks:
         if first not in transistors or second not in transistors:
             continue
         ends = [[transistors[n][0], transistors[n][2]] for n in (first, second)]
@@ -156,7 +156,7 @@ def connection_misses(text: str) -> list[str]:
             continue
         inner = shared.pop()
         outer = sorted(n for pair in ends for n in pair if n != inner)
-        _, d, _, s, _ = TABLE[first]
+        _, d, _, s, _ = table[first]
         if outer != sorted((d, s)):
             misses.append(f"{first} {second}: stack runs {' '.join(outer)}, table says {d} {s}")
         inner_nodes[inner] = {first, second}
@@ -289,9 +289,19 @@ def test_garbled_netlist_fails(text):
 # LAYOUT OBJECT
 
 
+@pytest.fixture(scope="module", params=[TfsPixel, TfsPixelGen1], ids=["tfs_pixel", "tfs_pixel_gen1"])
+def block(request):
+    return request.param()
+
+
 @pytest.fixture(scope="module")
-def layout(kit):
-    return TfsPixel().layout(kit)
+def layout(block, kit):
+    return block.layout(kit)
+
+
+@pytest.fixture(scope="module")
+def schematic(block, kit) -> str:
+    return block.spice(kit)
 
 
 def test_photodiode_open_to_light(layout, region):
@@ -310,9 +320,9 @@ def test_photodiode_covered_only_at_its_contact(layout, region):
     assert covered.area() < 1e6
 
 
-def test_photodiode_area_matches_schematic(layout, region, netlist):
+def test_photodiode_area_matches_schematic(layout, region, schematic):
     junction = region(layout.shapes, "ndiode", "ndiodec")
-    diode = parse_subcircuit(netlist).instances["D1"]
+    diode = parse_subcircuit(schematic).instances["D1"]
     assert junction.count() == 1
     assert junction.area() / 1e6 == pytest.approx(diode.parameters["area"], abs=1e-3)
     assert junction.perimeter() / 1e3 == pytest.approx(diode.parameters["perim"], abs=1e-3)
@@ -342,9 +352,9 @@ def test_ports_are_labelled_in_order(layout):
         assert under, f"label {name} does not sit on {label.layer} of {name}"
 
 
-def test_probes_are_labelled_at_the_left_end_of_their_track(layout):
+def test_probes_are_labelled_at_the_left_end_of_their_track(block, layout):
     probes = {label.text: label for label in layout.labels if label.port is None}
-    assert sorted(probes) == sorted(PROBES)
+    assert sorted(probes) == sorted(block.probes)
     for name, label in probes.items():
         track = next(s.box for s in layout.shapes if s.layer == "m2" and s.net == name)
         assert label.layer == "m2"
@@ -364,31 +374,31 @@ def test_rows_and_column_cross_the_cell(layout):
 
 
 @pytest.fixture(scope="module")
-def gds(kit, tmp_path_factory) -> kdb.Layout:
+def gds(block, kit, tmp_path_factory) -> kdb.Layout:
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
     build = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "aralia", "layout", "tfs_pixel", "--out", str(build)], check=True,
+    subprocess.run([sys.executable, "-m", "aralia", "layout", block.name, "--out", str(build)], check=True,
                    capture_output=True, text=True)
-    environment = dict(os.environ, CELL="tfs_pixel", BUILD=str(build))
+    environment = dict(os.environ, CELL=block.name, BUILD=str(build))
     run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
                           str(REPOSITORY / "tcl/write_cell.tcl")],
                          cwd=build, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                          timeout=120)
     assert run.returncode == 0, run.stderr[-2000:]
     out = kdb.Layout()
-    out.read(str(build / "gds/tfs_pixel.gds"))
+    out.read(str(build / f"gds/{block.name}.gds"))
     return out
 
 
-def test_gds_fits_twenty_microns(gds):
+def test_gds_fits_twenty_microns(block, gds):
     top = gds.top_cell()
-    assert top.name == "tfs_pixel"
+    assert top.name == block.name
     box = top.dbbox()
     assert box.width() <= 20.0 and box.height() <= 20.0, box
 
 
-def test_gds_labels(gds):
+def test_gds_labels(block, gds):
     top = gds.top_cell()
     texts = {}
     for index in gds.layer_indexes():
@@ -396,8 +406,8 @@ def test_gds_labels(gds):
         for shape in top.shapes(index).each():
             if shape.is_text():
                 texts[shape.text.string] = (info.layer, info.datatype)
-    assert sorted(texts) == sorted(PORTS + PROBES)
+    assert sorted(texts) == sorted(PORTS + list(block.probes))
     assert texts["COLREQB"] == (70, 5)
-    assert all(texts[name] == (69, 5) for name in PORTS + PROBES if name != "COLREQB")
+    assert all(texts[name] == (69, 5) for name in PORTS + list(block.probes) if name != "COLREQB")
     pins = sum(top.shapes(gds.layer(layer, 16)).size() for layer in (69, 70))
     assert pins == len(PORTS)

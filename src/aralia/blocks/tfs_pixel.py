@@ -27,6 +27,8 @@ class PixelSizes:
     pc_reset: tuple[float, float] = (0.42, 3.0)
     keeper_p: tuple[float, float] = (0.42, 2.0)
     keeper_n: tuple[float, float] = (0.42, 3.0)
+    self_reset: tuple[float, float] = (0.42, 2.0)
+    feedback_enable: tuple[float, float] = (0.42, 3.0)
     photodiode: tuple[float, float] = (10.0, 10.0)
 
 
@@ -36,6 +38,13 @@ class TfsPixel:
     name: str = "tfs_pixel"
     cell_width: float = 20.0
     cell_height: float = 20.0
+
+    probes = PROBES
+    order = ("M1A", "M1B", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
+             "M15A", "M15B", "M16", "M17A", "M17B", "M18")
+    nmos_row = ("feedback_row", "column_row")
+    wells = ((("power_off", "keeper"), "VDD"), (("reset", "event"), "VP"))
+    beside_photodiode = ("clear", "keeper_n")
 
     # NETLIST
 
@@ -77,9 +86,7 @@ class TfsPixel:
         found = self.power_switch().devices(kit)
         for strip in self.strips().values():
             found += strip.devices(kit)
-        order = ["M1A", "M1B", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
-                 "M15A", "M15B", "M16", "M17A", "M17B", "M18"]
-        return sorted(found, key=lambda d: order.index(d["name"]))
+        return sorted(found, key=lambda d: self.order.index(d["name"]))
 
     def spice(self, kit: Kit) -> str:
         return render("tfs_pixel.spice.j2", name=self.name, ports=PORTS, diode=self.photodiode().device_line(),
@@ -139,7 +146,7 @@ class TfsPixel:
 
         # Place the NMOS row above the ring
         strips = self.strips()
-        nmos = [strips[n].draw(kit) for n in ("feedback_row", "column_row")]
+        nmos = [strips[n].draw(kit) for n in self.nmos_row]
         nmos_y = ring_top + 250
         place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, pd.pins)
 
@@ -150,11 +157,11 @@ class TfsPixel:
         def pmos_y(d: Drawn) -> int:
             return top_pad - max(p.y for p in d.pins) + d.bbox().y0
 
-        pmos_vdd = [replace(strips[n], spread=met3_pitch).draw(kit) for n in ("power_off", "keeper")] + [Tap("n", 0.65, "VDD").draw(kit)]
-        pmos_vp = [replace(strips[n], spread=met3_pitch).draw(kit) for n in ("reset", "event")] + [Tap("n", 0.65, "VP").draw(kit)]
         first_pmos = len(pins)
-        vdd_well = well(place_row(pmos_vdd, margin + r["nwell_pdiff_enclosure"], pmos_y, met3_pitch))
-        well(place_row(pmos_vp, vdd_well.x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"], pmos_y, met3_pitch))
+        x = margin + r["nwell_pdiff_enclosure"]
+        for names, body in self.wells:
+            pieces = [replace(strips[n], spread=met3_pitch).draw(kit) for n in names] + [Tap("n", 0.65, body).draw(kit)]
+            x = well(place_row(pieces, x, pmos_y, met3_pitch)).x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"]
         pins[first_pmos:] = [lifted(p) for p in pins[first_pmos:]]
         pmos_bottom = min(p.y for p in pins[first_pmos:])
 
@@ -180,9 +187,9 @@ class TfsPixel:
 
         spots = (0.1, 0.3, 0.5, 0.7, 0.9)
         switches = [replace(self.power_switch(), pad_at=a, tap_at=b).draw(kit) for a in spots for b in spots]
-        clears, keepers = ([replace(strip, pad_at=a).draw(kit) for strip in (strips[name], mirrored(strips[name]))
-                            for a in spots] for name in ("clear", "keeper_n"))
-        for region in product(switches, clears, keepers):
+        stacks = [[replace(strip, pad_at=a).draw(kit) for strip in (strips[name], mirrored(strips[name])) for a in spots]
+                  for name in self.beside_photodiode]
+        for region in product(switches, *stacks):
             xs = fit(list(region))
             if xs is not None:
                 break
@@ -230,7 +237,7 @@ class TfsPixel:
         # Magic's R/C extraction joined probe labels over the middle of their tracks to the wire
         # through 5 and 8 milliohm resistors. At 1.8 V ngspice resolves such a resistor's current only
         # in steps of 30 to 40 fA, so the labels sit at the track's end like the port tags.
-        for probe in PROBES:
+        for probe in self.probes:
             box = next(s for s in out.shapes if s.layer == "m2" and s.net == probe).box
             out.label(probe, "m2", left_end(box))
         return out
