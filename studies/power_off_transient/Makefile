@@ -3,6 +3,9 @@ PDK_ROOT ?= /opt/pdk
 PYTHON := $(abspath ../../build/venv/bin/python)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# power_off.cir includes $ROOT/benches/aer.cir, as in signoff's runs
+export ROOT := $(abspath ../..)
+
 # CURRENT LAYOUT
 # Run signoff extract signoff/tfs_pixel.toml from the repository root first
 NETLIST ?= $(abspath ../../build/extracted/tfs_pixel.spice)
@@ -21,11 +24,11 @@ all: $(CURRENT)
 old: $(OLD_LOGS)
 
 # ngspice reads .spiceinit from the working directory, so decks run from here
-build/current/settings_%.log: settings_%.sp settings.cir ../../benches/power_off.cir $(NETLIST) .spiceinit
+build/current/settings_%.log: settings_%.sp settings.cir ../../benches/power_off.cir ../../benches/aer.cir $(NETLIST) .spiceinit
 	@mkdir -p build/current
 	NETLIST=$(NETLIST) ngspice -b $< > $@ 2> build/current/settings_$*.err
 
-$(OLD)/settings_%.log: settings_%.sp settings.cir ../../benches/power_off.cir $(OLD_NETLIST) .spiceinit
+$(OLD)/settings_%.log: settings_%.sp settings.cir ../../benches/power_off.cir ../../benches/aer.cir $(OLD_NETLIST) .spiceinit
 	NETLIST=$(OLD_NETLIST) ngspice -b $< > $@ 2> $(OLD)/settings_$*.err
 
 $(OLD)/standby_%.log: ../standby_prototype/extracted_%.sp ../standby_prototype/extracted.cir $(OLD_NETLIST)

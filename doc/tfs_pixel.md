@@ -48,7 +48,7 @@ The probe labels of N, VP, X and PC first sat over the middle of their tracks. M
 
 ## Simulation set-up
 
-Every transient bench of the pixel uses this set-up, from the study "Power-off transient".
+Every transient bench of the pixel uses this set-up, from the study "Power-off transient". The handshake bench departs from it in its time steps and clamps N (see Handshake bench).
 
 | Item | Setting | Why |
 |---|---|---|
@@ -83,6 +83,69 @@ The extracted decks of the study "Standby prototype" use the operating point wit
 
 The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy with its patch, power_off_state fails at every corner: at TT and SS -40 C the latch falls back (PC near 0 V, VP at 1.8 V, ROWREQB low again), and at FF 85 C VP stalls at 0.50 V (design review, R1 and R2).
 
+## Handshake bench
+
+`benches/handshake.sp` measures the row ack_to_gate_off. It resets the pixel from standby as the power-off bench does, and fires it with an ideal current source from N to VSS, constant from the fall of RST, once at 1 pA and once at 10 nA. The row AER and the column buffer are the subcircuits `row_aer` and `column_buffer` of `benches/aer.cir`, which the power-off bench uses as well. COLREQB carries 200 fF and ROWREQB 50 fF, and both pull-ups hang on the periphery supply.
+
+| Figure | Meaning |
+|---|---|
+| t_off_1pa_ns, t_off_10na_ns | ROWACK rising through VDD/2 to PC rising through 0.9 VDD |
+| state_1pa, state_10na | 1 when the pixel was requesting as the AER opened, ROWACK rose and fell, and 1 us after ROWACK fell PC is above 0.9 VDD, VP is below 0.1 V and ROWREQB has not fallen below 0.9 VDD since ROWACK fell (design review, R2) |
+| t_off_ns | the larger of the two t_off, or 1000 when a crossing is missing or a check fails |
+| state_ok | 1 when both currents pass every check |
+
+Each raw crossing is preset to a failing value and stands in the bench's may_fail (design review, R6). In a copy of the TT run folder with ROWREQB cut from the drain of M11 in `cells.spice`, `ngspice -b run.sp` printed t_off_ns = 1000 and state_ok = 0, and signoff's log check found no error.
+
+### Time steps
+
+At 1 pA the pixel fires 1.5 ms (FF 85 C) to 134 ms (SS -40 C) after RST falls, which is too long for the 1 ns steps of the set-up. With longer steps, gear's step control let single steps of up to a microsecond cross the firing edge, and we saw three failures.
+
+- The AER's request flag latched on a Newton iterate while X was still at 0.15 V to 0.63 V. t_off then read 11 ns to 61 ns with maximum steps from 5 ns to 20 us, against 3.92 ns with 1 ns steps (TT, 10 nA).
+- The release flag set in the same step as the grant, and ROWACK never rose.
+- At FF 85 C and 1 pA the PC latch was left halfway (PC 0.55 V, VP 0.75 V) with steps of 100 us, and set without an acknowledge with steps of 10 us. With 1 ns steps at 10 nA, PC stayed below 26 mV while the pixel fired.
+
+The bench therefore runs each current twice.
+
+- The first run takes steps of up to 100 us at 1 pA and 100 ns at 10 nA. It stops once N is below 0.5 V and gives the time at which N fell through 0.6 V.
+- The second run repeats the first with a frame corner every hundredth of a step, from one and a half steps before that time to one and a half after. ngspice lands on each corner, so the firing edge is crossed in steps of 1 us or 1 ns at most.
+- The AER stays closed until the pixel has requested for 1 ms (1 pA) or 1 us (10 nA). Its frame then opens with a corner every nanosecond for 50 ns, which carries the handshake.
+
+ROWACK thus rises 1 ns after the frame opens, with X settled, and not 1 ns after ROWREQB falls as in the power-off bench. With the AER open from the fall of RST and 1 ns steps, X was at 1.49 V when ROWACK rose, and t_off read 3.91 ns at TT and 10 nA, 0.15 ns more than the bench.
+
+We reran the bench's `run.sp` of each corner with one change at a time. t_off moved by at most 1.4 ps.
+
+| Change | TT 27 C | SS -40 C | FF 85 C |
+|---|---|---|---|
+| 10 nA with steps of at most 1 ns | -1.4 ps | 0.0 ps | 0.0 ps |
+| 1 pA with steps of at most 10 us (TT, SS -40 C) or 100 ns (FF 85 C) | 0.0 ps | 0.0 ps | 0.0 ps |
+| four times as many corners around the firing | 0.0 ps | 0.0 ps | 0.0 ps |
+
+ROWREQB dips by about 10 mV when ROWACK falls with the bench's steps, and by 52 mV with 1 ns steps, both far from the 0.18 V that the check allows.
+
+### N clamp
+
+The kit's photodiode model stops ngspice ("Timestep too small") when its junction passes slowly through 0.1 V of forward bias, where its sidewall capacitance (php = 0.2 V) changes to its forward-bias form. A lone photodiode with 10 nA drawn from its cathode stopped there with steps of up to 100 ns and ran through with 1 us steps. X falling at power-off kicks N to about -0.1 V at FF 85 C, and 10 nA pulls it further, so runs at TT and FF 85 C stopped before the check.
+
+The bench clamps N at -50 mV through 500 ohm. The clamp carries no current while N is above -50 mV, which holds until X falls at power-off, and without it t_off at TT differed by less than 1 ps before the run stopped.
+
+### Handshake results
+
+The figures come from `signoff sim signoff/tfs_pixel.toml handshake --corner tt,ss_cold,ff_hot`.
+
+| Corner | Pixel fires at 1 pA | t_off_1pa_ns | t_off_10na_ns | t_off_ns | state_1pa, state_10na, state_ok |
+|---|---|---|---|---|---|
+| TT 27 C | 98.5 ms | 3.760 | 3.760 | 3.760 | 1, 1, 1 |
+| SS -40 C | 133.8 ms | 4.691 | 4.693 | 4.693 | 1, 1, 1 |
+| FF 85 C | 1.51 ms | 3.025 | 3.025 | 3.025 | 1, 1, 1 |
+
+| Corner | PC and VP 1 us after ROWACK falls, 1 pA | The same, 10 nA | Lowest ROWREQB after ROWACK falls |
+|---|---|---|---|
+| TT 27 C | 1.79999 V, 0.40 uV | 1.79999 V, 0.46 uV | 1.79 V |
+| SS -40 C | 1.79999 V, 0.48 uV | 1.79999 V, 0.58 uV | 1.79 V |
+| FF 85 C | 1.79999 V, 0.34 uV | 1.79999 V, 0.38 uV | 1.79 V |
+
+The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2.4 s at FF 85 C (`ngspice -b run.sp` in the run folders of that run, one thread), and the slowest up to 5.5 s, against the 3 s of the architecture. Most of it goes to the two runs at 1 pA, whose steps stay at 100 us until the pixel fires.
+
 ## Results
 
 | Figure | Value | Run |
@@ -92,9 +155,10 @@ The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy w
 | reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
 | wire_resistance | 0.324 ohm, on VDD | the same run, bench wiring |
 | PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.8 V and 0.58 uV at SS -40 C, 1.8 V and 0.41 uV at FF 85 C | `signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot` |
+| ack_to_gate_off | 3.760 ns at TT, 4.693 ns at SS -40 C, 3.025 ns at FF 85 C, state_ok 1 at each | `signoff sim signoff/tfs_pixel.toml handshake --corner tt,ss_cold,ff_hot` |
 | standby current, R/C extraction, in its standby state | 0.0704 pA at TT, 0.0161 pA at SS -40 C, 2.864 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
 
-The benches of the specification's rows are not built yet. Their rows stand in `signoff/pending`.
+The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 
 ## Row AER rule
 
