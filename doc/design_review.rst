@@ -19,17 +19,17 @@ First review
      - After power-off VP stalls at one body-biased PMOS threshold, M17 stays partly on and the pixel draws nA at FF 85 C.
      - high
      - M18 pulls VP to VSS once PC is high.
-     - ``make test`` (schematic against the device table, M18 VP PC VSS VSS). LVS of the layout in ``signoff run signoff/tfs_pixel.toml``. The schematic study "Standby prototype" (Latch set at SS -40 C) holds VP at 8 nV 1 us after ROWACK falls. Project row ``power_off_state`` (bench power_off) holds VP below 0.1 V 1 us after ROWACK falls on the R/C extraction at every corner, and the fault ``vp_pulldown_off`` (M18 gate on VSS) fails it. The standby bench, with the state checks of H3 in place of the samples at 1 ms and 10 ms, is open as ``tfs_pixel:spec:standby_ratio``.
+     - ``make test`` (schematic against the device table, M18 VP PC VSS VSS). LVS of the layout in ``signoff run signoff/tfs_pixel.toml``. The schematic study "Standby prototype" (Latch set at SS -40 C) holds VP at 8 nV 1 us after ROWACK falls. Project row ``power_off_state`` (bench power_off) holds VP below 0.1 V 1 us after ROWACK falls on the R/C extraction at every corner, and the fault ``vp_pulldown_off`` (M18 gate on VSS) fails it. The standby bench checks VP below 0.1 V after 1.1 ms of dark and again in its operating point, and two means of the held state's current, 0.5 ms to 1.5 ms and 9 ms to 10 ms after the operating point, agree within 0.21 % at every corner (``signoff run signoff/tfs_pixel.toml``, tfs_pixel design note, Standby bench). The fault ``short_power_gate`` (VP joined to VDD across M1) fails ``standby_ratio`` there with ratio 0.
    * - R2
      - The PC latch falls back when the column buffer restores COLREQB, and the pixel requests again.
      - high
      - M1 with M18 and M16 with M17 form a static latch.
-     - The same schematic study holds PC at 1.79999 V 1 us after ROWACK falls at SS -40 C, with ROWREQB still high. Project row ``power_off_state`` checks PC, VP and ROWREQB 1 us after ROWACK falls at every corner, and the fault ``vp_pulldown_off`` fails it, with the latch fallen back at TT and SS -40 C. The handshake bench with its 1 pA and 10 nA runs is open as ``tfs_pixel:spec:ack_to_gate_off``.
+     - The same schematic study holds PC at 1.79999 V 1 us after ROWACK falls at SS -40 C, with ROWREQB still high. Project row ``power_off_state`` checks PC, VP and ROWREQB 1 us after ROWACK falls at every corner, and the fault ``vp_pulldown_off`` fails it, with the latch fallen back at TT and SS -40 C. The handshake bench checks the same 1 us after ROWACK falls at 1 pA and at 10 nA, and prints t_off_ns as 1000 when a check fails. In ``signoff run signoff/tfs_pixel.toml`` PC is at 1.79999 V and VP under 0.6 uV at every corner and both currents, and row ``ack_to_gate_off`` reads 3.76 ns at TT, 4.69 ns at SS -40 C and 3.03 ns at FF 85 C.
    * - R3
      - The self-reset reference can stick with N near 0.1 V and 25 uA flowing, and the ratio still passes.
      - high
      - The reference's latch disables the feedback and pulls X low. The standby bench checks the state of both pixels.
-     - The schematic study "Standby prototype" checks the state of its reference at every corner. tfs_pixel_gen1 and the standby bench are open under ``tfs_pixel:*`` and ``tfs_pixel:spec:standby_ratio``.
+     - tfs_pixel_gen1 has M4B in the feedback path and M12 on X, both gated by its latch (``make test`` against its device table, LVS in ``signoff run signoff/tfs_pixel.toml``). The standby bench checks S, N and X of the reference at the end of the transient and in the operating point, and prints ratio 0 when either pixel is out of its state. state_ok is 1 at every corner and in all 40 mismatch samples of the same run.
    * - R4
      - An event PMOS shrunk to a tenth cannot fail spike_spread or spike_monotonic.
      - high
@@ -44,7 +44,7 @@ First review
      - A missing handshake voids the run instead of failing the row.
      - medium
      - Raw crossings go in may_fail, and the decks print a failing value.
-     - The power-off bench lists its crossings in may_fail and keeps failing values when they are missing, which its state check reads as a failure (``make test``, the state check tests). Open with the handshake and sweep benches (``tfs_pixel:spec:ack_to_gate_off``, ``tfs_pixel:spec:spike_monotonic``).
+     - The power-off bench lists its crossings in may_fail and keeps failing values when they are missing, which its state check reads as a failure (``make test``, the state check tests). The handshake and standby benches preset every raw crossing and list it in may_fail. The fault ``open_rowreq_handshake`` (ROWREQB cut between M11 and the pin) makes the handshake bench print t_off_ns = 1000, and ``ack_to_gate_off`` fails in ``signoff run signoff/tfs_pixel.toml``. The sweep bench is open as ``tfs_pixel:spec:spike_monotonic``.
    * - R7
      - The transfer cross-check without dark current misses by 30 times at FF 85 C and 1 pA.
      - medium
@@ -54,7 +54,7 @@ First review
      - At SS -40 C both pixels leak the same through PMOS GIDL, and the ratio is 1.
      - high
      - Stacked power gate, M15 and M17, and an n-well at VP for M2 and M6.
-     - ``make test`` (stacks and bodies against the device table). LVS of the layout, where M2 and M6 extract with their body on VP. The schematic study "Standby prototype" (Results) gives ratios of 6.18 at TT, 12.3 at SS -40 C and 15.9 at FF 85 C with the sizes of S2. The standby bench is open as ``tfs_pixel:spec:standby_ratio``.
+     - ``make test`` (stacks and bodies against the device table). LVS of the layout, where M2 and M6 extract with their body on VP. The schematic study "Standby prototype" (Results) gives ratios of 6.18 at TT, 12.3 at SS -40 C and 15.9 at FF 85 C with the sizes of S2. The standby bench on both R/C extractions gives 6.42 at TT, 11.4 at SS -40 C and 22.4 at FF 85 C, and 5.76 in the worst of 40 mismatch samples at TT (``signoff run signoff/tfs_pixel.toml``). At SS -40 C GIDL carries 96 % of tfs_pixel's current in M1A, and 91 % of the reference's in M6 with 8.7 % in M21A (study "Standby contributors").
 
 Second review
 -------------
@@ -79,7 +79,7 @@ Each case was run as the shortest schematic simulation that could show it.
      - A short event PMOS in the reference leaks 0.3 nA at TT and flatters the standby ratio. Held: with M6 at 1/1 in both pixels and the plan's 0.84/0.5 power gate, the study "Standby prototype" gives a ratio of 1.75 at TT and 1.41 at SS -40 C.
      - high
      - M6 at 1/1 and M7 at 0.42/1 in both pixels, power gate at 0.6/3.5, M15 and M17 stacks at 0.42/3. The same study then gives 6.18, 12.3 and 15.9, and 5.54 to 6.75 over 40 mismatch samples at TT. tfs_pixel is laid out with these sizes.
-     - Project row ``reference_standby`` in ``signoff/tfs_pixel.toml`` (the reference's standby current at most 100 pA), open as ``tfs_pixel:spec:reference_standby`` until tfs_pixel_gen1 and the standby bench exist.
+     - Project row ``reference_standby`` in ``signoff/tfs_pixel.toml`` (the reference's standby current at most 100 pA) reads 0.452 pA at TT, 0.184 pA at SS -40 C and 64.2 pA at FF 85 C in ``signoff run signoff/tfs_pixel.toml``. tfs_pixel_gen1 keeps the sizes of tfs_pixel for every shared device (``make test``).
 
 Later findings
 --------------
@@ -107,5 +107,5 @@ Later findings
      - Two standby samples a decade apart cannot agree at SS -40 C in a correct pixel.
      - medium
      - The standby figure is a DC operating point in the state that the handshake transient reached, with the state checked in both (tfs_pixel design note, Standby figure).
-     - The study "Standby prototype" (Extracted tfs_pixel) gives the R/C-extracted standby current as an operating point with nodesets of the standby state, 0.0704 pA at TT, 0.0161 pA at SS -40 C and 2.864 pA at FF 85 C, with shifts of 2.1 % or less at ten times lower tolerances. The standby bench is open as ``tfs_pixel:spec:standby_ratio``.
+     - The standby bench takes its figures from an operating point in the state that its transient reached, checked in both, and prints the transient's late current beside them. At SS -40 C that late current is 3.5 times the operating point for tfs_pixel (``signoff run signoff/tfs_pixel.toml``). Project row ``standby_tolerance`` holds the shift at ten times lower gmin and abstol under 5 %, and it reads 1.4 % or less at every corner. In one of 40 mismatch samples that check run leaves the standby state (tfs_pixel design note, Standby results).
 

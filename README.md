@@ -1,6 +1,6 @@
 # aralia-layout
 
-aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`.
+aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`, signed off beside its self-reset reference `tfs_pixel_gen1`.
 
 ## Required tools
 
@@ -34,9 +34,9 @@ make test       # the test suite
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
-| `benches/` | ngspice decks that signoff runs on the extracted cells |
+| `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
-| `studies/` | schematic studies behind the sizes |
+| `studies/` | studies behind the sizes, the set-up and the standby figures |
 
 The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -48,7 +48,7 @@ The probe labels of N, VP, X and PC first sat over the middle of their tracks. M
 
 ## Simulation set-up
 
-Every transient bench of the pixel uses this set-up, from the study "Power-off transient". The handshake bench departs from it in its time steps and clamps N (see Handshake bench).
+Every transient bench of the pixel uses this set-up, from the study "Power-off transient". The handshake bench departs from it in its time steps and clamps N (see Handshake bench), and the standby bench in its time steps after the handshake (see Standby bench).
 
 | Item | Setting | Why |
 |---|---|---|
@@ -63,14 +63,7 @@ A bench never relies on a run that stops. signoff counts a stopped run as a fail
 
 ### Standby figure
 
-The standby bench, not built yet, measures the supply current as a DC operating point in the state that the handshake transient reached, not from the transient's late current (design review, H3).
-
-- The transient runs through reset, the flash and the handshake into dark, and the bench checks the state of both pixels at its end.
-- The operating point takes its nodesets from the transient's end values of the latch, well and stack nodes, and the bench checks the same state again in the operating point.
-- The supply currents of the operating point are the figures. The transient's current over its last 100 us is printed beside them and gates nothing.
-- The operating point is repeated with gmin and abstol ten times lower, and the figures must move by less than 5 %.
-
-The extracted decks of the study "Standby prototype" use the operating point with nodesets of the standby state, which is the same state.
+The standby figure is a DC operating point in the state that the handshake transient reached, not the transient's late current (design review, H3). The standby bench below does this.
 
 ## Power-off bench
 
@@ -146,6 +139,59 @@ The figures come from `signoff sim signoff/tfs_pixel.toml handshake --corner tt,
 
 The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2.4 s at FF 85 C (`ngspice -b run.sp` in the run folders of that run, one thread), and the slowest up to 5.5 s, against the 3 s of the architecture. Most of it goes to the two runs at 1 pA, whose steps stay at 100 us until the pixel fires.
 
+## Standby bench
+
+`benches/standby.sp` measures the rows standby_ratio, standby_ratio_mismatch, standby_current and reference_standby. tfs_pixel and the self-reset reference tfs_pixel_gen1 (tfs_pixel_gen1 design note) sit in one deck, each on its own 1.8 V supply and in its own row and column, with the `row_aer` and `column_buffer` of `benches/aer.cir`. The bus pull-ups hang on a third supply, so each figure is the current of one pixel's VDD pin (design review, R8).
+
+### Normal operation
+
+- Both pixels start in the standby state that the last frame left. RST is high from 100 ns to 1.1 us.
+- From the fall of RST a 100 nA flash fires each pixel until its row request is latched. Its AER acknowledges, the column buffer restores COLREQB, and ROWACK falls about 1.5 us after RST falls.
+- The transient runs on into 1.1 ms of dark. At its end the bench checks that tfs_pixel has PC above 0.9 VDD and VP below 0.1 V, that tfs_pixel_gen1 has S above 0.9 VDD, N above 0.95 VDD and X below 0.1 V, and that both ROWACK are low with ROWREQB and COLREQB above 0.9 VDD.
+- A DC operating point then starts from the nodesets of the same state, and the bench checks the state again. Its supply currents are the figures i_gen2_pa and i_gen1_pa.
+- A 10 ms transient starts from that operating point with the stimulus frozen in standby. The mean current over 0.5 ms to 1.5 ms and over 9 ms to 10 ms must agree within 5 % for each pixel (design review, R1). Single points of the transient carry a floor of about 1 fA at SS -40 C, 6 % of tfs_pixel's current, so the samples are means over 1 ms.
+- The operating point is repeated with gmin and abstol at 1e-17. The larger relative shift of the two currents is the figure tolerance_shift, and it is 1 or more when that point leaves the standby state. The project row standby_tolerance holds it under 0.05.
+- ratio is i_gen1_pa over i_gen2_pa, and 0 when the handshake of either pixel did not complete or any state check or hold sample failed (state_ok = 0).
+
+The transient's mean current over its last 100 us is printed as tran_gen2_pa and tran_gen1_pa and gates nothing. At SS -40 C it reads 3.5 times the operating point for tfs_pixel (design review, H3).
+
+### Time steps
+
+Gear stepped across the 100 nA flash in a few long steps, the 200 ns hold of the AER settled inside one step, and ROWACK never rose. A pulse source with corners every 5 ns from 1 us to 5 us holds the steps short through the flash and the handshake. After 5 us the steps may grow to 10 us. With corners every 1 ns from 1 us to 4 us the first transient took 21 s at TT, and with corners every 5 ns it takes about 8 s.
+
+### Standby results
+
+From `signoff run signoff/tfs_pixel.toml`, bench standby. Currents in pA.
+
+| Corner | i_gen2_pa | i_gen1_pa | ratio | state_ok | tolerance_shift | Hold shift, gen2 and gen1 | tran_gen2_pa, tran_gen1_pa |
+|---|---|---|---|---|---|---|---|
+| TT 27 C | 0.0704 | 0.452 | 6.42 | 1 | 0.0095 | 0.03 %, 0.02 % | 0.078, 0.541 |
+| SS -40 C | 0.0161 | 0.184 | 11.4 | 1 | 0.0138 | 0.21 %, 0.04 % | 0.056, 0.207 |
+| FF 85 C | 2.863 | 64.16 | 22.4 | 1 | 0.00004 | 0.003 %, 0.0002 % | 2.864, 64.16 |
+
+The TT run at ten times lower gmin and abstol reads 0.0697 pA and 0.451 pA, a shift of 0.95 % and 0.21 %. The tfs_pixel datasheet is not written yet, so the figure is recorded here.
+
+Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 5.76 (sample 3) to 7.15 (sample 22), with a mean of 6.48. i_gen2_pa runs from 0.0634 to 0.0757 and i_gen1_pa from 0.431 to 0.475.
+
+In sample 17 the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state (4.7 pA and 9.3 pA), so tolerance_shift reads 69. The sample's figures at 1e-16 are in their state, and the row standby_tolerance is judged at the three corners only. The fallback also adds about 13 s to that sample's run.
+
+### Where the current flows
+
+The study "Standby contributors" traces both currents device by device on the same R/C extractions, as an operating point in the same state with a sense source in every terminal on VDD or VSS. Its totals agree with the bench within 2.1 %.
+
+| Corner | tfs_pixel | tfs_pixel_gen1 |
+|---|---|---|
+| TT 27 C | subthreshold current of the M15 and M17 stacks, fed from VDD through M16 (63 %), GIDL of M1A (34 %) | photodiode dark current through M19 (47 %), GIDL of M6 (32 %), M21A and the latch stacks about 5 % each |
+| SS -40 C | GIDL of M1A (96 %) | GIDL of M6 (91 %), GIDL of M21A (8.7 %) |
+| FF 85 C | the M15 and M17 stacks, subthreshold (63 %) and junction (25 %), M1A mostly junction (12 %) | photodiode dark current (91 %) |
+
+At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 0.168 / 0.0158 = 11.6, against 11.4 at the pins. M1A is the power-gate device with its drain at VP, and M21A is the same device at the same bias in the reference.
+
+### Hazards
+
+- M6 at 1/1 sits where four pfet_01v8 model bins meet. Its GIDL at SS -40 C reads 0.158 pA to 0.196 pA, depending on the bin ngspice takes, which depends only on how W and L are written. The extracted netlist takes 0.168 pA. Over that span the SS ratio would run from about 10.6 to 12.9. A size inside one bin would make the figure independent of number formatting, but M6 also sets the inverter threshold, which is settled with the spike_time nominal.
+- The schematic study "Standby prototype" gave its photodiode `pj=40`, which the kit's diode does not take, so its perimeter stayed at 1 um. The drawn diode has its 40 um, and its dark current at FF 85 C is 58.2 pA, not the 42.6 pA of that study.
+
 ## Results
 
 | Figure | Value | Run |
@@ -155,8 +201,12 @@ The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2
 | reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
 | wire_resistance | 0.324 ohm, on VDD | the same run, bench wiring |
 | PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.8 V and 0.58 uV at SS -40 C, 1.8 V and 0.41 uV at FF 85 C | `signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot` |
-| ack_to_gate_off | 3.760 ns at TT, 4.693 ns at SS -40 C, 3.025 ns at FF 85 C, state_ok 1 at each | `signoff sim signoff/tfs_pixel.toml handshake --corner tt,ss_cold,ff_hot` |
-| standby current, R/C extraction, in its standby state | 0.0704 pA at TT, 0.0161 pA at SS -40 C, 2.864 pA at FF 85 C | `make extracted` in the study "Standby prototype" |
+| ack_to_gate_off | 3.760 ns at TT, 4.693 ns at SS -40 C, 3.025 ns at FF 85 C, state_ok 1 at each | `signoff run signoff/tfs_pixel.toml`, bench handshake |
+| standby_ratio | 6.42 at TT, 11.4 at SS -40 C, 22.4 at FF 85 C | the same run, bench standby |
+| standby_ratio_mismatch | 5.76 to 7.15 over 40 samples at TT | the same run |
+| standby_current (stretch), reference_standby | 0.0704, 0.0161 and 2.863 pA for tfs_pixel, 0.452, 0.184 and 64.16 pA for tfs_pixel_gen1 | the same run |
+| standby_tolerance | 0.0138 at SS -40 C, the largest | the same run |
+| faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
 
 The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 
