@@ -44,12 +44,7 @@ Xaer frame rowreqb colreqb rowack rowackb request periphery row_aer
 .include $ROOT/benches/aer.cir
 
 .control
-* FIGURES
-* Failing values stand until a run replaces them.
-let t_off_1pa_ns = 1000
-let t_off_10na_ns = 1000
-let state_1pa = 0
-let state_10na = 0
+* The deck prints raw readings. python -m aralia.state handshake checks them and prints the figures.
 let opening = 0
 
 foreach current 1p 10n
@@ -131,24 +126,8 @@ foreach current 1p 10n
     meas tran rowreqb_min_{$current}a_v min v(rowreqb) from=released to=t_check
   end
 
-  if (interval gt 0) and (acknowledged gt 0)
-    let t_off_{$current}a_ns = interval * 1e9
-  end
-  let requested = rowreqb_open_{$current}a_v lt half
-  let held = (pc_after_{$current}a_v gt gate_off) and (vp_after_{$current}a_v lt 0.1) and (rowreqb_min_{$current}a_v gt gate_off)
-  if requested and held and (interval gt 0) and (released gt acknowledged) and (acknowledged gt 0)
-    let state_{$current}a = 1
-  end
+  print supply_v rowreqb_open_{$current}a_v t_acknowledge_{$current}a t_release_{$current}a t_gate_off_{$current}a
+  print pc_after_{$current}a_v vp_after_{$current}a_v rowreqb_min_{$current}a_v
 end
-
-let state_ok = state_1pa and state_10na
-let t_off_ns = 1000
-if state_ok
-  let t_off_ns = t_off_1pa_ns
-  if t_off_10na_ns gt t_off_ns
-    let t_off_ns = t_off_10na_ns
-  end
-end
-print t_off_1pa_ns t_off_10na_ns state_1pa state_10na t_off_ns state_ok
 .endc
 .end

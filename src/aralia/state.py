@@ -63,8 +63,119 @@ def power_off_failures(r: dict[str, float]) -> list[str]:
     return [what for what, ok in held.items() if not ok]
 
 
+def flag(failures: list[str]) -> int:
+    return 0 if failures else 1
+
+
+def power_off_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    reset, state = reset_failures(r), power_off_failures(r)
+    return ({"reset_ok": flag(reset), "state_ok": flag(state)},
+            [f"reset_ok fails: {what}" for what in reset] + [f"state_ok fails: {what}" for what in state])
+
+
+# STANDBY
+# Both pixels are checked at the end of the dark, in the operating point and in the operating point at
+# ten times lower gmin and abstol.
+
+STANDBY_WHEN = {"tran": "at the end of the dark", "op": "in the operating point",
+                "low": "in the operating point at lower tolerances"}
+STANDBY_NODES = ["gen2_pc_v", "gen2_vp_v", "gen1_s_v", "gen1_n_v", "gen1_x_v"] + [
+    f"{pixel}_{bus}_v" for pixel in ("gen2", "gen1") for bus in ("rowack", "rowreqb", "colreqb")]
+PIXELS = {"gen2": "tfs_pixel", "gen1": "tfs_pixel_gen1"}
+STANDBY_READINGS = (["supply_v", "gen2_acknowledge", "gen2_release", "gen1_acknowledge", "gen1_release",
+                     "op_gen2_pa", "op_gen1_pa", "low_gen2_pa", "low_gen1_pa"]
+                    + [f"hold_{pixel}_{sample}_pa" for pixel in PIXELS for sample in ("early", "late")]
+                    + [f"{when}_{node}" for when in STANDBY_WHEN for node in STANDBY_NODES])
+HOLD_LIMIT = 0.05
+
+
+def standby_state_failures(r: dict[str, float], when: str) -> list[str]:
+    vdd = r["supply_v"]
+    held = {
+        "tfs_pixel PC above 0.9 VDD": r[f"{when}_gen2_pc_v"] > 0.9 * vdd,
+        "tfs_pixel VP below 0.1 V": r[f"{when}_gen2_vp_v"] < 0.1,
+        "tfs_pixel_gen1 S above 0.9 VDD": r[f"{when}_gen1_s_v"] > 0.9 * vdd,
+        "tfs_pixel_gen1 N above 0.95 VDD": r[f"{when}_gen1_n_v"] > 0.95 * vdd,
+        "tfs_pixel_gen1 X below 0.1 V": r[f"{when}_gen1_x_v"] < 0.1,
+    }
+    for pixel, cell in PIXELS.items():
+        held[f"ROWACK of {cell} below 0.1 V"] = r[f"{when}_{pixel}_rowack_v"] < 0.1
+        held[f"ROWREQB of {cell} above 0.9 VDD"] = r[f"{when}_{pixel}_rowreqb_v"] > 0.9 * vdd
+        held[f"COLREQB of {cell} above 0.9 VDD"] = r[f"{when}_{pixel}_colreqb_v"] > 0.9 * vdd
+    return [f"{what} {STANDBY_WHEN[when]}" for what, ok in held.items() if not ok]
+
+
+def hold_shift(early: float, late: float) -> float:
+    return abs(late / early - 1) if early > 0 else math.inf
+
+
+def standby_failures(r: dict[str, float]) -> list[str]:
+    failures = []
+    for pixel, cell in PIXELS.items():
+        if not 0 < r[f"{pixel}_acknowledge"] < r[f"{pixel}_release"]:
+            failures.append(f"ROWACK of {cell} rose and fell")
+    failures += standby_state_failures(r, "tran") + standby_state_failures(r, "op")
+    for pixel, cell in PIXELS.items():
+        if not r[f"op_{pixel}_pa"] > 0:
+            failures.append(f"{cell} draws current in the operating point")
+        if not hold_shift(r[f"hold_{pixel}_early_pa"], r[f"hold_{pixel}_late_pa"]) < HOLD_LIMIT:
+            failures.append(f"{cell} current at 1 ms and 10 ms of hold within 5 %")
+    return failures
+
+
+def standby_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    failures = standby_failures(r)
+    gen2, gen1 = r["op_gen2_pa"], r["op_gen1_pa"]
+    shifts = [abs(r[f"low_{pixel}_pa"] / r[f"op_{pixel}_pa"] - 1) if r[f"op_{pixel}_pa"] > 0 else 1.0
+              for pixel in PIXELS]
+    low = standby_state_failures(r, "low")
+    figures = {"i_gen2_pa": gen2, "i_gen1_pa": gen1, "state_ok": flag(failures),
+               "ratio": 0 if failures else gen1 / gen2, "tolerance_shift": max(shifts) + (1 if low else 0)}
+    return figures, [f"state_ok fails: {what}" for what in failures] + [f"tolerance_shift: {what}" for what in low]
+
+
+# HANDSHAKE
+# t_off is printed as the window length when a crossing is missing or a check fails (design review, R6).
+
+CURRENTS = ("1pa", "10na")
+HANDSHAKE_READINGS = ["supply_v"] + [name.format(current) for current in CURRENTS for name in (
+    "rowreqb_open_{}_v", "t_acknowledge_{}", "t_release_{}", "t_gate_off_{}", "pc_after_{}_v", "vp_after_{}_v",
+    "rowreqb_min_{}_v")]
+T_OFF_FAILING_NS = 1000
+
+
+def handshake_failures(r: dict[str, float], current: str) -> list[str]:
+    vdd = r["supply_v"]
+    held = {
+        "ROWREQB low as the AER opens": r[f"rowreqb_open_{current}_v"] < vdd / 2,
+        "ROWACK rose and fell": 0 < r[f"t_acknowledge_{current}"] < r[f"t_release_{current}"],
+        "PC crossed 0.9 VDD after ROWACK rose": r[f"t_gate_off_{current}"] > 0,
+        "PC above 0.9 VDD 1 us after ROWACK falls": r[f"pc_after_{current}_v"] > 0.9 * vdd,
+        "VP below 0.1 V 1 us after ROWACK falls": r[f"vp_after_{current}_v"] < 0.1,
+        "no second row request after ROWACK falls": r[f"rowreqb_min_{current}_v"] > 0.9 * vdd,
+    }
+    return [f"{what} at {current}" for what, ok in held.items() if not ok]
+
+
+def handshake_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    figures: dict[str, float] = {}
+    failures: list[str] = []
+    for current in CURRENTS:
+        missed = handshake_failures(r, current)
+        interval = r[f"t_gate_off_{current}"]
+        figures[f"t_off_{current}_ns"] = interval * 1e9 if interval > 0 else T_OFF_FAILING_NS
+        figures[f"state_{current}"] = flag(missed)
+        failures += missed
+    worst = max(figures[f"t_off_{current}_ns"] for current in CURRENTS)
+    figures["t_off_ns"] = T_OFF_FAILING_NS if failures else worst
+    figures["state_ok"] = flag(failures)
+    return figures, [f"state_ok fails: {what}" for what in failures]
+
+
 BENCHES = {
-    "power_off": [("reset_ok", RESET_READINGS, reset_failures), ("state_ok", POWER_OFF_READINGS, power_off_failures)],
+    "power_off": (RESET_READINGS + POWER_OFF_READINGS[1:], power_off_figures),
+    "standby": (STANDBY_READINGS, standby_figures),
+    "handshake": (HANDSHAKE_READINGS, handshake_figures),
 }
 
 
@@ -80,16 +191,16 @@ def main(argv: list[str] | None = None) -> int:
     else:
         print("aralia.state: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    names, compute = BENCHES[argv[0]]
     try:
-        text = log.read_text()
-        results = [(figure, check(readings(text, names))) for figure, names, check in BENCHES[argv[0]]]
+        figures, failures = compute(readings(log.read_text(), names))
     except (OSError, ReadingError) as error:
         print(f"aralia.state: {log}: {error}", file=sys.stderr)
         return 2
-    for figure, failures in results:
-        for what in failures:
-            print(f"aralia.state: {figure} fails: {what}", file=sys.stderr)
-        print(f"{figure} = {0 if failures else 1}")
+    for what in failures:
+        print(f"aralia.state: {what}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
     return 0
 
 

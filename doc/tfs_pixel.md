@@ -87,7 +87,7 @@ The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy w
 | t_off_ns | the larger of the two t_off, or 1000 when a crossing is missing or a check fails |
 | state_ok | 1 when both currents pass every check |
 
-Each raw crossing is preset to a failing value and stands in the bench's may_fail (design review, R6). In a copy of the TT run folder with ROWREQB cut from the drain of M11 in `cells.spice`, `ngspice -b run.sp` printed t_off_ns = 1000 and state_ok = 0, and signoff's log check found no error.
+The deck prints the raw crossings and levels of each run, and `python -m aralia.state handshake` reads its log, makes the checks and prints the figures. Each raw crossing is preset to a failing value and stands in the bench's may_fail (design review, R6). The fault `open_rowreq_handshake` leaves out the via between M11's row request and the ROWREQB track. In `signoff run signoff/tfs_pixel.toml` the bench then runs through and prints t_off_ns = 1000 at every corner, which fails ack_to_gate_off.
 
 ### Time steps
 
@@ -144,6 +144,8 @@ The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2
 `benches/standby.sp` measures the rows standby_ratio, standby_ratio_mismatch, standby_current and reference_standby. tfs_pixel and the self-reset reference tfs_pixel_gen1 (tfs_pixel_gen1 design note) sit in one deck, each on its own 1.8 V supply and in its own row and column, with the `row_aer` and `column_buffer` of `benches/aer.cir`. The bus pull-ups hang on a third supply, so each figure is the current of one pixel's VDD pin (design review, R8).
 
 ### Normal operation
+
+The deck prints raw readings, and `python -m aralia.state standby` reads its log, makes every check below and prints the figures.
 
 - Both pixels start in the standby state that the last frame left. RST is high from 100 ns to 1.1 us.
 - From the fall of RST a 100 nA flash fires each pixel until its row request is latched. Its AER acknowledges, the column buffer restores COLREQB, and ROWACK falls about 1.5 us after RST falls.
