@@ -12,7 +12,7 @@ Xgen1 vdd_gen1 0 rst rstb rowack_gen1 rowackb_gen1 rowreqb_gen1 colreqb_gen1 tfs
 
 * STANDBY STATE
 * The previous frame left both pixels fired and powered off. The operating points after the
-* transient start from the same nodesets, and the deck checks that they land where the transient ended.
+* transient start from the same nodesets, and the state check reads the same state in both.
 .nodeset v(xgen2.pc)={vdd} v(xgen2.vp)=0 v(xgen2.n)=0 v(xgen2.x)=0
 .nodeset v(xgen1.s)={vdd} v(xgen1.sb)=0 v(xgen1.n)={vdd} v(xgen1.x)=0
 .nodeset v(request_gen2)=0 v(xaer_gen2.release)=0 v(xcolumn_gen2.seen)=0

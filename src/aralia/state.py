@@ -79,9 +79,9 @@ def power_off_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]
 
 STANDBY_WHEN = {"tran": "at the end of the dark", "op": "in the operating point",
                 "low": "in the operating point at lower tolerances"}
-STANDBY_NODES = ["gen2_pc_v", "gen2_vp_v", "gen1_s_v", "gen1_n_v", "gen1_x_v"] + [
-    f"{pixel}_{bus}_v" for pixel in ("gen2", "gen1") for bus in ("rowack", "rowreqb", "colreqb")]
 PIXELS = {"gen2": "tfs_pixel", "gen1": "tfs_pixel_gen1"}
+STANDBY_NODES = ["gen2_pc_v", "gen2_vp_v", "gen1_s_v", "gen1_n_v", "gen1_x_v"] + [
+    f"{pixel}_{bus}_v" for pixel in PIXELS for bus in ("rowack", "rowreqb", "colreqb")]
 STANDBY_READINGS = (["supply_v", "gen2_acknowledge", "gen2_release", "gen1_acknowledge", "gen1_release",
                      "op_gen2_pa", "op_gen1_pa", "low_gen2_pa", "low_gen1_pa"]
                     + [f"hold_{pixel}_{sample}_pa" for pixel in PIXELS for sample in ("early", "late")]
@@ -119,7 +119,7 @@ def standby_failures(r: dict[str, float]) -> list[str]:
         if not r[f"op_{pixel}_pa"] > 0:
             failures.append(f"{cell} draws current in the operating point")
         if not hold_shift(r[f"hold_{pixel}_early_pa"], r[f"hold_{pixel}_late_pa"]) < HOLD_LIMIT:
-            failures.append(f"{cell} current at 1 ms and 10 ms of hold within 5 %")
+            failures.append(f"{cell} current of the hold samples within 5 %")
     return failures
 
 
