@@ -19,7 +19,7 @@ tfs_pixel_gen1 has the same photodiode, event generator and request devices. Its
 
 The reference uses the same long channels and stacks as gen2 wherever a device of the same role leaks. M4B gets the keeper length.
 
-The photodiode is the kit's diode_pw2nd_05v5 with `area=100 pj=40`. Under the kit's `scale=1e-6` these are um2 and um. At 1.8 V it gives 0.199 pA at TT and 42.6 pA at FF 85 C, which matches the hazard table.
+The photodiode is the kit's diode_pw2nd_05v5 with `area=100 pj=40`. Under the kit's `scale=1e-6` these are um2 and um. At 1.8 V it gives 0.199 pA at TT and 42.6 pA at FF 85 C, which matches the hazard table. The kit's diode takes its perimeter as `perim`, not `pj`, so this diode kept a perimeter of 1 um. With the drawn 40 um it gives 58.2 pA at FF 85 C (study "Standby contributors", Results), so the FF 85 C figures of gen1 below are low by about 15 pA.
 
 Every device has 0.29 um long drain and source diffusions. At zero area BSIM4 sets a fixed 10 fA saturation current on every junction, which dominated the SS -40 C figures until we gave the diffusions an area.
 
