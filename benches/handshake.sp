@@ -45,7 +45,6 @@ Xaer frame rowreqb colreqb rowack rowackb request periphery row_aer
 
 .control
 * The deck prints raw readings. python -m aralia.state handshake checks them and prints the figures.
-let opening = 0
 
 foreach current 1p 10n
   alter @iphoto[pwl] = [ 0 0 1.1u 0 1.101u $current ]
@@ -113,7 +112,6 @@ foreach current 1p 10n
   meas tran t_gate_off_{$current}a trig v(rowack) val=$&half rise=1 targ v(xdut.pc) val=$&gate_off rise=1
   let acknowledged = t_acknowledge_{$current}a
   let released = t_release_{$current}a
-  let interval = t_gate_off_{$current}a
 
   * STATE 1 US AFTER ROWACK FALLS
   let pc_after_{$current}a_v = 0

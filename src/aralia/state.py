@@ -173,7 +173,7 @@ def handshake_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]
 
 
 BENCHES = {
-    "power_off": (RESET_READINGS + POWER_OFF_READINGS[1:], power_off_figures),
+    "power_off": (list(dict.fromkeys(RESET_READINGS + POWER_OFF_READINGS)), power_off_figures),
     "standby": (STANDBY_READINGS, standby_figures),
     "handshake": (HANDSHAKE_READINGS, handshake_figures),
 }
