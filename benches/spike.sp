@@ -55,6 +55,8 @@ Xaer frame rowreqb colreqb rowack rowackb request periphery row_aer
 * The deck prints raw readings. python -m aralia.spike spike checks them and prints the figure.
 let half = supply / 2
 set half = $&half
+let supply_v = supply
+print supply_v
 
 * THRESHOLD
 * N is swept in 20 mV steps with the pixel integrating, for the time at which N crosses the event
@@ -115,6 +117,8 @@ foreach current 100p
   * one step while X rose at FF 85 C.
   * When the solver lands the firing in the standby state, PC rises before ROWACK, and the run is
   * repeated with the fine corners shifted by a third of their spacing, at most twice.
+  let window_{$current}a = $window
+  print window_{$current}a
   let t_opening_{$current}a = -1
   let t_reset_end_{$current}a = -1
   let t_spike_{$current}a = -1

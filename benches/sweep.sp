@@ -55,13 +55,16 @@ Xaer frame rowreqb colreqb rowack rowackb request periphery row_aer
 * The deck prints raw readings. python -m aralia.spike sweep checks them and prints the figures.
 let half = supply / 2
 set half = $&half
+set supply = $&supply
+let supply_v = supply
+print supply_v
 
 * EVENT INVERTER
-* N is swept with the pixel integrating, first in 10 mV steps and then in 0.1 mV steps from 5 mV
-* below the crossing to 15 mV above. The threshold is N where X crosses VDD/2. Raising VDD by 10 mV raises the
-* source and body of M6 together, which lowers its threshold voltage by as much, and raising VSS
-* does the same for M7. Values that later analyses need are kept in shell variables, because a
-* vector lives only in the plot that made it.
+* N is swept with the pixel integrating, first in 20 mV steps and then in 0.2 mV steps from 5 mV
+* below the crossing to 15 mV above. The threshold is N where X crosses VDD/2. Raising VDD by
+* 10 mV raises the source and body of M6 together, which lowers its threshold voltage by as much,
+* and raising VSS does the same for M7. Values that later analyses need are kept in shell
+* variables, because a vector lives only in the plot that made it.
 alter vforce = 1
 dc vtarget 0.3 1.3 20m
 let v_coarse = -1
@@ -75,13 +78,18 @@ let v_trip = -1
 meas dc v_trip find v(xdut.n) when v(xdut.x)=$&half fall=1
 set trip = $&v_trip
 print v_trip
-alter vdd = 1.81
+let shift_v = 0.01
+let raised = supply + shift_v
+set raised = $&raised
+set shift = $&shift_v
+print shift_v
+alter vdd = $raised
 dc vtarget $low $high 0.2m
 let v_trip_vdd = -1
 meas dc v_trip_vdd find v(xdut.n) when v(xdut.x)=$&half fall=1
 print v_trip_vdd
-alter vdd = 1.8
-alter vss = 0.01
+alter vdd = $supply
+alter vss = $shift
 dc vtarget $low $high 0.2m
 let v_trip_vss = -1
 meas dc v_trip_vss find v(xdut.n) when v(xdut.x)=$&half fall=1
@@ -152,6 +160,8 @@ foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
   * one step while X rose at FF 85 C.
   * When the solver lands the firing in the standby state, PC rises before ROWACK, and the run is
   * repeated with the fine corners shifted by a third of their spacing, at most twice.
+  let window_{$current}a = $window
+  print window_{$current}a
   let t_opening_{$current}a = -1
   let t_reset_end_{$current}a = -1
   let t_spike_{$current}a = -1

@@ -179,26 +179,27 @@ BENCHES = {
 }
 
 
-def main(argv: list[str] | None = None) -> int:
+def main(argv: list[str] | None = None, benches: dict | None = None, program: str = "aralia.state") -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print(f"usage: python -m aralia.state {{{','.join(BENCHES)}}} [LOG]", file=sys.stderr)
+    benches = BENCHES if benches is None else benches
+    if len(argv) not in (1, 2) or argv[0] not in benches:
+        print(f"usage: python -m {program} {{{','.join(benches)}}} [LOG]", file=sys.stderr)
         return 2
     if len(argv) == 2:
         log = Path(argv[1])
     elif "SIGNOFF_DIR" in os.environ:
         log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
-        print("aralia.state: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    names, compute = BENCHES[argv[0]]
+    names, compute = benches[argv[0]]
     try:
         figures, failures = compute(readings(log.read_text(), names))
     except (OSError, ReadingError) as error:
-        print(f"aralia.state: {log}: {error}", file=sys.stderr)
+        print(f"{program}: {log}: {error}", file=sys.stderr)
         return 2
     for what in failures:
-        print(f"aralia.state: {what}", file=sys.stderr)
+        print(f"{program}: {what}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     return 0

@@ -1,0 +1,157 @@
+import sys
+
+from aralia.state import flag, main as state_main
+
+# SPIKE TIMES
+# A point counts only when ROWREQB fell after RST and before the AER opened, and the AER then
+# acknowledged and released it. Otherwise its time is printed as the window (design review, R6).
+
+SWEEP_CURRENTS = ("1p", "2p", "5p", "10p", "20p", "50p", "100p", "200p", "500p", "1n", "2n", "5n", "10n")
+SPIKE_CURRENT = "100p"
+DARK = "0"
+POINT_READINGS = ("window_{}a", "t_crossing_{}a", "t_opening_{}a", "t_reset_end_{}a", "t_spike_{}a",
+                  "t_acknowledge_{}a", "t_release_{}a", "attempts_{}a")
+SCALE = {"p": 1e-12, "n": 1e-9}
+TRANSFER_FAILING = 1.0
+TOLERANCE_FAILING = 1.0
+
+
+def amps(current: str) -> float:
+    return 0.0 if current == DARK else float(current[:-1]) * SCALE[current[-1]]
+
+
+def point_names(current: str) -> list[str]:
+    return [name.format(current) for name in POINT_READINGS]
+
+
+def point_failures(r: dict[str, float], current: str) -> list[str]:
+    reset, spike = r[f"t_reset_end_{current}a"], r[f"t_spike_{current}a"]
+    opening = r[f"t_opening_{current}a"]
+    acknowledged, released = r[f"t_acknowledge_{current}a"], r[f"t_release_{current}a"]
+    held = {
+        "N crossed the threshold": r[f"t_crossing_{current}a"] > 0,
+        "RST fell": reset > 0,
+        "ROWREQB fell after RST and before the AER opened": reset < spike < opening,
+        "ROWACK rose and fell after ROWREQB fell": spike < acknowledged < released,
+    }
+    return [f"{what} at {current}A" for what, ok in held.items() if not ok]
+
+
+def spike_time(r: dict[str, float], current: str) -> tuple[float, bool]:
+    """Spike time in seconds from RST falling, and whether the point fired and was answered."""
+    if point_failures(r, current):
+        return r[f"window_{current}a"], False
+    return r[f"t_spike_{current}a"] - r[f"t_reset_end_{current}a"], True
+
+
+# SPIKE BENCH
+
+SPIKE_READINGS = point_names(SPIKE_CURRENT)
+
+
+def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    seconds, _ = spike_time(r, SPIKE_CURRENT)
+    return {"t_spike_us": seconds * 1e6}, point_failures(r, SPIKE_CURRENT)
+
+
+# SWEEP BENCH
+
+SWEEP_READINGS = (["supply_v", "v_trip", "shift_v", "v_trip_vdd", "v_trip_vss", "c_n_ff", "t_crossing_low_1pa"]
+                  + [name for current in SWEEP_CURRENTS + (DARK,) for name in point_names(current)])
+
+
+def figure_name(current: str) -> str:
+    return f"t_{current}a_us"
+
+
+def steps(times: list[float]) -> list[float]:
+    """Each spike time over that of the next lower current."""
+    return [later / earlier for earlier, later in zip(times, times[1:])]
+
+
+def dark_current(r: dict[str, float], charge: float) -> tuple[float, float, bool]:
+    """Bounds of the dark current in amperes, and whether the dark point fired.
+
+    A dark point that fired gives the current that spends the charge in its spike time. One that
+    did not fire in its window has at most the current that spends the charge in the window.
+    """
+    seconds, fired = spike_time(r, DARK)
+    if fired:
+        return charge / seconds, charge / seconds, True
+    return 0.0, charge / seconds, False
+
+
+def transfer_errors(times: dict[str, float], charge: float, dark: tuple[float, float]) -> dict[str, float]:
+    """Relative error of each spike time against charge / (photocurrent + dark current), at the worse
+    end of the dark current's bounds."""
+    errors = {}
+    for current, seconds in times.items():
+        ends = [seconds * (amps(current) + leak) / charge - 1 for leak in dark]
+        errors[current] = max(ends, key=abs)
+    return errors
+
+
+def sweep_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    failures: list[str] = []
+    times: dict[str, float] = {}
+    fired_all = True
+    for current in SWEEP_CURRENTS:
+        times[current], fired = spike_time(r, current)
+        fired_all &= fired
+        failures += point_failures(r, current)
+    figures: dict[str, float] = {figure_name(current): seconds * 1e6 for current, seconds in times.items()}
+    ratios = steps(list(times.values()))
+    falling = fired_all and all(ratio < 1 for ratio in ratios)
+    if fired_all and not falling:
+        failures.append("spike times fall strictly as the photocurrent rises")
+    figures["monotonic"] = flag([] if falling else ["not monotonic"])
+    figures["worst_step"] = max(ratios) if fired_all else 1.0
+
+    # Inverter threshold and its sensitivities
+    swing = r["supply_v"] - r["v_trip"]
+    shift = r["shift_v"]
+    threshold_found = 0 < r["v_trip"] < r["supply_v"] and shift > 0
+    if not threshold_found:
+        failures.append("the event inverter's threshold lies between 0 V and VDD")
+    figures["v_trip_v"] = r["v_trip"]
+    figures["swing_v"] = swing
+    figures["sensitivity_p"] = (r["v_trip_vdd"] - r["v_trip"]) / shift if threshold_found else 0.0
+    figures["sensitivity_n"] = (r["v_trip_vss"] - r["v_trip"]) / shift if threshold_found else 0.0
+    figures["c_n_ff"] = r["c_n_ff"]
+
+    # Transfer cross-check
+    charge = r["c_n_ff"] * 1e-15 * swing
+    if threshold_found and charge > 0 and fired_all:
+        low, high, dark_fired = dark_current(r, charge)
+        errors = transfer_errors(times, charge, (low, high))
+        worst = max(errors, key=lambda current: abs(errors[current]))
+        figures["i_dark_pa"] = high * 1e12
+        figures["dark_fired"] = 1 if dark_fired else 0
+        figures["transfer_error"] = abs(errors[worst])
+        figures["transfer_worst_pa"] = amps(worst) * 1e12
+    else:
+        failures.append("transfer cross-check needs every point, the threshold and a positive charge")
+        figures["transfer_error"] = TRANSFER_FAILING
+
+    # Tolerance rerun
+    nominal, low_tolerance = r["t_crossing_1pa"], r["t_crossing_low_1pa"]
+    if nominal > 0 and low_tolerance > 0:
+        figures["tolerance_shift"] = abs(low_tolerance / nominal - 1)
+    else:
+        failures.append("N crossed the threshold at 1 pA with gmin and abstol at 1e-16 and at 1e-17")
+        figures["tolerance_shift"] = TOLERANCE_FAILING
+    return figures, failures
+
+
+BENCHES = {
+    "spike": (SPIKE_READINGS, spike_figures),
+    "sweep": (SWEEP_READINGS, sweep_figures),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    return state_main(argv, BENCHES, "aralia.spike")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

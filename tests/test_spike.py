@@ -1,0 +1,205 @@
+from pathlib import Path
+
+import pytest
+
+from aralia.spike import (SPIKE_READINGS, SWEEP_CURRENTS, SWEEP_READINGS, main, spike_figures, steps,
+                          sweep_figures, transfer_errors)
+from aralia.state import ReadingError, readings
+
+CASES = Path(__file__).parent / "cases"
+RESET_END = 1.1005e-6
+
+
+def point(current: str, seconds: float, window: float = 0.2, **changed) -> dict[str, float]:
+    spike = RESET_END + seconds
+    values = {"window_{}a": window, "t_crossing_{}a": spike * 0.999, "t_opening_{}a": spike * 1.03,
+              "t_reset_end_{}a": RESET_END, "t_spike_{}a": spike, "t_acknowledge_{}a": spike * 1.03 + 1e-9,
+              "t_release_{}a": spike * 1.03 + 2e-7, "attempts_{}a": 1}
+    values = {name.format(current): value for name, value in values.items()}
+    return values | {name.format(current): value for name, value in changed.items()}
+
+
+def sweep_readings(times: dict[str, float] | None = None, dark: float = 0.5, **changed) -> dict[str, float]:
+    """A sweep whose spike times follow charge / (photocurrent + dark current) exactly."""
+    charge = 100e-15
+    leak = charge / dark
+    values = {"supply_v": 1.8, "v_trip": 0.8, "shift_v": 0.01, "v_trip_vdd": 0.803, "v_trip_vss": 0.807,
+              "c_n_ff": 100.0, "t_crossing_low_1pa": 0.0}
+    for current in SWEEP_CURRENTS:
+        amps = float(current[:-1]) * {"p": 1e-12, "n": 1e-9}[current[-1]]
+        seconds = (times or {}).get(current, charge / (amps + leak))
+        values |= point(current, seconds)
+    values |= point("0", dark, window=10)
+    values["t_crossing_low_1pa"] = values["t_crossing_1pa"] * 1.001
+    return values | changed
+
+
+# SPIKE BENCH
+
+def test_spike_time_runs_from_rst_falling_to_rowreqb_falling():
+    found = readings((CASES / "spike_tt_run.txt").read_text(), SPIKE_READINGS)
+    figures, failures = spike_figures(found)
+    assert failures == []
+    # 1.2263600 ms at ROWREQB less 1.1005250 us at RST, both as the deck prints them
+    assert figures["t_spike_us"] == pytest.approx(1226.3600 - 1.1005250, abs=1e-3)
+
+
+def test_spike_after_the_aer_opened_prints_the_window():
+    values = point("100p", 1.2e-3, window=2.0012e-3, t_opening_100pa=1.0e-3)
+    figures, failures = spike_figures(values)
+    assert figures["t_spike_us"] == pytest.approx(2001.2)
+    assert failures == ["ROWREQB fell after RST and before the AER opened at 100pA"]
+
+
+def test_spike_without_an_acknowledge_prints_the_window():
+    values = point("100p", 1.2e-3, window=2.0012e-3, t_acknowledge_100pa=-1, t_release_100pa=-1)
+    figures, failures = spike_figures(values)
+    assert figures["t_spike_us"] == pytest.approx(2001.2)
+    assert failures == ["ROWACK rose and fell after ROWREQB fell at 100pA"]
+
+
+def test_spike_that_never_fired_prints_the_window():
+    values = point("100p", 1.2e-3, window=2.0012e-3, t_crossing_100pa=-1, t_spike_100pa=-1,
+                   t_opening_100pa=-1, t_acknowledge_100pa=-1, t_release_100pa=-1)
+    figures, failures = spike_figures(values)
+    assert figures["t_spike_us"] == pytest.approx(2001.2)
+    assert "N crossed the threshold at 100pA" in failures
+
+
+def test_spike_log_without_its_readings_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "spike_tt_run.txt").read_text().replace("t_spike_100pa", "t_spike_other"))
+    assert main(["spike", str(log)]) == 2
+
+
+def test_spike_log_with_a_garbled_reading_fails(tmp_path):
+    log = tmp_path / "run.log"
+    text = (CASES / "spike_tt_run.txt").read_text()
+    log.write_text(text.replace("t_spike_100pa = 1.2263600000e-03", "t_spike_100pa = 1.22636OOe-03"))
+    assert main(["spike", str(log)]) == 2
+
+
+def test_missing_spike_log_fails(tmp_path):
+    assert main(["spike", str(tmp_path / "run.log")]) == 2
+
+
+# SWEEP BENCH
+
+def test_sweep_log_of_the_tt_run():
+    found = readings((CASES / "sweep_tt_run.txt").read_text(), SWEEP_READINGS)
+    figures, failures = sweep_figures(found)
+    assert failures == []
+    assert figures["monotonic"] == 1
+    assert figures["t_1pa_us"] == pytest.approx(98520.14, abs=0.01)
+    assert figures["t_10na_us"] == pytest.approx(12.401, abs=1e-3)
+    assert figures["sensitivity_p"] == pytest.approx(0.29096, abs=1e-5)
+    assert figures["sensitivity_n"] == pytest.approx(0.74457, abs=1e-5)
+    assert figures["dark_fired"] == 1
+
+
+def test_transfer_error_against_a_hand_figure():
+    # 100 fF over 1 V is 100 fC. A dark spike at 1 s is 0.1 pA, so at 1 pA the model gives 100 fC over
+    # 1.1 pA, 90.91 ms. A spike at 100 ms is 10 % late.
+    errors = transfer_errors({"1p": 0.1}, 100e-15, (0.1e-12, 0.1e-12))
+    assert errors["1p"] == pytest.approx(0.1)
+
+
+def test_transfer_error_without_dark_current_is_a_factor_off():
+    # At FF 85 C the pixel leaks about 65 pA (design review, R7). A 1 pA spike then comes after 100 fC
+    # over 66 pA, and a model without the dark current reads it 98.5 % short.
+    seconds = 100e-15 / 66e-12
+    assert transfer_errors({"1p": seconds}, 100e-15, (0.0, 0.0))["1p"] == pytest.approx(1 / 66 - 1)
+    assert transfer_errors({"1p": seconds}, 100e-15, (65e-12, 65e-12))["1p"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_transfer_error_takes_the_worse_end_of_the_dark_bounds():
+    # A point exactly on the model with no dark current, and 1 % slow with the upper bound
+    errors = transfer_errors({"1p": 0.1}, 100e-15, (0.0, 0.01e-12))
+    assert errors["1p"] == pytest.approx(0.01)
+    errors = transfer_errors({"1p": 0.1}, 100e-15, (0.01e-12, 0.0))
+    assert errors["1p"] == pytest.approx(0.01)
+
+
+def test_transfer_error_is_the_largest_of_either_sign():
+    ideal = sweep_readings()
+    times = {current: ideal[f"t_spike_{current}a"] - RESET_END for current in SWEEP_CURRENTS}
+    for late, early in (("1p", "10n"), ("10n", "1p")):
+        shifted = dict(times, **{late: times[late] * 1.1, early: times[early] * 0.7})
+        figures, failures = sweep_figures(sweep_readings(shifted))
+        assert figures["transfer_error"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_sweep_that_follows_the_model_has_no_transfer_error():
+    figures, failures = sweep_figures(sweep_readings())
+    assert failures == []
+    assert figures["transfer_error"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["i_dark_pa"] == pytest.approx(0.2)
+
+
+def test_dark_point_that_never_fired_bounds_the_dark_current():
+    values = sweep_readings(**{"t_spike_0a": -1, "t_crossing_0a": -1, "t_acknowledge_0a": -1,
+                               "t_release_0a": -1, "t_opening_0a": -1})
+    figures, failures = sweep_figures(values)
+    assert figures["dark_fired"] == 0
+    assert figures["i_dark_pa"] == pytest.approx(100e-15 / 10 * 1e12)
+    assert failures == []
+
+
+def test_a_point_that_never_fires_fails_monotonic_and_the_transfer_check():
+    values = sweep_readings(**{"t_spike_20pa": -1, "t_acknowledge_20pa": -1, "t_release_20pa": -1})
+    figures, failures = sweep_figures(values)
+    assert figures["monotonic"] == 0
+    assert figures["t_20pa_us"] == pytest.approx(0.2e6)
+    assert figures["transfer_error"] == 1.0
+    assert figures["worst_step"] == 1.0
+
+
+def test_equal_neighbours_are_not_monotonic():
+    ideal = sweep_readings()
+    times = {current: ideal[f"t_spike_{current}a"] - RESET_END for current in SWEEP_CURRENTS}
+    figures, failures = sweep_figures(sweep_readings(dict(times, **{"5p": times["2p"]})))
+    assert figures["monotonic"] == 0
+    assert figures["worst_step"] == pytest.approx(1.0)
+    assert "spike times fall strictly as the photocurrent rises" in failures
+
+
+def test_a_point_just_below_its_neighbour_is_monotonic():
+    ideal = sweep_readings()
+    times = {current: ideal[f"t_spike_{current}a"] - RESET_END for current in SWEEP_CURRENTS}
+    figures, _ = sweep_figures(sweep_readings(dict(times, **{"5p": times["2p"] * (1 - 1e-9)})))
+    assert figures["monotonic"] == 1
+    assert figures["worst_step"] == pytest.approx(1.0)
+
+
+def test_worst_step_is_the_largest_ratio_in_either_place():
+    assert max(steps([10.0, 9.0, 4.0, 1.0])) == pytest.approx(0.9)
+    assert max(steps([10.0, 4.0, 3.6, 1.0])) == pytest.approx(0.9)
+
+
+def test_tolerance_shift_and_its_failing_value():
+    figures, _ = sweep_figures(sweep_readings())
+    assert figures["tolerance_shift"] == pytest.approx(0.001)
+    figures, failures = sweep_figures(sweep_readings(t_crossing_low_1pa=-1))
+    assert figures["tolerance_shift"] == 1.0
+    assert failures
+
+
+def test_threshold_outside_the_supply_fails():
+    figures, failures = sweep_figures(sweep_readings(v_trip=-1))
+    assert figures["transfer_error"] == 1.0
+    assert "the event inverter's threshold lies between 0 V and VDD" in failures
+
+
+def test_sweep_log_with_a_missing_point_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "sweep_tt_run.txt").read_text().replace("window_2na", "window_other"))
+    assert main(["sweep", str(log)]) == 2
+
+
+def test_unknown_bench_fails():
+    assert main(["nokit"]) == 2
+
+
+def test_a_missing_reading_is_named():
+    with pytest.raises(ReadingError, match="c_n_ff"):
+        readings("v_trip = 0.66\n", SWEEP_READINGS)
