@@ -124,6 +124,11 @@ foreach current 100p
   let t_spike_{$current}a = -1
   let t_acknowledge_{$current}a = -1
   let t_release_{$current}a = -1
+  let reset_pc_v = supply
+  let reset_vp_v = 0
+  let reset_n_v = 0
+  let reset_rowreqb_v = 0
+  let reset_colreqb_v = 0
   let tries = 0
   let landed = 0
   while (event gt 0) and (landed eq 0) and (tries lt 3)
@@ -171,6 +176,16 @@ foreach current 100p
     meas tran t_spike_{$current}a when v(rowreqb)=$half fall=1 from=1.2u
     meas tran t_acknowledge_{$current}a when v(rowack)=$half rise=1
     meas tran t_release_{$current}a when v(rowack)=$half fall=1
+    let reset_pc_v = supply
+    let reset_vp_v = 0
+    let reset_n_v = 0
+    let reset_rowreqb_v = 0
+    let reset_colreqb_v = 0
+    meas tran reset_pc_v find v(xdut.pc) at=1.1u
+    meas tran reset_vp_v find v(xdut.vp) at=1.1u
+    meas tran reset_n_v find v(xdut.n) at=1.1u
+    meas tran reset_rowreqb_v find v(rowreqb) at=1.1u
+    meas tran reset_colreqb_v find v(colreqb) at=1.1u
     meas tran t_power_off when v(xdut.pc)=$half rise=1 from=1.2u
     let acknowledged = t_acknowledge_{$current}a
     let landed = 1
@@ -181,6 +196,7 @@ foreach current 100p
   end
   let attempts_{$current}a = tries
   print t_opening_{$current}a t_reset_end_{$current}a t_spike_{$current}a t_acknowledge_{$current}a t_release_{$current}a attempts_{$current}a
+  print reset_pc_v reset_vp_v reset_n_v reset_rowreqb_v reset_colreqb_v
 end
 
 .endc

@@ -36,6 +36,10 @@ def sweep_readings(times: dict[str, float] | None = None, dark: float = 0.5, **c
 
 # SPIKE BENCH
 
+RESET_STATE = {"supply_v": 1.8, "reset_pc_v": 1e-6, "reset_vp_v": 1.8, "reset_n_v": 1.8, "reset_rowreqb_v": 1.8,
+               "reset_colreqb_v": 1.8}
+
+
 def test_spike_time_runs_from_rst_falling_to_rowreqb_falling():
     found = readings((CASES / "spike_tt_run.txt").read_text(), SPIKE_READINGS)
     figures, failures = spike_figures(found)
@@ -45,21 +49,21 @@ def test_spike_time_runs_from_rst_falling_to_rowreqb_falling():
 
 
 def test_spike_after_the_aer_opened_prints_the_window():
-    values = point("100p", 1.2e-3, window=2.0012e-3, t_opening_100pa=1.0e-3)
+    values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_opening_100pa=1.0e-3)
     figures, failures = spike_figures(values)
     assert figures["t_spike_us"] == pytest.approx(2001.2)
     assert failures == ["ROWREQB fell after RST and before the AER opened at 100pA"]
 
 
 def test_spike_without_an_acknowledge_prints_the_window():
-    values = point("100p", 1.2e-3, window=2.0012e-3, t_acknowledge_100pa=-1, t_release_100pa=-1)
+    values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_acknowledge_100pa=-1, t_release_100pa=-1)
     figures, failures = spike_figures(values)
     assert figures["t_spike_us"] == pytest.approx(2001.2)
     assert failures == ["ROWACK rose and fell after ROWREQB fell at 100pA"]
 
 
 def test_spike_that_never_fired_prints_the_window():
-    values = point("100p", 1.2e-3, window=2.0012e-3, t_crossing_100pa=-1, t_spike_100pa=-1,
+    values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_crossing_100pa=-1, t_spike_100pa=-1,
                    t_opening_100pa=-1, t_acknowledge_100pa=-1, t_release_100pa=-1)
     figures, failures = spike_figures(values)
     assert figures["t_spike_us"] == pytest.approx(2001.2)
@@ -203,3 +207,10 @@ def test_unknown_bench_fails():
 def test_a_missing_reading_is_named():
     with pytest.raises(ReadingError, match="c_n_ff"):
         readings("v_trip = 0.66\n", SWEEP_READINGS)
+
+
+def test_spike_with_pc_high_as_rst_falls_prints_the_window():
+    found = readings((CASES / "spike_tt_run.txt").read_text(), SPIKE_READINGS)
+    figures, failures = spike_figures(found | {"reset_pc_v": 0.2})
+    assert figures["t_spike_us"] == pytest.approx(2001.2)
+    assert failures == ["PC below 0.1 VDD when RST falls"]

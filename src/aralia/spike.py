@@ -1,6 +1,6 @@
 import sys
 
-from aralia.state import flag, main as state_main
+from aralia.state import RESET_READINGS, flag, main as state_main, reset_failures
 
 # SPIKE TIMES
 # A point counts only when ROWREQB fell after RST and before the AER opened, and the AER then
@@ -46,12 +46,18 @@ def spike_time(r: dict[str, float], current: str) -> tuple[float, bool]:
 
 # SPIKE BENCH
 
-SPIKE_READINGS = point_names(SPIKE_CURRENT)
+# The pixel starts in standby with N discharged and requests during reset (design review, H2), so the
+# bench also checks its reset state as RST falls.
+
+SPIKE_READINGS = RESET_READINGS + point_names(SPIKE_CURRENT)
 
 
 def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    failures = reset_failures(r) + point_failures(r, SPIKE_CURRENT)
     seconds, _ = spike_time(r, SPIKE_CURRENT)
-    return {"t_spike_us": seconds * 1e6}, point_failures(r, SPIKE_CURRENT)
+    if failures:
+        seconds = r[f"window_{SPIKE_CURRENT}a"]
+    return {"t_spike_us": seconds * 1e6}, failures
 
 
 # SWEEP BENCH
