@@ -5,8 +5,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := tfs_pixel tfs_pixel_gen1
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
+MC_SAMPLES ?= 300
+MC_JOBS ?= $(shell nproc)
+MC := build/mc
 
-.PHONY: all layout netlists test signoff venv clean
+.PHONY: all layout netlists test signoff mc venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -36,10 +39,20 @@ build/spice/%.spice: $(SOURCES) $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m aralia netlist $* --out build
 
 test: $(VENV)/done
-	$(PYTHON) -m pytest -q
+	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/tfs_pixel.toml
 
+# Every step runs even when one before it failed, so that the report shows all it can, and
+# the target fails at the end. signoff sim also fails a run whose spec row is unmet.
+mc: all
+	status=0; \
+	signoff sim signoff/tfs_pixel.toml spike --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/spike || status=1; \
+	signoff sim signoff/tfs_pixel.toml standby --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/standby || status=1; \
+	signoff sim signoff/tfs_pixel.toml sweep --corner tt --samples 0 -j $(MC_JOBS) --out $(MC)/sweep || status=1; \
+	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC) --samples $(MC_SAMPLES) || status=1; \
+	exit $$status
+
 clean:
-	rm -rf build/tcl build/mag build/gds build/spice build/signoff
+	rm -rf build/tcl build/mag build/gds build/spice build/signoff build/mc

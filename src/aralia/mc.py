@@ -1,0 +1,123 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .kit import KitError
+from .matching import DEFAULT_KIT, Spread, compare, disagreement, samples, spread
+from .state import ReadingError
+
+FIGURES = {"spike": ["t_spike_us"], "standby": ["ratio", "i_gen2_pa", "i_gen1_pa"]}
+
+
+def spec(root: Path, bench: str) -> Path:
+    return root / bench / "spec"
+
+
+# TABLE
+
+HEADER = f"{'figure':<20} {'count':>5} {'mean':>11} {'sigma/mean':>10} {'95 % interval':>19} {'min':>11} {'max':>11}"
+
+
+def row(figure: str, s: Spread) -> str:
+    interval = f"{100 * s.low:.3f} to {100 * s.high:.3f} %"
+    return (f"{figure:<20} {s.count:>5} {s.mean:>11.5g} {100 * s.spread:>8.3f} % {interval:>19} "
+            f"{s.smallest:>11.5g} {s.largest:>11.5g}")
+
+
+# HISTOGRAM
+
+WIDTH, HEIGHT, MARGIN = 480, 320, 56
+
+
+def bin_count(samples: int) -> int:
+    return min(40, max(5, round(math.sqrt(samples))))
+
+
+def histogram(values: list[float]) -> tuple[list[int], list[float]]:
+    counts, edges = np.histogram(values, bins=bin_count(len(values)))
+    return [int(count) for count in counts], [float(edge) for edge in edges]
+
+
+def svg_histogram(values: list[float], figure: str) -> str:
+    counts, edges = histogram(values)
+    plot_width, plot_height = WIDTH - 2 * MARGIN, HEIGHT - 2 * MARGIN
+    bottom, bar, tallest = MARGIN + plot_height, plot_width / len(counts), max(counts)
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" '
+             f'font-family="sans-serif" font-size="12">',
+             f'<text x="{WIDTH / 2}" y="{MARGIN / 2}" text-anchor="middle">{figure}, {len(values)} samples</text>']
+    for index, count in enumerate(counts):
+        height = plot_height * count / tallest
+        lines.append(f'<rect x="{MARGIN + index * bar:.2f}" y="{bottom - height:.2f}" width="{bar:.2f}" '
+                     f'height="{height:.2f}" fill="steelblue" stroke="white"/>')
+    lines += [
+        f'<line x1="{MARGIN}" y1="{MARGIN}" x2="{MARGIN}" y2="{bottom}" stroke="black"/>',
+        f'<line x1="{MARGIN}" y1="{bottom}" x2="{MARGIN + plot_width}" y2="{bottom}" stroke="black"/>',
+        f'<text x="{MARGIN}" y="{bottom + 16}" text-anchor="middle">{edges[0]:.5g}</text>',
+        f'<text x="{MARGIN + plot_width}" y="{bottom + 16}" text-anchor="middle">{edges[-1]:.5g}</text>',
+        f'<text x="{WIDTH / 2}" y="{bottom + 36}" text-anchor="middle">{figure}</text>',
+        f'<text x="{MARGIN - 6}" y="{bottom}" text-anchor="end">0</text>',
+        f'<text x="{MARGIN - 6}" y="{MARGIN + 4}" text-anchor="end">{tallest}</text>',
+        f'<text transform="translate({MARGIN / 3} {MARGIN + plot_height / 2}) rotate(-90)" '
+        f'text-anchor="middle">samples in bin</text>',
+        "</svg>"]
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+# Every figure is reported that can be, and any that cannot fails the report at the end. A plot
+# left from an earlier run is removed first, so that no figure that failed keeps an old histogram.
+
+def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT) -> list[str]:
+    failures = []
+    print(HEADER)
+    for bench, names in FIGURES.items():
+        for name in names:
+            figure = f"{bench}.{name}"
+            plot = root / f"{bench}_{name}.svg"
+            plot.unlink(missing_ok=True)
+            try:
+                values = samples(spec(root, bench), bench, name)
+                if expected is not None and len(values) != expected:
+                    raise ReadingError(f"{len(values)} samples, {expected} expected")
+                statistics = spread(values)
+            except ReadingError as error:
+                failures.append(f"{figure}: {error}")
+                continue
+            print(row(figure, statistics))
+            plot.write_text(svg_histogram(values, figure))
+
+    print()
+    print("Pelgrom estimate of spike.t_spike_us")
+    try:
+        comparison = compare(spec(root, "spike"), spec(root, "sweep"), kit=kit)
+    except (ReadingError, KitError) as error:
+        failures.append(f"Pelgrom estimate: {error}")
+    else:
+        for name, value in comparison.figures().items():
+            print(f"{name} = {value:.6g}")
+        message = disagreement(comparison)
+        if message:
+            failures.append(message)
+    return failures
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m aralia.mc")
+    parser.add_argument("root", type=Path, help="folder holding spike, standby and sweep as signoff sim --out left them")
+    parser.add_argument("--samples", type=int, help="samples each bench must hold")
+    parser.add_argument("--kit", default=DEFAULT_KIT)
+    args = parser.parse_args(argv)
+    if not args.root.is_dir():
+        print(f"aralia.mc: {args.root}: no such folder", file=sys.stderr)
+        return 2
+    failures = report(args.root, args.samples, args.kit)
+    for what in failures:
+        print(f"aralia.mc: {what}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

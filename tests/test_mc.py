@@ -1,0 +1,117 @@
+import math
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import pytest
+
+from aralia.matching import sigma_vth, spread
+from aralia.mc import bin_count, histogram, main, svg_histogram
+
+SVG = "{http://www.w3.org/2000/svg}"
+SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
+STANDBY = [(6.4, 0.070, 0.45), (6.9, 0.066, 0.46), (6.1, 0.074, 0.45), (6.6, 0.068, 0.45), (6.3, 0.072, 0.45)]
+
+
+def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.0) -> None:
+    for number, value in enumerate(spike, 1):
+        folder = root / "spike" / "spec" / "spike" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("t_spike_100pa       =  1.221000e-03\n")
+        (folder / "post.log").write_text(f"t_spike_us = {value}\n")
+    for number, (gen1_over_gen2, gen2, gen1) in enumerate(standby, 1):
+        folder = root / "standby" / "spec" / "standby" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"op_gen2_pa = {gen2}\nop_gen1_pa = {gen1}\n")
+        (folder / "post.log").write_text(f"i_gen2_pa = {gen2}\ni_gen1_pa = {gen1}\nstate_ok = 1\n"
+                                         f"ratio = {gen1_over_gen2}\n")
+    sigma_trip = math.hypot(0.8 * sigma_vth("nfet_01v8", 0.42, 1.0), 0.3 * sigma_vth("pfet_01v8", 1.0, 1.0))
+    swing = ratio * sigma_trip / spread(spike).spread
+    folder = root / "sweep" / "spec" / "sweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("v_trip              =  6.600000e-01\n")
+    (folder / "post.log").write_text(f"v_trip_v = {1.8 - swing}\nswing_v = {swing}\nsensitivity_n = 0.8\n"
+                                     f"sensitivity_p = 0.3\n")
+
+
+# HISTOGRAM
+
+def test_known_values_give_known_bin_counts():
+    counts, edges = histogram([1, 1, 2, 3, 3, 3, 4, 5, 5, 5])
+    assert counts == [2, 1, 3, 1, 3]
+    assert edges == pytest.approx([1.0, 1.8, 2.6, 3.4, 4.2, 5.0])
+
+
+@pytest.mark.parametrize("samples, bins", [(2, 5), (40, 6), (300, 17), (10000, 40)])
+def test_bin_count(samples, bins):
+    assert bin_count(samples) == bins
+
+
+@pytest.mark.parametrize("values, tallest", [([1, 1, 1, 2, 3, 4, 5], 0), ([1, 2, 3, 4, 5, 5, 5], 4)])
+def test_tallest_bar_fills_the_plot_in_either_order(values, tallest):
+    svg = ElementTree.fromstring(svg_histogram(values, "spike.t_spike_us"))
+    heights = [float(bar.get("height")) for bar in svg.iter(f"{SVG}rect")]
+    assert len(heights) == 5
+    assert heights.index(max(heights)) == tallest
+    assert max(heights) == pytest.approx(320 - 2 * 56)
+    labels = [text.text for text in svg.iter(f"{SVG}text")]
+    assert "3" in labels and "spike.t_spike_us, 7 samples" in labels
+
+
+def test_equal_values_give_one_full_bar():
+    counts, _ = histogram([2.0, 2.0, 2.0])
+    assert sorted(counts) == [0, 0, 0, 0, 3]
+
+
+# REPORT
+
+def test_report_prints_each_figure_and_writes_its_plot(tmp_path, capsys):
+    write_runs(tmp_path)
+    assert main([str(tmp_path), "--samples", "5"]) == 0
+    out = capsys.readouterr().out
+    for figure in ("spike.t_spike_us", "standby.ratio", "standby.i_gen2_pa", "standby.i_gen1_pa"):
+        assert any(line.split()[:2] == [figure, "5"] for line in out.splitlines())
+        plot = tmp_path / f"{figure.replace('.', '_')}.svg"
+        assert ElementTree.parse(plot).getroot().tag == f"{SVG}svg"
+    row = next(line for line in out.splitlines() if line.startswith("standby.ratio"))
+    assert row.split()[-2:] == ["6.1", "6.9"]
+    assert "ratio = 1" in out
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "absent")]) == 2
+    assert "absent: no such folder" in capsys.readouterr().err
+
+
+def test_missing_bench_fails_and_the_rest_is_reported(tmp_path, capsys):
+    write_runs(tmp_path)
+    for log in (tmp_path / "standby").rglob("run.log"):
+        log.unlink()
+    assert main([str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "spike.t_spike_us" in printed.out and (tmp_path / "spike_t_spike_us.svg").is_file()
+    assert "standby.ratio: " in printed.err and "run.log: not found" in printed.err
+
+
+def test_spike_without_its_figure_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    for post in (tmp_path / "spike").rglob("post.log"):
+        post.unlink()
+    (tmp_path / "spike_t_spike_us.svg").write_text("<svg/>")
+    assert main([str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert "spike.t_spike_us: " in err and "not printed: t_spike_us" in err
+    assert "Pelgrom estimate: " in err
+    assert not (tmp_path / "spike_t_spike_us.svg").exists()
+    assert (tmp_path / "standby_ratio.svg").is_file()
+
+
+def test_fewer_samples_than_asked_fail(tmp_path, capsys):
+    write_runs(tmp_path)
+    assert main([str(tmp_path), "--samples", "6"]) == 1
+    assert "5 samples, 6 expected" in capsys.readouterr().err
+
+
+def test_disagreement_with_the_estimate_fails(tmp_path, capsys):
+    write_runs(tmp_path, ratio=2.0)
+    assert main([str(tmp_path)]) == 1
+    assert "outside a factor of 1.5" in capsys.readouterr().err

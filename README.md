@@ -19,9 +19,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 ```
 make signoff    # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
 make test       # the test suite
+make mc         # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
 ```
 
 `make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
+
+`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. At about 6 s for a spike run and 9 s for a standby run, 300 samples of each take some 40 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
+
+| Figure | Bench |
+|---|---|
+| `t_spike_us` | spike |
+| `ratio`, `i_gen2_pa`, `i_gen1_pa` | standby |
+
+It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, figure or model bin cannot be read.
 
 ## Layout
 
@@ -34,6 +44,7 @@ make test       # the test suite
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
+| `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` report |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
