@@ -9,7 +9,7 @@ MC_SAMPLES ?= 300
 MC_JOBS ?= $(shell nproc)
 MC := build/mc
 
-.PHONY: all layout netlists test signoff mc venv clean
+.PHONY: all layout netlists test signoff matching mc venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -43,6 +43,10 @@ test: $(VENV)/done
 
 signoff: all
 	signoff run signoff/tfs_pixel.toml
+
+# Spike spread of the last signoff run against its Pelgrom estimate
+matching:
+	PYTHONPATH=src $(PYTHON) -m aralia.matching build/signoff/tfs_pixel/spec
 
 # Every step runs even when one before it failed, so that the report shows all it can, and
 # the target fails at the end. signoff sim also fails a run whose spec row is unmet.

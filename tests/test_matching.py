@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 from aralia.kit import KitError
-from aralia.matching import (INVARIANT, MODELS, TOLERANCE, chi_square_quantile, find_bin, kit_file, main, model_bins,
-                             pelgrom_spread, samples, sigma_vth, spread)
+from aralia.matching import GLOBALS, MODELS, TOLERANCE, chi_square_quantile, main, pelgrom_spread, samples, sigma_vth, spread
 from aralia.state import ReadingError, readings
 
 SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
@@ -148,80 +147,74 @@ def test_spread_of_a_non_positive_mean_fails():
 
 # KIT MATCHING CONSTANTS
 
-def model_file(device: str) -> Path:
-    return kit_file("sky130A", MODELS.format(device=device))
-
-
-def test_sizes_inside_a_bin():
-    bins = model_bins(model_file("nfet_01v8"))
-    found = find_bin(bins, 0.42, 1.0)
-    assert found.model == "sky130_fd_pr__nfet_01v8__model.35"
-    assert found.slope == "sky130_fd_pr__nfet_01v8__vth0_slope"
-
-
-@pytest.mark.parametrize("width, length", [(0.995, 0.995), (1.005, 1.005), (0.995, 1.005), (1.005, 0.995)])
-def test_sizes_at_a_bin_edge(width, length):
-    assert find_bin(model_bins(model_file("pfet_01v8")), width, length).model == "sky130_fd_pr__pfet_01v8__model.2"
-
-
-def test_short_channel_pfet_takes_the_second_slope():
-    assert find_bin(model_bins(model_file("pfet_01v8")), 0.42, 0.15).slope == "sky130_fd_pr__pfet_01v8__vth0_slope1"
-
-
-@pytest.mark.parametrize("width, length", [(0.5, 1.0), (1.0, 0.99), (1.011, 1.0)])
-def test_size_with_no_bin_fails(width, length):
-    with pytest.raises(KitError, match="has no model bin"):
-        find_bin(model_bins(model_file("pfet_01v8")), width, length, "pfet_01v8")
-
-
-BIN = """\
-.model sky130_fd_pr__nfet_01v8__model.{index} nmos
-* DC IV MOS Parameters
-+ lmin = {lmin} lmax = {lmax} wmin = 4.15e-07 wmax = 4.25e-7
-+ level = 54.0
-+ rdwmin = 0.0
-+ vth0 = {{0.5+MC_MM_SWITCH*AGAUSS(0,1.0,1)*({slope}/sqrt(l*w*mult))}}
+MODEL = """\
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}
++ delvto = {DELVTO}
+.model nshort_model.1 nmos
++ level = 54 lmin = 8E-6
+.ends
 """
+GLOBALS_TEXT = "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT\n+ sw_vth0_sky130_fd_pr__nfet_01v8 = 0.0\n"
 
 
-def small_kit(root: Path, bins: str, invariant: str = "+ sky130_fd_pr__nfet_01v8__vth0_slope = 0.003356\n") -> Path:
-    models = root / "sky130A" / MODELS.format(device="nfet_01v8")
+def small_kit(root: Path, delvto: str = "swx_vth*(0.035*7/w+0.965)", model: str = MODEL,
+              globals_text: str = GLOBALS_TEXT) -> Path:
+    models = root / "sky130A" / MODELS
     models.parent.mkdir(parents=True)
-    models.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n" + bins)
-    parameters = root / "sky130A" / INVARIANT
-    parameters.parent.mkdir(parents=True)
-    parameters.write_text(".param\n" + invariant)
+    models.write_text(model.replace("DELVTO", delvto))
+    (root / "sky130A" / GLOBALS).write_text(globals_text)
     return root
 
 
-def test_small_kit_gives_the_pelgrom_sigma(tmp_path):
-    small_kit(tmp_path, BIN.format(index=0, lmin=9.95e-07, lmax=1.005e-06, slope="sky130_fd_pr__nfet_01v8__vth0_slope"))
+def test_small_kit_gives_the_scaled_pelgrom_sigma(tmp_path):
+    small_kit(tmp_path)
+    expected = 0.003356 / math.sqrt(0.42) * (0.035 * 7 / 0.42 + 0.965)
+    assert sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path) == pytest.approx(expected)
+
+
+def test_mismatch_outside_the_scaled_term_is_not_scaled(tmp_path):
+    small_kit(tmp_path, delvto="0.01*(0.035*7/w+0.965)+sw_mm_vth0_sky130_fd_pr__nfet_01v8*AGAUSS(0,1.0,1)/sqrt(l*w)")
     assert sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path) == pytest.approx(0.003356 / math.sqrt(0.42))
 
 
-def test_two_bins_matching_fail(tmp_path):
-    slope = "sky130_fd_pr__nfet_01v8__vth0_slope"
-    small_kit(tmp_path, BIN.format(index=0, lmin=9.95e-07, lmax=1.005e-06, slope=slope)
-              + BIN.format(index=1, lmin=1.0e-06, lmax=2.005e-06, slope=slope))
-    with pytest.raises(KitError, match="2 model bins, sky130_fd_pr__nfet_01v8__model.0 and .*model.1"):
+def test_device_without_a_subcircuit_fails(tmp_path):
+    small_kit(tmp_path)
+    with pytest.raises(KitError, match="no subcircuit sky130_fd_pr__pfet_01v8"):
+        sigma_vth("pfet_01v8", 1.0, 1.0, pdk_root=tmp_path)
+
+
+def test_device_without_delvto_fails(tmp_path):
+    small_kit(tmp_path, model=MODEL.replace("+ delvto = {DELVTO}", "+ mulu0 = {1.0}"))
+    with pytest.raises(KitError, match="has no delvto"):
         sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path)
 
 
-def test_unparsed_slope_fails(tmp_path):
-    small_kit(tmp_path, BIN.format(index=0, lmin=9.95e-07, lmax=1.005e-06, slope="0.003356"))
-    with pytest.raises(KitError, match="vth0 slope not parsed"):
+def test_device_without_a_mismatch_term_fails(tmp_path):
+    small_kit(tmp_path, model=MODEL.replace("*AGAUSS(0,1.0,1)", ""))
+    with pytest.raises(KitError, match="has no mismatch term"):
         sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path)
 
 
-def test_slope_missing_from_the_parameters_fails(tmp_path):
-    small_kit(tmp_path, BIN.format(index=0, lmin=9.95e-07, lmax=1.005e-06, slope="sky130_fd_pr__nfet_01v8__vth0_slope1"))
-    with pytest.raises(KitError, match="vth0_slope1 not found"):
+@pytest.mark.parametrize("delvto", ["swx_vth*(0.035*7/w+", "swx_vth*exp(w)", "swx_vth*[w]"])
+def test_garbled_expression_fails(tmp_path, delvto):
+    small_kit(tmp_path, delvto=delvto)
+    with pytest.raises(KitError, match="cannot evaluate"):
+        sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path)
+
+
+def test_constant_missing_from_the_global_file_fails(tmp_path):
+    # The mismatch constant counts as zero when the global file lacks it, which leaves no sigma.
+    small_kit(tmp_path, globals_text="+ sw_vth0_sky130_fd_pr__nfet_01v8 = 0.0\n")
+    with pytest.raises(KitError, match="sigma of 0"):
         sigma_vth("nfet_01v8", 0.42, 1.0, pdk_root=tmp_path)
 
 
 def test_missing_model_file_fails(tmp_path):
     (tmp_path / "sky130A").mkdir()
-    with pytest.raises(KitError, match="sky130_fd_pr__pfet_01v8.pm3.spice not found"):
+    with pytest.raises(KitError, match="models_fet.spice not found"):
         sigma_vth("pfet_01v8", 1.0, 1.0, pdk_root=tmp_path)
 
 
@@ -233,16 +226,18 @@ def test_unknown_kit_fails():
 # PELGROM ESTIMATE
 
 def test_kit_constants_of_the_event_inverter():
+    # nfet_01v8 scales its threshold term by (0.008*8/l+0.992)(0.035*7/w+0.965)(0.001*56/(w*l)+0.999),
+    # 1.056 * 1.548 * 1.132 = 1.851 for M7. pfet_01v8 adds its mismatch term unscaled.
     sigma_n, sigma_p = kit_sigmas()
-    assert sigma_n == pytest.approx(3.356e-3 / math.sqrt(0.42 * 1.0))
-    assert sigma_n == pytest.approx(5.18e-3, abs=0.01e-3)
+    assert sigma_n == pytest.approx(3.356e-3 / math.sqrt(0.42) * 1.056 * 1.5483 * 1.1323, rel=1e-3)
+    assert sigma_n == pytest.approx(9.59e-3, abs=0.01e-3)
     assert sigma_p == pytest.approx(5.856e-3)
 
 
 def test_estimate_by_hand():
-    # sigma_trip = sqrt((0.8 * 5.18)^2 + (0.3 * 5.856)^2) = 4.50 mV, over a swing of 1.14 V
+    # sigma_trip = sqrt((0.8 * 9.59)^2 + (0.3 * 5.856)^2) = 7.87 mV, over a swing of 1.14 V
     sweep = {"v_trip_v": 0.66, "swing_v": 1.14, "sensitivity_n": 0.8, "sensitivity_p": 0.3}
-    assert pelgrom_spread(sweep, *kit_sigmas()) == pytest.approx(0.004, rel=0.02)
+    assert pelgrom_spread(sweep, *kit_sigmas()) == pytest.approx(0.0069, rel=0.01)
 
 
 def test_zero_sensitivities_fail():

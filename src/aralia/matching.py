@@ -1,5 +1,7 @@
 import argparse
+import ast
 import math
+import operator
 import os
 import re
 import sys
@@ -20,9 +22,8 @@ CONFIDENCE = 0.95
 TOLERANCE = 1.5
 
 DEFAULT_KIT = "sky130A"
-MODELS = "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__{device}.pm3.spice"
-INVARIANT = "libs.tech/ngspice/parameters/invariant.spice"
-
+MODELS = "libs.tech/combined/continuous/models_fet.spice"
+GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 
 # SAMPLES
 # A run folder holds the deck's output in run.log and that of the bench's post script, which
@@ -105,30 +106,48 @@ def spread(values: list[float]) -> Spread:
 
 
 # KIT MATCHING CONSTANTS
-# The netlists give W and L in um under the kit's scale option of 1u. The bins are compared in
-# metres after that scale, but the l and w in the mismatch term are the subcircuit's own
-# parameters, still in um, so the slopes are in V um.
-# The decks that signoff writes include the kit's continuous models, which hold one constant per
-# device. It equals the vth0_slope of the binned models, so the estimate holds for bins that use
-# vth0_slope, as both event inverter devices do, but not for the short-channel pfet bins on vth0_slope1.
-
-@dataclass(frozen=True)
-class Bin:
-    model: str
-    length: tuple[float, float]
-    width: tuple[float, float]
-    slope: str
-
+# signoff's decks include the kit's continuous models. Each device is a subcircuit whose MOSFET
+# takes a delvto expression, and that expression carries the mismatch term
+# sw_mm_vth0_<device> * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1.0,1) / sqrt(l*w*mult), in V
+# with l and w in um. For nfet_01v8 the whole threshold term is then scaled by factors of l and w,
+# which make the sigma of a 0.42 um x 1 um device 1.85 times the bare Pelgrom constant. So the
+# sigma is taken as delvto with the Gaussian at one less delvto with it at zero.
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-BOUND = re.compile(rf"(?<![\w.])(lmin|lmax|wmin|wmax)\s*=\s*({NUMBER})(?![\w.])")
-VTH0 = re.compile(r"^\+\s*vth0\s*=")
-VTH0_SLOPE = re.compile(r"AGAUSS\(0,1\.0,1\)\*\((\w+__vth0_slope\w*)/sqrt\(l\*w\*mult\)\)")
-PARAMETER = re.compile(rf"^\+\s*(\w+)\s*=\s*({NUMBER})\s*$")
+GAUSSIAN = "AGAUSS(0,1.0,1)"
+SETTINGS = {"mismatch_factor": 1.0, "MC_MM_SWITCH": 1.0, "mult": 1.0}
+GLOBAL = re.compile(rf"^\+\s*(\w+)\s*=\s*({NUMBER})")
+ASSIGNMENT = re.compile(r"^\+\s*(\w+)\s*=\s*\{([^{}]*)\}\s*$")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow}
 
-# A bin holds both of its ends, with 1 nm to spare for rounding. The kit's bins are 10 nm
-# windows with gaps between them, so an edge never lies in two.
-BIN_SLACK = 1e-9
+
+def evaluate(expression: str, names: dict[str, float]) -> float:
+    """Value of an arithmetic expression of the model files, with + - * / ** and sqrt only."""
+
+    def walk(node: ast.AST) -> float:
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise KitError(f"'{node.id}' has no value in '{expression}'")
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = walk(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "sqrt"
+                and len(node.args) == 1):
+            return math.sqrt(walk(node.args[0]))
+        raise KitError(f"cannot evaluate '{expression}'")
+
+    try:
+        return walk(ast.parse(expression.replace(GAUSSIAN, "gaussian"), mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError) as error:
+        raise KitError(f"cannot evaluate '{expression}': {error}") from None
 
 
 def kit_file(kit: str, relative: str, pdk_root: str | os.PathLike | None = None) -> Path:
@@ -139,66 +158,58 @@ def kit_file(kit: str, relative: str, pdk_root: str | os.PathLike | None = None)
     return path
 
 
-def model_bins(path: Path) -> list[Bin]:
-    bins: list[Bin] = []
-    model, bounds, slope = None, {}, None
-
-    def close():
-        if model is None:
-            return
-        missing = [name for name in ("lmin", "lmax", "wmin", "wmax") if name not in bounds]
-        if missing or slope is None:
-            what = ", ".join(missing + ([] if slope else ["vth0 slope"]))
-            raise KitError(f"{path}: {model} has no {what}")
-        bins.append(Bin(model, (bounds["lmin"], bounds["lmax"]), (bounds["wmin"], bounds["wmax"]), slope))
-
-    for line in path.read_text().splitlines():
-        if line.startswith(".model"):
-            close()
-            model, bounds, slope = line.split()[1], {}, None
-        elif model is None:
-            continue
-        elif VTH0.match(line):
-            match = VTH0_SLOPE.search(line.replace(" ", ""))
-            if not match:
-                raise KitError(f"{path}: {model}: vth0 slope not parsed from '{line.strip()}'")
-            slope = match.group(1)
-        else:
-            for name, value in BOUND.findall(line):
-                bounds.setdefault(name, float(value))
-    close()
-    if not bins:
-        raise KitError(f"{path}: no model bins")
-    return bins
-
-
-def inside(value: float, bounds: tuple[float, float]) -> bool:
-    return bounds[0] - BIN_SLACK <= value <= bounds[1] + BIN_SLACK
-
-
-def find_bin(bins: list[Bin], width_um: float, length_um: float, device: str = "device") -> Bin:
-    width, length = width_um * 1e-6, length_um * 1e-6
-    found = [b for b in bins if inside(width, b.width) and inside(length, b.length)]
-    if len(found) != 1:
-        what = "no model bin" if not found else f"{len(found)} model bins, {' and '.join(b.model for b in found)}"
-        raise KitError(f"{device} W = {width_um:g} um L = {length_um:g} um has {what}")
-    return found[0]
-
-
-def parameters(path: Path) -> dict[str, float]:
+def global_parameters(path: Path) -> dict[str, float]:
     return {match.group(1): float(match.group(2))
-            for line in path.read_text().splitlines() if (match := PARAMETER.match(line))}
+            for line in path.read_text().splitlines() if (match := GLOBAL.match(line))}
+
+
+def device_expressions(path: Path, device: str) -> dict[str, str]:
+    """The brace expressions of a device's subcircuit, by name, with comment lines left out."""
+    name = f"sky130_fd_pr__{device}"
+    expressions: dict[str, str] = {}
+    inside_device = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside_device = True
+            continue
+        if not inside_device:
+            continue
+        if words[:1] in ([".ends"], [".subckt"], [".model"]):
+            break
+        if (match := ASSIGNMENT.match(line)):
+            expressions[match.group(1)] = match.group(2)
+    if not inside_device:
+        raise KitError(f"{path}: no subcircuit {name}")
+    if "delvto" not in expressions:
+        raise KitError(f"{path}: {name} has no delvto")
+    if GAUSSIAN not in "".join(expressions.values()):
+        raise KitError(f"{path}: {name} has no mismatch term")
+    return expressions
 
 
 def sigma_vth(device: str, width_um: float, length_um: float, kit: str = DEFAULT_KIT,
               pdk_root: str | os.PathLike | None = None) -> float:
-    """Threshold-voltage sigma in V of one device, from its model bin's slope."""
-    models = kit_file(kit, MODELS.format(device=device), pdk_root)
-    chosen = find_bin(model_bins(models), width_um, length_um, device)
-    constants = parameters(kit_file(kit, INVARIANT, pdk_root))
-    if chosen.slope not in constants:
-        raise KitError(f"{chosen.model}: {chosen.slope} not found in {INVARIANT}")
-    return constants[chosen.slope] / math.sqrt(width_um * length_um)
+    """Threshold-voltage sigma in V of one device, as the kit's continuous model draws it."""
+    expressions = device_expressions(kit_file(kit, MODELS, pdk_root), device)
+    constants = global_parameters(kit_file(kit, GLOBALS, pdk_root))
+
+    def delvto(gaussian: float) -> float:
+        # Corner and process terms other than the mismatch cancel in the difference, so any name the
+        # global file does not hold counts as zero.
+        names = {"l": length_um, "w": width_um, "gaussian": gaussian} | SETTINGS
+        for expression in expressions.values():
+            for word in re.findall(r"[A-Za-z_]\w*", expression):
+                names.setdefault(word, constants.get(word, 0.0))
+        for key, expression in expressions.items():
+            if key != "delvto":
+                names[key] = evaluate(expression, names)
+        return evaluate(expressions["delvto"], names)
+
+    sigma = delvto(1.0) - delvto(0.0)
+    if not sigma > 0:
+        raise KitError(f"{device}: mismatch term gives a sigma of {sigma:.4g} V")
+    return sigma
 
 
 # PELGROM ESTIMATE
