@@ -33,8 +33,8 @@ Bclamp 0 xdut.n I = max(0, -0.05 - v(xdut.n)) / 500
 
 * N AND PC FORCED FOR THE DC SWEEP
 * With force at 1 V, N follows target through 1 S and PC is held at 0 V, so the pixel sits in its
-* integrating state whatever the nodesets. 1 mS left N tens of millivolts off against M3, and the
-* loop through M3 then made the sweep hysteretic. With force at 0 V both sources carry no current.
+* integrating state whatever the nodesets. Through 1 mS the loop through M3 pulled N off its source
+* and made the sweep hysteretic. With force at 0 V both sources carry no current.
 Vforce force 0 0
 Vtarget target 0 0
 Bforce xdut.n 0 I = v(force) * (v(xdut.n) - v(target))

@@ -34,7 +34,7 @@ First review
      - An event PMOS shrunk to a tenth cannot fail spike_spread or spike_monotonic.
      - high
      - spike_time rows bound the mean spike time at each corner to 10 % of the first signed-off nominal.
-     - Open as ``unbuilt/tfs_pixel:spec:spike_time`` and ``unbuilt/tfs_pixel:fault:undersized_event_pmos``.
+     - The rows spike_time_tt, _ss_cold and _ff_hot hold 1225.26, 1343.59 and 652.22 us to 10 % in ``signoff run signoff/tfs_pixel.toml``. spike_spread reads 0.638 % over 40 samples, close to the Pelgrom estimate of 0.646 % (``make matching``). The fault ``undersized_event_pmos`` (M6 at 0.42/4.2) moves the TT spike time by 7.8 % only and is not caught. It stays open as ``tfs_pixel:faults:undersized_event_pmos`` (tfs_pixel design note, Undersized event PMOS).
    * - R5
      - An implant spacing error drawn through the generator heals when Magic writes GDS.
      - high
@@ -44,12 +44,12 @@ First review
      - A missing handshake voids the run instead of failing the row.
      - medium
      - Raw crossings go in may_fail, and the decks print a failing value.
-     - The power-off bench lists its crossings in may_fail and keeps failing values when they are missing, which its state check reads as a failure (``make test``, the state check tests). The handshake and standby benches preset every raw crossing and list it in may_fail. The fault ``open_rowreq_handshake`` (ROWREQB cut between M11 and the pin) makes the handshake bench print t_off_ns = 1000, and ``ack_to_gate_off`` fails in ``signoff run signoff/tfs_pixel.toml``. The sweep bench is open as ``tfs_pixel:spec:spike_monotonic``.
+     - The power-off bench lists its crossings in may_fail and keeps failing values when they are missing, which its state check reads as a failure (``make test``, the state check tests). The handshake and standby benches preset every raw crossing and list it in may_fail. The fault ``open_rowreq_handshake`` (ROWREQB cut between M11 and the pin) makes the handshake bench print t_off_ns = 1000, and ``ack_to_gate_off`` fails in ``signoff run signoff/tfs_pixel.toml``. The spike and sweep benches print the window as the spike time of a point that fails a check, and monotonic is then 0 (``make test``, the spike check tests). spike_monotonic is 1 at every corner in the same run.
    * - R7
      - The transfer cross-check without dark current misses by 30 times at FF 85 C and 1 pA.
      - medium
      - Compare against C*dV/(I + I_dark).
-     - Open as ``unbuilt/tfs_pixel:crosscheck:transfer``.
+     - The sweep bench takes I_dark from a run without light, 65.0 pA at FF 85 C, and the project row transfer_model holds the largest error at 0.2. It reads 0.046, 0.050 and 0.040 at the three corners in ``signoff run signoff/tfs_pixel.toml``. Left out at FF 85 C, the dark current would give 0.985 at 1 pA (``make test``, the spike check tests).
    * - R8
      - At SS -40 C both pixels leak the same through PMOS GIDL, and the ratio is 1.
      - high
@@ -102,7 +102,7 @@ Later findings
      - A row request during global reset. Held: the power-off bench, started from standby with N at 0 V, pulls ROWREQB below VDD/2 82 ns to 102 ns after RST rises, for 13 ns to 17 ns, at all three corners.
      - medium
      - The row AER keeps every ROWACK low while RST is high and drops requests made before RST falls (tfs_pixel design note, Row AER rule). When RST falls the pixel is in its reset state at every corner.
-     - Project row ``reset_state`` (PC low, VP and N above 0.9 VDD, both buses released as RST falls) in ``signoff run signoff/tfs_pixel.toml``. The spike bench must check the same state and is open as ``tfs_pixel:spec:spike_spread``.
+     - Project row ``reset_state`` (PC low, VP and N above 0.9 VDD, both buses released as RST falls) in ``signoff run signoff/tfs_pixel.toml``. The spike bench checks the same state as RST falls and prints its window as the spike time when it fails (``make test``, the spike check tests).
    * - H3
      - Two standby samples a decade apart cannot agree at SS -40 C in a correct pixel.
      - medium

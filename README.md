@@ -19,6 +19,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 ```
 make signoff    # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
 make test       # the test suite
+make matching   # spike spread of the last signoff run against its Pelgrom estimate
 make mc         # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
 ```
 
@@ -31,7 +32,7 @@ make mc         # mismatch histograms of the spike and standby benches, and the 
 | `t_spike_us` | spike |
 | `ratio`, `i_gen2_pa`, `i_gen1_pa` | standby |
 
-It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, figure or model bin cannot be read.
+It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read.
 
 ## Layout
 
@@ -44,6 +45,7 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
+| `src/aralia/spike.py` | spike times, monotonicity, threshold sensitivities and the transfer cross-check of the spike and sweep benches |
 | `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` report |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |

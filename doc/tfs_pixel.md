@@ -194,6 +194,141 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 - M6 at 1/1 sits where four pfet_01v8 model bins meet. Its GIDL at SS -40 C reads 0.158 pA to 0.196 pA, depending on the bin ngspice takes, which depends only on how W and L are written. The extracted netlist takes 0.168 pA. Over that span the SS ratio would run from about 10.6 to 12.9. A size inside one bin would make the figure independent of number formatting, but M6 also sets the inverter threshold, which is settled with the spike_time nominal.
 - The schematic study "Standby prototype" gave its photodiode `pj=40`, which the kit's diode does not take, so its perimeter stayed at 1 um. The drawn diode has its 40 um, and its dark current at FF 85 C is 58.2 pA, not the 42.6 pA of that study.
 
+## Spike bench
+
+`benches/spike.sp` measures the spike time at 100 pA, from RST falling through VDD/2 to ROWREQB falling through VDD/2. It feeds the rows spike_spread and spike_time_tt, _ss_cold and _ff_hot. The pixel, its buses, the row AER and the column buffer are those of the handshake bench, and the photocurrent is an ideal source from N to VSS, constant from the fall of RST.
+
+### Normal operation
+
+- A DC sweep of N in 20 mV steps, with N and PC forced (see Sweep bench), finds where the event inverter switches. The bench uses it only to place its time steps.
+- The pixel starts in standby with N discharged, and RST is high from 100 ns to 1.1 us. The bench checks the reset state as RST falls (design review, H2) with the limits of reset_state.
+- The first run keeps the AER closed and stops once N is 30 mV below the threshold. It gives the time at which N crosses the threshold.
+- The second run repeats the first with fine steps around that time and opens the AER 3 % of the spike time later. The AER acknowledges, the column buffer restores COLREQB and ROWACK falls.
+- `python -m aralia.spike spike` prints t_spike_us. It prints the window, 2001.2 us, when the reset state fails, when N never crosses the threshold, when ROWREQB falls only after the AER opened, or when ROWACK does not rise and fall after it (design review, R6).
+
+### Time steps
+
+Three things set the steps, and the sweep bench shares them.
+
+- The AER's flags latch on Newton iterates in long steps (see Handshake bench). With the AER open from the fall of RST and steps of 2 us, ROWACK rose with X at 0.18 V at TT, and at SS -40 C ROWREQB never crossed VDD/2. So the AER opens only after ROWREQB has fallen.
+- With steps of 1.5 % of the time, or of a thousandth of the window, across the firing, the solver at FF 85 C sometimes landed the firing in the standby state in one step (PC at 1.8 V, VP and X near 0 V, no request). At TT and 1 pA it did so once with corners every 1/3000 of the time. It is the solver's doing. A DC sweep of N with PC left free keeps PC below 0.2 mV and VP above 1.70 V through the whole swing at TT, and runs with finer steps fire. The first run therefore stops on N, which falls through the threshold in either case.
+- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took.
+
+We checked the accuracy at TT and 100 pA with single runs of fixed maximum step and the AER closed. They fired at 1.22319 ms (2 us steps), 1.22522 ms (1 us), 1.22641 ms (200 ns), 1.22652 ms (100 ns) and 1.22657 ms (20 ns). The bench reads 1.22636 ms, 0.02 % early against the 20 ns run, and the sweep bench at 100 pA agrees with it within 0.01 %.
+
+One spike run takes about 4 s against the 3 s of the architecture (`ngspice -b run.sp` in the run folder, one thread, two repeats of 4.3 s and 3.7 s).
+
+### Spike results
+
+From `signoff run signoff/tfs_pixel.toml`, bench spike.
+
+| Corner | t_spike_us | Row | Limits |
+|---|---|---|---|
+| TT 27 C | 1225.26 | spike_time_tt | 1102.7 to 1347.8 |
+| SS -40 C | 1343.59 | spike_time_ss_cold | 1209.2 to 1478.0 |
+| FF 85 C | 652.22 | spike_time_ff_hot | 587.0 to 717.4 |
+
+The three nominals are these figures, and the rows allow 10 % either way (design review, R4). They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final.
+
+Over the 40 mismatch samples at TT (row spike_spread) the mean is 1225.0 us and sigma is 7.81 us, so sigma/mean is 0.638 % against the limit of 3 %. Its 95 % interval is 0.522 % to 0.819 %, and the samples run from 1207.6 us to 1241.6 us.
+
+### Matching cross-check
+
+`make matching` (`python -m aralia.matching` on the spec folder of the signoff run) holds the measured spread against a Pelgrom estimate, and CI runs it after `signoff run`. A shift of the inverter threshold moves the spike time by the shift over the swing VDD - v_trip. The threshold's sigma is that of M7 and of M6, each times its sensitivity from the sweep bench.
+
+The constants come from the models that signoff simulates, the kit's continuous models. Their mismatch term is 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 over the square root of W L. For nfet_01v8 the model scales the whole threshold term by three factors of W and L, which come to 1.851 for M7 at 0.42 um x 1 um. The pfet_01v8 term is not scaled.
+
+| Item | Value |
+|---|---|
+| sigma of M7, 0.42/1 | 3.356 / 0.648 x 1.851 = 9.59 mV |
+| sigma of M6, 1/1 | 5.86 mV |
+| sensitivity to M7, to M6 (sweep, TT) | 0.745, 0.291 |
+| threshold sigma | 7.34 mV |
+| swing VDD - v_trip | 1.135 V |
+| estimate | 0.646 % |
+| measured, 40 samples | 0.638 % (0.522 % to 0.819 %) |
+| measured over estimate | 0.987 |
+
+The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.72 below the measurement and outside the check. The scaling in the continuous models accounts for the whole gap.
+
+### Undersized event PMOS
+
+The fault `undersized_event_pmos` draws M6 of tfs_pixel at 0.42 um x 4.2 um, a tenth of its W/L. The architecture expected such a shrink to move the spike time by more than 10 %. It does not at TT.
+
+| Corner | Nominal | M6 at 0.42/4.2 | Move |
+|---|---|---|---|
+| TT 27 C | 1225.3 us | 1320.3 us | +7.8 % |
+| SS -40 C | 1343.6 us | 1408.5 us | +4.8 % |
+| FF 85 C | 652.2 us | 722.2 us | +10.7 % |
+
+The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing grows by 4.3 %. The faulty layout is DRC and LVS clean. The runs are `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot` and `signoff sim ... sweep --corner tt` on a copy with the patch. The fault entry stays, and `signoff run` reports it as not caught. It stands in `signoff/pending` as `tfs_pixel:faults:undersized_event_pmos` with its figure. No gate was eased for it.
+
+## Sweep bench
+
+`benches/sweep.sp` runs the spike bench at the 13 photocurrents of the row spike_monotonic, 1, 2, 5 ... 10 nA, and once in the dark, in one control block. Before them it finds the event inverter's threshold and the capacitance at N.
+
+### Normal operation
+
+- N is forced through 1 S to a swept source and PC is held at 0 V, so the pixel sits in its integrating state whatever the nodesets. N is swept in 20 mV steps and then in 0.2 mV steps around the crossing. v_trip is N where X crosses VDD/2. Through 1 mS the loop through M3 pulled N off its source, and the thresholds read 2 mV to 12 mV apart with the direction and step of the sweep.
+- The sweep is repeated with VDD raised by 10 mV, which raises the source and body of M6 together and so lowers its threshold voltage by 10 mV, and with VSS raised by 10 mV, which does the same for M7. The shifts of v_trip over 10 mV are sensitivity_p and sensitivity_n.
+- An AC analysis at 1 MHz, with N held halfway between VDD and v_trip, gives c_n_ff as the imaginary part of the admittance at N.
+- Each current then runs as the spike bench does. The window holds 200 fC, enough for 1 pA at SS -40 C. The dark run has a window of 10 s.
+- The first run at 1 pA is repeated with gmin and abstol at 1e-17. The relative shift of its threshold crossing is tolerance_shift, which the project row sweep_tolerance holds under 0.05.
+- `python -m aralia.spike sweep` prints the figures below. A point that fails any check of the spike bench prints its window, and monotonic is then 0 (design review, R6).
+
+| Figure | Meaning |
+|---|---|
+| t_1pa_us ... t_10na_us | spike time at each current |
+| monotonic | 1 when every point fired and was answered and the times fall strictly with the current |
+| worst_step | the largest ratio of a spike time to that at the next lower current, 1 when a point failed |
+| v_trip_v, swing_v | threshold, and VDD less the threshold |
+| sensitivity_n, sensitivity_p | shift of the threshold per volt of threshold shift of M7 and of M6 |
+| c_n_ff | capacitance at N halfway through the swing |
+| i_dark_pa, dark_fired | dark current, or its upper bound when the dark run did not fire |
+| transfer_error, transfer_worst_pa | largest relative error against C*dV/(I + I_dark), and the current where it falls |
+| tolerance_shift | relative shift of the 1 pA crossing at ten times lower gmin and abstol |
+
+### Transfer cross-check
+
+The model time at each current is C (VDD - v_trip) / (I + I_dark), with C = c_n_ff. I_dark is the charge C (VDD - v_trip) over the dark run's spike time (design review, R7). When the dark run does not fire in its 10 s, I_dark lies between zero and the charge over 10 s, and the error is taken at the worse end. The project row transfer_model holds the largest error at 0.2. A factor of 2 reads 0.5 or 1, and leaving out the dark current at FF 85 C reads 0.985 at 1 pA (test).
+
+We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.6 fF of wiring on N. The remaining 8.2 fF of the 104.5 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires.
+
+### Sweep results
+
+From `signoff run signoff/tfs_pixel.toml`, bench sweep. Spike times in us.
+
+| Current | TT 27 C | SS -40 C | FF 85 C |
+|---|---|---|---|
+| 1 pA | 98520 | 133880 | 1605.4 |
+| 2 pA | 54558 | 66979 | 1581.9 |
+| 5 pA | 23348 | 26809 | 1515.4 |
+| 10 pA | 11957 | 13411 | 1416.7 |
+| 20 pA | 6054.7 | 6708.5 | 1253.2 |
+| 50 pA | 2442.1 | 2685.3 | 931.1 |
+| 100 pA | 1225.2 | 1343.4 | 652.2 |
+| 200 pA | 613.9 | 672.2 | 408.2 |
+| 500 pA | 246.0 | 269.1 | 192.5 |
+| 1 nA | 123.21 | 134.71 | 102.46 |
+| 2 nA | 61.70 | 67.45 | 53.00 |
+| 5 nA | 24.74 | 27.05 | 21.68 |
+| 10 nA | 12.40 | 13.57 | 10.94 |
+
+| Figure | TT 27 C | SS -40 C | FF 85 C |
+|---|---|---|---|
+| monotonic | 1 | 1 | 1 |
+| worst_step | 0.554 | 0.502 | 0.985 |
+| v_trip_v | 0.6648 | 0.6748 | 0.6450 |
+| sensitivity_n, sensitivity_p | 0.745, 0.291 | 0.648, 0.367 | 0.793, 0.258 |
+| c_n_ff | 104.5 | 114.9 | 91.7 |
+| i_dark_pa | 0.232 (fired at 0.511 s) | below 0.0129 (no spike in 10 s) | 65.0 (fired at 1.63 ms) |
+| transfer_error, at | 0.046, 10 nA | 0.050, 10 nA | 0.040, 10 nA |
+| tolerance_shift | 0.00006 | 0.0017 | 0.0030 |
+
+At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.5 %. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA.
+
+A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim), against the 60 s of the architecture. Most of it goes to the fine corners of the second runs.
+
 ## Results
 
 | Figure | Value | Run |
@@ -209,6 +344,13 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 | standby_current (stretch), reference_standby | 0.0704, 0.0161 and 2.863 pA for tfs_pixel, 0.452, 0.184 and 64.16 pA for tfs_pixel_gen1 | the same run |
 | standby_tolerance | 0.0138 at SS -40 C, the largest | the same run |
 | faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
+| spike_time_tt, _ss_cold, _ff_hot | 1225.26, 1343.59 and 652.22 us, each its own nominal | the same run, bench spike |
+| spike_spread | 0.638 % over 40 samples at TT, 95 % interval 0.522 % to 0.819 % | the same run |
+| spike_monotonic | 1 at each corner | the same run, bench sweep |
+| transfer_model | 0.050 at SS -40 C, the largest | the same run |
+| sweep_tolerance | 0.0030 at FF 85 C, the largest | the same run |
+| Pelgrom estimate of the spread | 0.646 %, measured over estimate 0.987 | `make matching` after the same run |
+| fault undersized_event_pmos | not caught, spike time +7.8 % at TT | the same run, check faults, and the Undersized event PMOS section |
 
 The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 
@@ -236,4 +378,4 @@ The later finding H2 is a row request during global reset. RST pulls PC low thro
 
 The request is over within 120 ns of the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
 
-The spike bench, not built yet, must check the same reset state when RST falls. The power-off bench does so now with reset_state.
+The spike bench checks the same reset state when RST falls and prints its window as the spike time when it fails. The power-off bench does so with reset_state.
