@@ -24,6 +24,7 @@ Crst rst 0 100f
 Crstb rstb 0 100f
 
 * PHOTOCURRENT
+* Constant from the fall of RST. The control block sets it.
 Iphoto xdut.n 0 pwl(0 0 1 0)
 
 * N CLAMP
@@ -76,10 +77,7 @@ alter vforce = 0
 foreach current 100p
   alter @iphoto[pwl] = [ 0 0 1.1u 0 1.101u $current ]
   let light = $current
-  let window = 10
-  if light gt 0
-    let window = 1.2u + 200f / light
-  end
+  let window = 1.2u + 200f / light
   set window = $&window
   let max_step = window / 1000
   set max_step = $&max_step
@@ -112,11 +110,11 @@ foreach current 100p
   * SPIKE AND HANDSHAKE
   * The second run repeats the corners of the first up to 3 % before that time, then puts one every
   * 1/3000 of it up to 3 % after it, where the AER opens with a corner every nanosecond for 50 ns.
-  * Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node
-  * at 1 V, so the step control ignored the pixel's small nodes and let the PC latch flip inside
-  * one step while X rose at FF 85 C.
-  * When the solver lands the firing in the standby state, PC rises before ROWACK, and the run is
-  * repeated with the fine corners shifted by a third of their spacing, at most twice.
+  * Its charge tolerance is 1e-18 C. At the default of 1e-14 C, ten times the charge of a 1 fF node
+  * at 1 V, the step control ignored the pixel's small nodes and the PC latch flipped inside one
+  * step while X rose at FF 85 C. When the solver still lands the firing in the standby state, PC
+  * rises before ROWACK, and the run is repeated with the fine corners shifted by a third of their
+  * spacing, at most twice.
   let window_{$current}a = $window
   print window_{$current}a
   let t_opening_{$current}a = -1
