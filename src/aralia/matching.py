@@ -25,6 +25,7 @@ DEFAULT_KIT = "sky130A"
 MODELS = "libs.tech/combined/continuous/models_fet.spice"
 GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 
+
 # SAMPLES
 # A run folder holds the deck's output in run.log and that of the bench's post script, which
 # prints the figures, in post.log. The post runs last, so its values come after the deck's.
