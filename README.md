@@ -25,14 +25,14 @@ make mc         # mismatch histograms of the spike and standby benches, and the 
 
 `make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
 
-`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. At about 6 s for a spike run and 9 s for a standby run, 300 samples of each take some 40 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
+`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
 
 | Figure | Bench |
 |---|---|
 | `t_spike_us` | spike |
 | `ratio`, `i_gen2_pa`, `i_gen1_pa` | standby |
 
-It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read.
+It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read. A handful of samples scatters too much for that comparison. With MC_SAMPLES=4 the spread read 0.42 % and the comparison failed.
 
 ## Layout
 

@@ -232,6 +232,15 @@ The three nominals are these figures, and the rows allow 10 % either way (design
 
 Over the 40 mismatch samples at TT (row spike_spread) the mean is 1225.0 us and sigma is 7.81 us, so sigma/mean is 0.638 % against the limit of 3 %. Its 95 % interval is 0.522 % to 0.819 %, and the samples run from 1207.6 us to 1241.6 us.
 
+`make mc` ran the same bench on 300 samples at TT (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 40 samples of the signoff run lie at the low side of that interval. The report's sigma/mean of those 40 samples equals the figure that signoff prints for spike_spread, 0.006378.
+
+| make mc, 300 samples at TT | mean | sigma/mean | 95 % interval | least | greatest |
+|---|---|---|---|---|---|
+| t_spike_us | 1224.8 | 0.799 % | 0.739 % to 0.868 % | 1190.4 | 1253.9 |
+| standby ratio | 6.440 | 4.69 % | 4.34 % to 5.09 % | 5.691 | 7.258 |
+| i_gen2_pa | 0.07024 | 4.17 % | 3.86 % to 4.54 % | 0.06339 | 0.07816 |
+| i_gen1_pa | 0.4516 | 2.38 % | 2.21 % to 2.59 % | 0.4298 | 0.4826 |
+
 ### Matching cross-check
 
 `make matching` (`python -m aralia.matching` on the spec folder of the signoff run) holds the measured spread against a Pelgrom estimate, and CI runs it after `signoff run`. A shift of the inverter threshold moves the spike time by the shift over the swing VDD - v_trip. The threshold's sigma is that of M7 and of M6, each times its sensitivity from the sweep bench.
@@ -247,7 +256,7 @@ The constants come from the models that signoff simulates, the kit's continuous 
 | swing VDD - v_trip | 1.135 V |
 | estimate | 0.646 % |
 | measured, 40 samples | 0.638 % (0.522 % to 0.819 %) |
-| measured over estimate | 0.987 |
+| measured over estimate | 0.987, and 1.235 for the 300 samples of make mc |
 
 The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.72 below the measurement and outside the check. The scaling in the continuous models accounts for the whole gap.
 
