@@ -232,7 +232,7 @@ The three nominals are these figures, and the rows allow 10 % either way (design
 
 Over the 40 mismatch samples at TT (row spike_spread) the mean is 1225.0 us and sigma is 7.81 us, so sigma/mean is 0.638 % against the limit of 3 %. Its 95 % interval is 0.522 % to 0.819 %, and the samples run from 1207.6 us to 1241.6 us.
 
-`make mc` ran the same bench on 300 samples at TT (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 40 samples of the signoff run lie at the low side of that interval. The report's sigma/mean of those 40 samples equals the figure that signoff prints for spike_spread, 0.006378.
+`make mc` ran the same bench on 300 samples at TT (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 0.638 % of the 40 samples of the signoff run lies below that interval, and 0.799 % lies inside theirs. The report's sigma/mean of those 40 samples equals the figure that signoff prints for spike_spread, 0.006378.
 
 | make mc, 300 samples at TT | mean | sigma/mean | 95 % interval | least | greatest |
 |---|---|---|---|---|---|
