@@ -212,7 +212,7 @@ Three things set the steps, and the sweep bench shares them.
 
 - The AER's flags latch on Newton iterates in long steps (see Handshake bench). With the AER open from the fall of RST and steps of 2 us, ROWACK rose with X at 0.18 V at TT, and at SS -40 C ROWREQB never crossed VDD/2. So the AER opens only after ROWREQB has fallen.
 - With steps of 1.5 % of the time, or of a thousandth of the window, across the firing, the solver at FF 85 C sometimes landed the firing in the standby state in one step (PC at 1.8 V, VP and X near 0 V, no request). At TT and 1 pA it did so once with corners every 1/3000 of the time. It is the solver's doing. A DC sweep of N with PC left free keeps PC below 0.2 mV and VP above 1.70 V through the whole swing at TT, and runs with finer steps fire. The first run therefore stops on N, which falls through the threshold in either case.
-- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took.
+- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took. In `signoff run signoff/tfs_pixel.toml` every spike run took one, and in the sweep 1 pA at FF 85 C and 5 pA at TT took two.
 
 We checked the accuracy at TT and 100 pA with single runs of fixed maximum step and the AER closed. They fired at 1.22319 ms (2 us steps), 1.22522 ms (1 us), 1.22641 ms (200 ns), 1.22652 ms (100 ns) and 1.22657 ms (20 ns). The bench reads 1.22636 ms, 0.02 % early against the 20 ns run, and the sweep bench at 100 pA agrees with it within 0.01 %.
 
@@ -301,7 +301,7 @@ The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing g
 
 The model time at each current is C (VDD - v_trip) / (I + I_dark), with C = c_n_ff. I_dark is the charge C (VDD - v_trip) over the dark run's spike time (design review, R7). When the dark run does not fire in its 10 s, I_dark lies between zero and the charge over 10 s, and the error is taken at the worse end. The project row transfer_model holds the largest error at 0.2. A factor of 2 reads 0.5 or 1, and leaving out the dark current at FF 85 C reads 0.985 at 1 pA (test).
 
-We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.6 fF of wiring on N. The remaining 8.2 fF of the 104.5 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires.
+We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.6 fF of wiring on N. The remaining 8.2 fF of the 104.5 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires. The spike bench's own 20 mV sweep puts the threshold at 0.6689 V at TT, 4 mV above the sweep bench's 0.2 mV sweep. The dark current at TT, 0.232 pA averaged over the swing, is close to the 0.2 pA at 1.8 V of the architecture's known hazards.
 
 ### Sweep results
 
