@@ -54,9 +54,7 @@ SPIKE_READINGS = RESET_READINGS + point_names(SPIKE_CURRENT)
 
 def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
     failures = reset_failures(r) + point_failures(r, SPIKE_CURRENT)
-    seconds, _ = spike_time(r, SPIKE_CURRENT)
-    if failures:
-        seconds = r[f"window_{SPIKE_CURRENT}a"]
+    seconds = r[f"window_{SPIKE_CURRENT}a"] if failures else spike_time(r, SPIKE_CURRENT)[0]
     return {"t_spike_us": seconds * 1e6}, failures
 
 
