@@ -9,7 +9,7 @@ MC_SAMPLES ?= 300
 MC_JOBS ?= $(shell nproc)
 MC := build/mc
 
-.PHONY: all layout netlists test signoff matching mc venv clean
+.PHONY: all layout netlists check-guard test signoff matching mc venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,6 +37,9 @@ build/gds/%.gds: build/tcl/%.tcl tcl/write_cell.tcl
 
 build/spice/%.spice: $(SOURCES) $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m aralia netlist $* --out build
+
+check-guard: layout
+	PYTHONPATH=src $(PYTHON) -m aralia.guard $(CELLS:%=build/gds/%.gds)
 
 test: $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m pytest -q

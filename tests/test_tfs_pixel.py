@@ -9,7 +9,11 @@ import klayout.db as kdb
 import pytest
 
 from aralia.blocks import TfsPixel, TfsPixelGen1
+from aralia.fill import diode_area, measure
+from aralia.gds import Gds
+from aralia.guard import check
 from aralia.layout import Box
+from aralia.primitives import GuardRing
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 PORTS = ["VDD", "VSS", "RST", "RSTB", "ROWACK", "ROWACKB", "ROWREQB", "COLREQB"]
@@ -374,7 +378,7 @@ def test_rows_and_column_cross_the_cell(layout):
 
 
 @pytest.fixture(scope="module")
-def gds(block, kit, tmp_path_factory) -> kdb.Layout:
+def gds_file(block, kit, tmp_path_factory) -> Path:
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
     build = tmp_path_factory.mktemp("build")
@@ -386,8 +390,13 @@ def gds(block, kit, tmp_path_factory) -> kdb.Layout:
                          cwd=build, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                          timeout=120)
     assert run.returncode == 0, run.stderr[-2000:]
+    return build / f"gds/{block.name}.gds"
+
+
+@pytest.fixture(scope="module")
+def gds(gds_file) -> kdb.Layout:
     out = kdb.Layout()
-    out.read(str(build / f"gds/{block.name}.gds"))
+    out.read(str(gds_file))
     return out
 
 
@@ -411,3 +420,19 @@ def test_gds_labels(block, gds):
     assert all(texts[name] == (69, 5) for name in PORTS + list(block.probes) if name != "COLREQB")
     pins = sum(top.shapes(gds.layer(layer, 16)).size() for layer in (69, 70))
     assert pins == len(PORTS)
+
+
+def test_guard_ring_check_passes(gds_file):
+    [ring] = check(Gds(gds_file))
+    assert ring.problems == []
+    assert ring.net == "VSS"
+    assert ring.width_um == pytest.approx(GuardRing(10, 10).width)
+
+
+def test_fill_factor_matches_the_hand_figure(gds_file, schematic):
+    # Hand figure of the pixel note (Fill factor): the 10 um x 10 um junction less its contact's
+    # 0.29 um square met1 pad and the 0.17 um x 0.02 um of li below the pad, over the 20 um x 20 um cell
+    fill = measure(Gds(gds_file))
+    assert fill.junction_um2 == pytest.approx(diode_area(schematic), abs=1e-6)
+    assert fill.open_um2 == pytest.approx(100 - 0.29 * 0.29 - 0.17 * 0.02, abs=1e-6)
+    assert fill.fill_factor == pytest.approx(99.9125 / 400, abs=1e-8)

@@ -70,9 +70,39 @@ DIODE_DEVICES = {
 }
 KITS = {"sky130A": SKY130_RULES}
 
+# GDS LAYERS
+# Layer and datatype of what Magic writes for sky130A. Labels sit on each metal's datatype 5.
+SKY130_GDS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "diode": (81, 23),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "m1": (68, 20),
+    "via1": (68, 44),
+    "m2": (69, 20),
+    "via2": (69, 44),
+    "m3": (70, 20),
+    "via3": (70, 44),
+    "m4": (71, 20),
+    "via4": (71, 44),
+    "m5": (72, 20),
+}
+METALS = ("li", "m1", "m2", "m3", "m4", "m5")
+LABEL_DATATYPE = 5
+
 BIN_PATTERN = re.compile(
     r"\.model\s+(\w+)\.\d+\s+\w+\s*\n\+\s*level\s*=\s*\d+\s+lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+"
     r"wmin\s*=\s*(\S+)\s*\n\+\s*wmax\s*=\s*(\S+)")
+
+
+def ring_width(rules: dict) -> int:
+    """Narrowest tap ring that carries a row of contacts all round, in nm."""
+    return rules["licon"] + 2 * rules["diff_licon_enclosure_end"]
 
 
 def nm(um: float) -> int:

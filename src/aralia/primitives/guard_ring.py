@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from ..devices import Drawn, Pin, mcon_pad
-from ..kit import Kit, RuleError, nm
+from ..kit import Kit, RuleError, nm, ring_width
 from ..layout import Box, Layout
 
 
@@ -31,7 +31,7 @@ class GuardRing:
     def draw(self, kit: Kit) -> Drawn:
         r = kit.rules
         w = kit.on_grid(self.width, "guard ring width")
-        if w < r["licon"] + 2 * r["diff_licon_enclosure_end"]:
+        if w < ring_width(r):
             raise RuleError(f"guard ring of {self.width:g} um is too narrow for its contacts")
         if nm(self.space) < r["diff_space"]:
             raise RuleError(f"guard ring {self.space:g} um from its region is under the tap spacing rule of "

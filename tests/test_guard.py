@@ -1,0 +1,142 @@
+import klayout.db as kdb
+import pytest
+
+from aralia.gds import Gds, GdsError
+from aralia.guard import check, main
+
+
+def verdict(path) -> list[tuple[bool, float | None, str | None]]:
+    return [(ring.ok, ring.width_um, ring.net) for ring in check(Gds(path))]
+
+
+def test_closed_ring_on_vss_passes(diode_gds, capsys):
+    path = diode_gds([{"x": 1000, "y": 1000}])
+    assert verdict(path) == [(True, pytest.approx(0.41), "VSS")]
+    assert main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "closed p+ ring 0.410 um wide on VSS" in out
+    assert out.splitlines()[-1] == "guard ring check: PASS, 1 photodiodes"
+
+
+def test_ring_with_a_one_grid_gap_fails(diode_gds, capsys):
+    path = diode_gds([{"x": 1000, "y": 1000, "gap": 5}])
+    [ring] = check(Gds(path))
+    assert ring.problems == ["has no closed p+ tap ring around it"]
+    assert main([str(path)]) == 1
+    assert "photodiode at (1.000, 1.000) um has no closed p+ tap ring around it" in capsys.readouterr().out
+
+
+def test_missing_ring_fails(diode_gds):
+    path = diode_gds([{"x": 1000, "y": 1000, "width": 0}])
+    assert main([str(path)]) == 1
+
+
+def test_ring_just_wide_enough_passes(diode_gds):
+    assert verdict(diode_gds([{"x": 1000, "y": 1000, "width": 290}])) == [(True, pytest.approx(0.29), "VSS")]
+
+
+def test_ring_just_too_narrow_fails(diode_gds):
+    [ring] = check(Gds(diode_gds([{"x": 1000, "y": 1000, "width": 285}])))
+    assert ring.problems == ["has a ring only 0.285 um wide, under the 0.290 um that a row of contacts needs"]
+
+
+def test_a_notch_narrows_the_ring_where_it_is(diode_gds):
+    outer_top = 1000 + 10000 + 300 + 410
+    notch = kdb.Box(6000, outer_top - 130, 6500, outer_top)
+    path = diode_gds([{"x": 1000, "y": 1000}])
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    for layer in ((65, 44), (94, 20)):
+        index = layout.find_layer(*layer)
+        kept = kdb.Region(top.shapes(index)) - kdb.Region(notch)
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+    layout.write(str(path))
+    [ring] = check(Gds(path))
+    assert ring.width_um == pytest.approx(0.28)
+    assert not ring.ok
+
+
+def test_n_plus_ring_is_no_guard_ring(diode_gds):
+    [ring] = check(Gds(diode_gds([{"x": 1000, "y": 1000, "implant": "nsdm"}])))
+    assert ring.problems == ["has no closed p+ tap ring around it"]
+
+
+def test_ring_on_another_net_fails(diode_gds):
+    [ring] = check(Gds(diode_gds([{"x": 1000, "y": 1000, "net": "VDD"}])))
+    assert ring.net == "VDD"
+    assert ring.problems == ["has its ring on net VDD, not connected to VSS"]
+
+
+def test_ring_without_contacts_fails(diode_gds):
+    [ring] = check(Gds(diode_gds([{"x": 1000, "y": 1000, "net": None}])))
+    assert ring.problems == ["has its ring on no labelled net, not connected to VSS"]
+
+
+def test_other_net_can_be_asked_for(diode_gds):
+    assert check(Gds(diode_gds([{"x": 1000, "y": 1000, "net": "GND"}])), net="GND")[0].ok
+
+
+# TWO PHOTODIODES
+
+
+@pytest.mark.parametrize("widths", [(410, 285), (285, 410)])
+def test_two_diodes_fail_on_the_narrow_ring_in_either_order(diode_gds, capsys, widths):
+    path = diode_gds([{"x": 1000, "y": 1000, "width": widths[0]}, {"x": 14000, "y": 1000, "width": widths[1]}])
+    assert main([str(path)]) == 1
+    out = capsys.readouterr().out
+    narrow = "1.000" if widths[0] < widths[1] else "14.000"
+    assert f"photodiode at ({narrow}, 1.000) um has a ring only 0.285 um wide" in out
+    assert f"narrowest ring 0.285 um, around the photodiode at ({narrow}, 1.000) um of pixel" in out
+
+
+@pytest.mark.parametrize("widths", [(410, 350), (350, 410)])
+def test_two_good_rings_report_the_narrower_in_either_order(diode_gds, capsys, widths):
+    path = diode_gds([{"x": 1000, "y": 1000, "width": widths[0]}, {"x": 14000, "y": 1000, "width": widths[1]}])
+    assert main([str(path)]) == 0
+    narrow = "1.000" if widths[0] < widths[1] else "14.000"
+    assert f"narrowest ring 0.350 um, around the photodiode at ({narrow}, 1.000) um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("gaps", [(0, 5), (5, 0)])
+def test_one_open_ring_of_two_fails_in_either_order(diode_gds, gaps):
+    path = diode_gds([{"x": 1000, "y": 1000, "gap": gaps[0]}, {"x": 14000, "y": 1000, "gap": gaps[1]}])
+    assert [ring.ok for ring in check(Gds(path))] == [g == 0 for g in gaps]
+    assert main([str(path)]) == 1
+
+
+def test_every_file_is_checked(diode_gds, tmp_path):
+    good = diode_gds([{"x": 1000, "y": 1000}], name="good")
+    bad = diode_gds([{"x": 1000, "y": 1000, "gap": 5}], name="bad")
+    assert main([str(good), str(bad)]) == 1
+    assert main([str(bad), str(good)]) == 1
+
+
+# BAD INPUT
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "pixel.gds")]) == 2
+    assert "no such GDS file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", [b"", b"not a layout\n", b"\x00\x06\x00\x02\x02\x58\x00"])
+def test_garbled_gds_fails(tmp_path, capsys, content):
+    path = tmp_path / "pixel.gds"
+    path.write_bytes(content)
+    assert main([str(path)]) == 2
+    assert "not a readable GDS file" in capsys.readouterr().err
+
+
+def test_truncated_gds_fails(diode_gds, capsys):
+    path = diode_gds([{"x": 1000, "y": 1000}])
+    path.write_bytes(path.read_bytes()[:200])
+    assert main([str(path)]) == 2
+
+
+def test_cell_without_photodiode_fails(diode_gds):
+    path = diode_gds([], covers=[("m1", kdb.Box(0, 0, 1000, 1000))])
+    with pytest.raises(GdsError, match="has no photodiode"):
+        check(Gds(path))
+    assert main([str(path)]) == 2
