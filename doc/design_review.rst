@@ -39,7 +39,7 @@ First review
      - An implant spacing error drawn through the generator heals when Magic writes GDS.
      - high
      - ``[library].layout`` of ``signoff/tfs_pixel.toml`` points at the built GDS, so that a fault can damage it.
-     - The configuration in this form passes drc in ``signoff run signoff/tfs_pixel.toml``. The fault itself is open as ``unbuilt/tfs_pixel:fault:cut_implant_spacing``.
+     - The fault ``cut_implant_spacing`` runs ``tests/faults/cut_implant_spacing.py`` as its build step, which adds an NSDM shape 0.30 um from another in the built GDS of tfs_pixel. In ``signoff run signoff/tfs_pixel.toml`` drc passes on the clean copy and fails on the damaged one with one error of nsdm.1 (NSDM spacing 0.38 um), so the fault is caught (tfs_pixel design note, Layout faults).
    * - R6
      - A missing handshake voids the run instead of failing the row.
      - medium

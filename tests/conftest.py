@@ -30,7 +30,7 @@ def diode_gds(tmp_path):
 
     Each ring is a dict of: x, y, size (the diode's side), width, space, gap (a slit through the ring's
     top side), implant ("psdm" or "nsdm"), net (the label on its met1 pad, or None for no contact).
-    Distances in nm. covers lists (layer, box) pairs painted on top.
+    Distances in nm. covers lists (layer, shape) pairs painted on top.
     """
     def build(rings, covers=(), cell_box=None, name="pixel") -> Path:
         layout = kdb.Layout()

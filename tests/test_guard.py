@@ -3,6 +3,7 @@ import pytest
 
 from aralia.gds import Gds, GdsError
 from aralia.guard import check, main
+from aralia.kit import SKY130_GDS
 
 
 def verdict(path) -> list[tuple[bool, float | None, str | None]]:
@@ -40,22 +41,42 @@ def test_ring_just_too_narrow_fails(diode_gds):
     assert ring.problems == ["has a ring only 0.285 um wide, under the 0.290 um that a row of contacts needs"]
 
 
-def test_a_notch_narrows_the_ring_where_it_is(diode_gds):
-    outer_top = 1000 + 10000 + 300 + 410
-    notch = kdb.Box(6000, outer_top - 130, 6500, outer_top)
-    path = diode_gds([{"x": 1000, "y": 1000}])
+def cut(path, box: kdb.Box, *layers: str):
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    for layer in ((65, 44), (94, 20)):
-        index = layout.find_layer(*layer)
-        kept = kdb.Region(top.shapes(index)) - kdb.Region(notch)
+    for name in layers:
+        index = layout.find_layer(*SKY130_GDS[name])
+        kept = kdb.Region(top.shapes(index)) - kdb.Region(box)
         top.shapes(index).clear()
         top.shapes(index).insert(kept)
     layout.write(str(path))
+
+
+def test_a_notch_narrows_the_ring_where_it_is(diode_gds):
+    outer_top = 1000 + 10000 + 300 + 410
+    path = diode_gds([{"x": 1000, "y": 1000}])
+    cut(path, kdb.Box(6000, outer_top - 130, 6500, outer_top), "tap", "psdm")
     [ring] = check(Gds(path))
     assert ring.width_um == pytest.approx(0.28)
     assert not ring.ok
+
+
+def test_a_gap_in_the_p_implant_alone_opens_the_ring(diode_gds):
+    path = diode_gds([{"x": 1000, "y": 1000}])
+    cut(path, kdb.Box(6000, 11300, 6005, 11710), "psdm")
+    [ring] = check(Gds(path))
+    assert ring.problems == ["has no closed p+ tap ring around it"]
+
+
+@pytest.mark.parametrize("inner, outer, ok", [(285, 410, False), (410, 285, True)])
+def test_the_innermost_of_two_rings_is_judged(diode_gds, inner, outer, ok):
+    hole = kdb.Box(1000, 1000, 11000, 11000).enlarged(300 + inner + 300, 300 + inner + 300)
+    second = kdb.Region(hole.enlarged(outer, outer)) - kdb.Region(hole)
+    path = diode_gds([{"x": 1000, "y": 1000, "width": inner}], covers=[("tap", second), ("psdm", second)])
+    [ring] = check(Gds(path))
+    assert ring.ok == ok
+    assert ring.width_um == pytest.approx(inner / 1000)
 
 
 def test_n_plus_ring_is_no_guard_ring(diode_gds):

@@ -17,10 +17,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 ## Set-up
 
 ```
-make signoff    # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
-make test       # the test suite
-make matching   # spike spread of the last signoff run against its Pelgrom estimate
-make mc         # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
+make signoff      # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
+make test         # the test suite
+make check-guard  # closed p+ guard ring on VSS round every photodiode of the built GDS
+make matching     # spike spread of the last signoff run against its Pelgrom estimate
+make mc           # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
 ```
 
 `make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
@@ -45,6 +46,7 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
+| `src/aralia/fill.py`, `src/aralia/guard.py`, `src/aralia/gds.py` | fill factor of the fill bench and the guard ring check, both read from the built GDS |
 | `src/aralia/spike.py` | spike times, monotonicity, threshold sensitivities and the transfer cross-check of the spike and sweep benches |
 | `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` report |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |

@@ -338,6 +338,53 @@ At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA dif
 
 A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim), against the 60 s of the architecture. Most of it goes to the fine corners of the second runs.
 
+## Fill bench
+
+Bench fill in `signoff/tfs_pixel.toml` runs `python -m aralia.fill build/gds/tfs_pixel.gds`. It reads the built GDS with KLayout's Python module and prints two figures.
+
+| Figure | Meaning |
+|---|---|
+| pd_open_um2 | photodiode junction that no poly, li1 or metal covers, in um2 |
+| fill_factor | pd_open_um2 over the area of the cell's bounding box, row fill_factor |
+
+- The junction is the diffusion (65/20) under the diode marker (81/23). The covers are poly, li1 and met1 to met5.
+- The bench adds up the area of every photodiode in the netlist that signoff simulates (`$SIGNOFF_NETLIST`). It prints no figure and fails when the junction of the GDS differs from that area by more than 2 %.
+- A missing or unreadable GDS or netlist, a cell without a photodiode, and a photodiode line without one positive area stop the bench with no figure.
+
+### Hand calculation
+
+The photodiode is one n+ diffusion of 10 um x 10 um with its lower left corner at (0.91, 0.91) um. Its single contact sits 0.145 um in from the top and right edges, and only the contact's li1 and met1 lie over the junction. The met1 stub of N leaves the pad upward, off the junction.
+
+| Rectangle | Size (um) | Area over the junction (um2) |
+|---|---|---|
+| junction | 10 x 10 | 100 |
+| met1 pad of the contact, flush with the top right corner | 0.29 x 0.29 | 0.0841 |
+| li1 of the contact below the met1 pad (the li1 is 0.17 x 0.33, centred on the contact) | 0.17 x 0.02 | 0.0034 |
+| open junction, 100 - 0.0841 - 0.0034 | | 99.9125 |
+| cell | 20 x 20 | 400 |
+
+The fill factor by hand is 99.9125 / 400 = 0.249781. The bench read pd_open_um2 = 99.9125 and fill_factor = 0.249781 in `signoff run signoff/tfs_pixel.toml`, and the junction of the GDS matched the extracted diode's 100 um2. `make test` holds the bench's measurement of the Magic-built GDS of both pixels to the same hand figure within 1e-8, and its junction to the schematic's diode area.
+
+## Guard ring check
+
+R/C extraction and LVS do not see the photodiode's guard ring, so the project checks it itself. `make check-guard` runs `python -m aralia.guard` on the built GDS of tfs_pixel and tfs_pixel_gen1, and `.ci/run` calls it after `make all`. For every photodiode (diffusion under the diode marker) the check does three things.
+
+- It looks for p+ tap (tap 65/44 under psdm 94/20) with a hole that holds the whole photodiode. It fails when there is none, as with a gap of one 5 nm grid step in the ring or an n+ ring.
+- It measures the least distance from that hole to the ring's outer edge and fails under 0.29 um. That is the width that a row of contacts needs (licon 0.17 um and 0.06 um of diffusion on each side), the same bound at which the guard ring primitive refuses to draw.
+- It extracts the connectivity from tap through licon, li1, mcon and the metals, names each net by the labels on it, and fails unless the ring is on VSS.
+
+It prints a line for each photodiode and the narrowest ring of all. It exits with 1 when a ring fails, and with 2 on a missing or unreadable GDS or a cell without a photodiode. On the built cells of `.ci/run` both rings are closed, 0.410 um wide and on VSS.
+
+## Layout faults
+
+| Fault | Planted by | Must fail | In `signoff run signoff/tfs_pixel.toml` |
+|---|---|---|---|
+| missing_guard_ring | patch: the ring is left out, and a straight p+ tap bar on VSS runs where its top side was | `make check-guard`, with "has no closed p+ tap ring around it" | caught, both cells fail the check |
+| cut_implant_spacing | build step: `tests/faults/cut_implant_spacing.py` adds a 0.4 um x 0.8 um NSDM shape 0.30 um to the right of the NSDM of the NMOS row in the built GDS of tfs_pixel | drc | caught, one error of nsdm.1 (NSDM spacing 0.38 um) at (8.675, 12.63) um |
+
+- A layout with no substrate tap at all stops `make layout` on Magic's latch-up rule LU.2 (n-diffusion within 15 um of a p-tap), and a fault whose build stops is no catch. The patch therefore keeps a plain tap bar, which is also the mistake a designer would make.
+- Magic grows implants back from diffusion and bridges gaps under 0.38 um when it writes GDS, so the implant fault damages the built GDS, and `[library].layout` points at the GDS (design review, R5).
+
 ## Results
 
 | Figure | Value | Run |
@@ -360,6 +407,9 @@ A sweep run took 50 s to 63 s per corner with three corners at once on eight cor
 | sweep_tolerance | 0.0030 at FF 85 C, the largest | the same run |
 | Pelgrom estimate of the spread | 0.646 %, measured over estimate 0.987 | `make matching` after the same run |
 | fault undersized_event_pmos | not caught, spike time +7.8 % at TT | the same run, check faults, and the Undersized event PMOS section |
+| fill_factor | 0.249781, with 99.9125 um2 of open junction; 0.249781 by hand | the same run, bench fill, and the Fill bench section |
+| guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in `.ci/run` |
+| faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml`, check faults |
 
 The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 
