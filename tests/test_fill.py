@@ -80,9 +80,9 @@ def test_extracted_diodes_add_up():
 
 @pytest.mark.parametrize("line, words", [
     ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 perim=40", "without one area"),
-    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=1e2x", "is not an area"),
-    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=-100", "is not a positive area"),
-    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=nan", "is not a positive area"),
+    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=1e2x", "is not a photodiode area in um2"),
+    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=-100", "is not a positive photodiode area"),
+    ("X9 VSS N sky130_fd_pr__diode_pw2nd_05v5 area=nan", "is not a positive photodiode area"),
     ("X9 VSS N sky130_fd_pr__nfet_01v8 w=1 l=1", "no photodiode"),
 ])
 def test_garbled_netlist_fails(line, words):

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -7,13 +6,10 @@ from pathlib import Path
 
 from .gds import Gds, GdsError
 from .kit import DIODE_DEVICES
+from .spice import NetlistError, positive
 
 COVERS = ("poly", "li", "m1", "m2", "m3", "m4", "m5")
 AREA_TOLERANCE = 0.02
-
-
-class NetlistError(ValueError):
-    pass
 
 
 @dataclass
@@ -52,13 +48,7 @@ def diode_area(text: str, models: tuple[str, ...] = tuple(d["subckt"] for d in D
         values = [f.split("=", 1)[1] for f in fields if f.lower().startswith("area=")]
         if len(values) != 1:
             raise NetlistError(f"line {number}: a photodiode without one area: '{line}'")
-        try:
-            area = float(values[0])
-        except ValueError:
-            raise NetlistError(f"line {number}: '{values[0]}' is not an area in um2") from None
-        if not math.isfinite(area) or area <= 0:
-            raise NetlistError(f"line {number}: '{values[0]}' is not a positive area")
-        total += area
+        total += positive(values[0], number, "photodiode area", "um2")
         found += 1
     if not found:
         raise NetlistError("no photodiode in the netlist")

@@ -1,11 +1,8 @@
-import math
 import os
 import sys
 from pathlib import Path
 
-
-class NetlistError(ValueError):
-    pass
+from .spice import NetlistError, positive
 
 
 def wire_resistors(text: str) -> dict[str, float]:
@@ -17,13 +14,7 @@ def wire_resistors(text: str) -> dict[str, float]:
         fields = line.split()
         if len(fields) < 4:
             raise NetlistError(f"line {number}: a resistor without a value: '{line}'")
-        try:
-            value = float(fields[3])
-        except ValueError:
-            raise NetlistError(f"line {number}: '{fields[3]}' is not a resistance in ohm") from None
-        if not math.isfinite(value) or value <= 0:
-            raise NetlistError(f"line {number}: '{fields[3]}' is not a positive resistance")
-        found[fields[0]] = value
+        found[fields[0]] = positive(fields[3], number, "resistance", "ohm")
     if not found:
         raise NetlistError("no resistors, so this is not an R/C extraction")
     return found
