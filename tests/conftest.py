@@ -62,8 +62,8 @@ def diode_gds(tmp_path):
                 paint("m1", cut.enlarged(60, 60))
                 top.shapes(layout.layer(SKY130_GDS["m1"][0], LABEL_DATATYPE)).insert(
                     kdb.Text(ring["net"], kdb.Trans(centre)))
-        for layer, box in covers:
-            paint(layer, box)
+        for layer, shape in covers:
+            paint(layer, shape)
         if cell_box is not None:
             top.shapes(layout.layer(235, 4)).insert(cell_box)
         path = tmp_path / f"{name}.gds"

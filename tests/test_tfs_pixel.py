@@ -430,7 +430,7 @@ def test_guard_ring_check_passes(gds_file):
 
 
 def test_fill_factor_matches_the_hand_figure(gds_file, schematic):
-    # Hand figure of the pixel note (Fill factor): the 10 um x 10 um junction less its contact's
+    # Hand calculation of the pixel note (Fill bench): the 10 um x 10 um junction less its contact's
     # 0.29 um square met1 pad and the 0.17 um x 0.02 um of li below the pad, over the 20 um x 20 um cell
     fill = measure(Gds(gds_file))
     assert fill.junction_um2 == pytest.approx(diode_area(schematic), abs=1e-6)

@@ -6,8 +6,10 @@ import sys
 
 import klayout.db as kdb
 
-NSDM = (93, 44)
-OTHERS = ((94, 20), (65, 20), (65, 44), (81, 23))
+from aralia.kit import SKY130_GDS
+
+NSDM = SKY130_GDS["nsdm"]
+OTHERS = [SKY130_GDS[name] for name in ("psdm", "diff", "tap", "diode")]
 GAP = 300
 SHAPE = (400, 800)
 RULE = 380
