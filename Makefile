@@ -3,13 +3,16 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := tfs_pixel tfs_pixel_gen1
+PIXELS := tfs_pixel tfs_pixel_gen1
+MEMORY := sram_bitcell
+CELLS := $(PIXELS) $(MEMORY)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
 MC_SAMPLES ?= 300
 MC_JOBS ?= $(shell nproc)
 MC := build/mc
+SRAM_SAMPLES ?= 40
 
-.PHONY: all layout netlists check-guard test signoff matching mc venv clean
+.PHONY: all layout netlists check-guard test signoff matching mc sram-mc venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -39,13 +42,14 @@ build/spice/%.spice: $(SOURCES) $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m aralia netlist $* --out build
 
 check-guard: layout
-	PYTHONPATH=src $(PYTHON) -m aralia.guard $(CELLS:%=build/gds/%.gds)
+	PYTHONPATH=src $(PYTHON) -m aralia.guard $(PIXELS:%=build/gds/%.gds)
 
 test: $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/tfs_pixel.toml
+	signoff run signoff/ts_sram.toml
 
 # Spike spread of the last signoff run against its Pelgrom estimate
 matching:
@@ -60,5 +64,13 @@ mc: all
 	-signoff sim signoff/tfs_pixel.toml sweep --corner tt --samples 0 -j $(MC_JOBS) --out $(MC)/sweep
 	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC) --samples $(MC_SAMPLES)
 
+# Bitcell margins over mismatch at tt. signoff sim exits non-zero when a sample misses a stretch row,
+# so its status is not taken. The report fails on any sample or figure it cannot read.
+sram-mc: all
+	rm -rf build/mc_sram
+	-signoff sim signoff/ts_sram.toml butterfly --corner tt --samples $(SRAM_SAMPLES) -j $(MC_JOBS) --out build/mc_sram/butterfly
+	-signoff sim signoff/ts_sram.toml ncurve --corner tt --samples $(SRAM_SAMPLES) -j $(MC_JOBS) --out build/mc_sram/ncurve
+	PYTHONPATH=src $(PYTHON) -m aralia.mc build/mc_sram --samples $(SRAM_SAMPLES) --figures sram
+
 clean:
-	rm -rf build/tcl build/mag build/gds build/spice build/signoff build/mc
+	rm -rf build/tcl build/mag build/gds build/spice build/signoff build/mc build/mc_sram

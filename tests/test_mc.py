@@ -115,3 +115,37 @@ def test_disagreement_with_the_estimate_fails(tmp_path, capsys):
     write_runs(tmp_path, ratio=2.0)
     assert main([str(tmp_path)]) == 1
     assert "outside a factor of 1.5" in capsys.readouterr().err
+
+
+# BITCELL
+
+BITCELL = {"butterfly": [("hold_snm_mv", [700.0, 650.0, 710.0]), ("read_snm_mv", [380.0, 341.0, 430.0]),
+                         ("snm_method_difference_mv", [3e-7, 2e-7, 4e-7])],
+           "ncurve": [("write_trip_mv", [650.0, 640.0, 660.0]), ("write_check", [1, 1, 1]),
+                      ("svnm_mv", [620.0, 600.0, 640.0]), ("sinm_ua", [220.0, 210.0, 230.0]),
+                      ("wtv_mv", [960.0, 950.0, 970.0]), ("wti_ua", [27.0, 26.0, 28.0])]}
+
+
+def write_bitcell_runs(root: Path, drop: str | None = None) -> None:
+    for bench, figures in BITCELL.items():
+        for number in range(1, 4):
+            folder = root / bench / "spec" / bench / f"tt_sample_{number}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("supply_v = 1.8\n")
+            (folder / "post.log").write_text("".join(f"{name} = {values[number - 1]}\n"
+                                                     for name, values in figures if name != drop))
+
+
+def test_bitcell_report_gives_least_and_greatest_of_each_figure(tmp_path, capsys):
+    write_bitcell_runs(tmp_path)
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 0
+    out = capsys.readouterr().out
+    read = next(line for line in out.splitlines() if line.startswith("butterfly.read_snm_mv"))
+    assert read.split()[1] == "3" and read.split()[-2:] == ["341", "430"]
+    assert "Pelgrom" not in out
+
+
+def test_bitcell_report_fails_on_a_missing_figure(tmp_path, capsys):
+    write_bitcell_runs(tmp_path, drop="wti_ua")
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 1
+    assert "ncurve.wti_ua" in capsys.readouterr().err

@@ -9,7 +9,11 @@ from .kit import KitError
 from .matching import DEFAULT_KIT, Spread, compare, disagreement, samples, spread
 from .state import ReadingError
 
-FIGURES = {"spike": ["t_spike_us"], "standby": ["ratio", "i_gen2_pa", "i_gen1_pa"]}
+FIGURES = {
+    "pixel": {"spike": ["t_spike_us"], "standby": ["ratio", "i_gen2_pa", "i_gen1_pa"]},
+    "sram": {"butterfly": ["hold_snm_mv", "read_snm_mv", "snm_method_difference_mv"],
+             "ncurve": ["write_trip_mv", "write_check", "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"]},
+}
 
 
 def spec(root: Path, bench: str) -> Path:
@@ -70,10 +74,10 @@ def svg_histogram(values: list[float], figure: str) -> str:
 # Every figure is reported that can be, and any that cannot fails the report at the end. A plot
 # left from an earlier run is removed first, so that no figure that failed keeps an old histogram.
 
-def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT) -> list[str]:
+def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figures: str = "pixel") -> list[str]:
     failures = []
     print(HEADER)
-    for bench, names in FIGURES.items():
+    for bench, names in FIGURES[figures].items():
         for name in names:
             figure = f"{bench}.{name}"
             plot = root / f"{bench}_{name}.svg"
@@ -88,6 +92,8 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT) -> l
                 continue
             print(row(figure, statistics))
             plot.write_text(svg_histogram(values, figure))
+    if figures != "pixel":
+        return failures
 
     print()
     print("Pelgrom estimate of spike.t_spike_us")
@@ -106,14 +112,16 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT) -> l
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aralia.mc")
-    parser.add_argument("root", type=Path, help="folder holding spike, standby and sweep as signoff sim --out left them")
+    parser.add_argument("root", type=Path, help="folder holding one folder per bench as signoff sim --out left them")
     parser.add_argument("--samples", type=int, help="samples each bench must hold")
     parser.add_argument("--kit", default=DEFAULT_KIT)
+    parser.add_argument("--figures", choices=sorted(FIGURES), default="pixel",
+                        help="pixel: spike, standby and the Pelgrom estimate; sram: butterfly and ncurve")
     args = parser.parse_args(argv)
     if not args.root.is_dir():
         print(f"aralia.mc: {args.root}: no such folder", file=sys.stderr)
         return 2
-    failures = report(args.root, args.samples, args.kit)
+    failures = report(args.root, args.samples, args.kit, args.figures)
     for what in failures:
         print(f"aralia.mc: {what}", file=sys.stderr)
     return 1 if failures else 0

@@ -1,6 +1,7 @@
+from .sram_bitcell import BitcellSizes, SramBitcell
 from .tfs_pixel import PixelSizes, TfsPixel
 from .tfs_pixel_gen1 import TfsPixelGen1
 
-BLOCKS = {"tfs_pixel": TfsPixel, "tfs_pixel_gen1": TfsPixelGen1}
+BLOCKS = {"tfs_pixel": TfsPixel, "tfs_pixel_gen1": TfsPixelGen1, "sram_bitcell": SramBitcell}
 
-__all__ = ["BLOCKS", "PixelSizes", "TfsPixel", "TfsPixelGen1"]
+__all__ = ["BLOCKS", "BitcellSizes", "SramBitcell", "PixelSizes", "TfsPixel", "TfsPixelGen1"]

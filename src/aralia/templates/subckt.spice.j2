@@ -1,0 +1,3 @@
+.subckt {{ name }} {{ ports | join(" ") }}
+{% include "devices.spice.j2" %}
+.ends {{ name }}

@@ -1,0 +1,157 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from aralia.blocks import BitcellSizes, SramBitcell
+from aralia.blocks.sram_bitcell import MIRRORED, PORTS
+from aralia.kit import Kit, KitError, RuleError, load_kit
+from aralia.layout import Box, magic_script
+from aralia.primitives import Tiler
+from magic_run import DRC, drc_counts, run_magic
+
+# Special-rule bitcell of the kit, 1.2 um x 1.58 um, quoted only as a peer
+KIT_CELL_UM2 = 1.2 * 1.58
+
+
+@pytest.fixture(scope="module")
+def block():
+    return SramBitcell()
+
+
+@pytest.fixture(scope="module")
+def devices(block, kit):
+    return {d["name"]: d for d in block.devices(kit)}
+
+
+@pytest.fixture(scope="module")
+def layout(block, kit):
+    return block.layout(kit)
+
+
+# NETLIST
+
+
+def test_six_devices_in_two_equal_halves(devices):
+    assert sorted(devices) == ["PD1", "PD2", "PG1", "PG2", "PU1", "PU2"]
+    for kind in ("PG", "PD", "PU"):
+        one, two = devices[f"{kind}1"], devices[f"{kind}2"]
+        assert (one["w"], one["l"], one["model"]) == (two["w"], two["l"], two["model"])
+
+
+def test_cross_coupled_nets(devices):
+    wiring = {name: (d["d"], d["g"], d["s"], d["b"]) for name, d in devices.items()}
+    assert wiring == {
+        "PG1": ("BL", "WL", "Q", "VSS"), "PD1": ("Q", "QB", "VSS", "VSS"), "PU1": ("Q", "QB", "VDD", "VDD"),
+        "PG2": ("BLB", "WL", "QB", "VSS"), "PD2": ("QB", "Q", "VSS", "VSS"), "PU2": ("QB", "Q", "VDD", "VDD")}
+
+
+def test_sized_for_read_stability(devices):
+    def strength(d):
+        return d["w"] / d["l"]
+
+    assert strength(devices["PD1"]) / strength(devices["PG1"]) == pytest.approx(2)
+    assert strength(devices["PU1"]) <= strength(devices["PG1"])
+
+
+def test_schematic_ports_in_order(block, kit):
+    lines = block.spice(kit).splitlines()
+    assert lines[0] == ".subckt sram_bitcell BL BLB WL VDD VSS"
+    assert lines[-1] == ".ends sram_bitcell"
+    assert len([line for line in lines if line.startswith("X")]) == 6
+
+
+@pytest.mark.parametrize("sizes, message", [
+    (BitcellSizes(pass_gate=(1.0, 0.15)), "may not be wider"),
+    (BitcellSizes(pull_up=(0.42, 0.18)), "L must be equal"),
+    (BitcellSizes(pull_down=(0.1, 0.15)), "under the diffusion width rule"),
+    (BitcellSizes(pass_gate=(0.42, 0.1)), "under the poly width rule"),
+])
+def test_bad_sizes_fail_before_drawing(kit, sizes, message):
+    with pytest.raises(RuleError, match=message):
+        SramBitcell(sizes).tcl(kit)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        load_kit("nokit")
+
+
+# FLOORPLAN
+
+
+def test_pitch_and_area_against_the_kit_cell(block, kit):
+    plan = block.plan(kit)
+    assert (plan.width, plan.height) == (5670, 1070)
+    area = plan.width * plan.height / 1e6
+    assert area == pytest.approx(6.0669)
+    assert 3.1 < area / KIT_CELL_UM2 < 3.3
+
+
+def test_a_wider_tap_space_widens_the_cell(block, kit):
+    rules = dict(kit.rules, diff_space=kit.rules["diff_space"] + 100)
+    wider = block.plan(Kit(kit.name, kit.root, rules))
+    assert wider.width > block.plan(kit).width
+    assert wider.height == block.plan(kit).height
+
+
+def test_rows_line_up_under_the_turn(block, kit):
+    plan = block.plan(kit)
+    assert plan.height - plan.row_a == plan.row_b
+    assert plan.width % 10 == 0 and plan.height % 10 == 0
+
+
+# LAYOUT
+
+
+def test_right_half_is_the_left_half_turned(block, kit, layout):
+    plan = block.plan(kit)
+    drawn = {(s.layer, s.box, s.net) for s in layout.shapes}
+    for shape in block.half(kit, plan).shapes:
+        b = shape.box
+        turned = Box(plan.width - b.x1, plan.height - b.y1, plan.width - b.x0, plan.height - b.y0)
+        assert (shape.layer, turned, MIRRORED.get(shape.net, shape.net)) in drawn
+
+
+def test_ports_labelled_on_metal_in_order(layout):
+    ports = sorted((label.port, label.text, label.layer) for label in layout.labels if label.port)
+    assert [text for _, text, _ in ports] == list(PORTS)
+    assert all(layer in ("m1", "m2", "m3") for _, _, layer in ports)
+
+
+def test_bit_lines_run_vertical_and_word_line_horizontal(block, kit, layout):
+    plan = block.plan(kit)
+    for net in ("BL", "BLB", "VDD"):
+        [line] = [s.box for s in layout.on("m2") if s.net == net and s.box.height > plan.height]
+        assert line.width < line.height
+    [word] = [s.box for s in layout.on("m1") if s.net == "WL" and s.box.width > plan.width]
+    [rail] = [s.box for s in layout.on("m3") if s.net == "VSS"]
+    assert rail.width > plan.width
+
+
+def test_probes_on_the_storage_nodes(layout):
+    assert sorted(label.text for label in layout.labels if label.port is None) == ["Q", "QB"]
+
+
+# MAGIC
+
+
+def test_cell_and_mirrored_array_pass_magic_drc(block, kit, tmp_path):
+    plan = block.plan(kit)
+    tcl = block.tcl(kit)
+    assert re.search(r"^cellname rename \(UNNAMED\) sram_bitcell$", tcl, re.MULTILINE)
+    script = tcl + DRC + "save sram_bitcell\n"
+    # Three by three puts every edge against both its mirror and its copy
+    tiler = Tiler("sram_bitcell", PORTS, (plan.width, plan.height), lambda r, c: {p: f"{p}_{r}_{c}" for p in PORTS},
+                  3, 3, mirror_rows=True, mirror_columns=True)
+    script += "load array\n" + tiler.tcl() + DRC + "save array\n"
+    counts = drc_counts(run_magic(kit, tmp_path, script))
+    assert counts == {"sram_bitcell": "", "array": ""}
+
+
+def test_array_without_mirroring_fails_magic_drc(block, kit, tmp_path):
+    plan = block.plan(kit)
+    script = block.tcl(kit) + "save sram_bitcell\n"
+    tiler = Tiler("sram_bitcell", PORTS, (plan.width, plan.height), lambda r, c: {p: p for p in PORTS}, 2, 2)
+    script += "load plain\n" + tiler.tcl() + DRC
+    assert drc_counts(run_magic(kit, tmp_path, script))["plain"] != ""
