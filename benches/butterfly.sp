@@ -7,18 +7,19 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * HALVES
-* One cell per curve. Its storage node is forced from the swept source through a 0 V source, so the
-* other node follows the half that this node drives. Hold has the word line low, read has it high,
-* and both keep the bit lines at the supply.
-Vsweep force 0 0
-Xhold_q vdd vdd vss vdd vss sram_bitcell
-Vhold_q xhold_q.q force 0
-Xhold_qb vdd vdd vss vdd vss sram_bitcell
-Vhold_qb xhold_qb.qb force 0
-Xread_q vdd vdd vdd vdd vss sram_bitcell
-Vread_q xread_q.q force 0
-Xread_qb vdd vdd vdd vdd vss sram_bitcell
-Vread_qb xread_qb.qb force 0
+* Hold has the word line low, read has it high, and both keep the bit lines at the supply. Each cell's
+* storage nodes are pulled to the swept target through 1 kS that the control block switches on one node
+* at a time, so both curves come from the halves of one cell, also under mismatch. The node then sits
+* within 1 uV of the target.
+Vtarget target 0 0
+Vq_on q_on 0 0
+Vqb_on qb_on 0 0
+Xhold vdd vdd vss vdd vss sram_bitcell
+Bhold_q xhold.q 0 I = 1000 * v(q_on) * (v(xhold.q) - v(target))
+Bhold_qb xhold.qb 0 I = 1000 * v(qb_on) * (v(xhold.qb) - v(target))
+Xread vdd vdd vdd vdd vss sram_bitcell
+Bread_q xread.q 0 I = 1000 * v(q_on) * (v(xread.q) - v(target))
+Bread_qb xread.qb 0 I = 1000 * v(qb_on) * (v(xread.qb) - v(target))
 
 .control
 * The deck writes the four curves. python -m aralia.margins butterfly reads them and prints the figures.
@@ -26,10 +27,14 @@ let supply_v = supply
 print supply_v
 set wr_singlescale
 set wr_vecnames
-dc vsweep 0 $&supply 1m
-wrdata hold_q.txt v(xhold_q.qb)
-wrdata hold_qb.txt v(xhold_qb.q)
-wrdata read_q.txt v(xread_q.qb)
-wrdata read_qb.txt v(xread_qb.q)
+alter vq_on dc = 1
+dc vtarget 0 $&supply 1m
+wrdata hold_q.txt v(xhold.qb)
+wrdata read_q.txt v(xread.qb)
+alter vq_on dc = 0
+alter vqb_on dc = 1
+dc vtarget 0 $&supply 1m
+wrdata hold_qb.txt v(xhold.q)
+wrdata read_qb.txt v(xread.q)
 .endc
 .end

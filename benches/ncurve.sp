@@ -12,18 +12,16 @@ Vsweep force 0 0
 Xread vdd vdd vdd vdd vss sram_bitcell
 Vread xread.q force 0
 
-* WRITE TRIP
-* Word line high, BLB at the supply and a one on Q. BL is swept down from the supply.
+* WRITE TRIP AND TRANSIENT WRITE
+* One cell for both, so that the transient sees the trip of its own mismatch sample. In the DC sweep the
+* word line is high, BLB at the supply and Q holds a one while BL comes down from the supply. In the
+* transient BL sits at its level from the start, the word line opens for 200 ns and Q is read 100 ns after
+* it closes.
 Vbl bl 0 {vdd}
-Xwrite bl vdd vdd vdd vss sram_bitcell
+Vwl wl 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
+Xwrite bl vdd wl vdd vss sram_bitcell
 .nodeset v(xwrite.q)={vdd} v(xwrite.qb)=0
-
-* TRANSIENT WRITE
-* BL sits at its level from the start. The word line opens for 200 ns, and Q is read 100 ns after it closes.
-Vbl_write bl_write 0 {vdd}
-Vwl_write wl_write 0 pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
-Xtransient bl_write vdd wl_write vdd vss sram_bitcell
-.ic v(xtransient.q)={vdd} v(xtransient.qb)=0
+.ic v(xwrite.q)={vdd} v(xwrite.qb)=0
 
 .control
 * The deck writes the N-curve and the write sweep. python -m aralia.margins ncurve reads them and prints
@@ -55,13 +53,13 @@ if bl_trip > 0
 end
 set below = $&below
 set above = $&above
-alter vbl_write dc = $below
+alter vbl dc = $below
 tran 0.1n 310n
-meas tran q_below_v find v(xtransient.q) at=310n
+meas tran q_below_v find v(xwrite.q) at=310n
 set q_below = $&q_below_v
-alter vbl_write dc = $above
+alter vbl dc = $above
 tran 0.1n 310n
-meas tran q_above_v find v(xtransient.q) at=310n
+meas tran q_above_v find v(xwrite.q) at=310n
 let write_check = 0
 if ($q_below < $half) & (q_above_v > $half)
   let write_check = 1

@@ -1,12 +1,14 @@
 import re
-from dataclasses import replace
+import shutil
+import subprocess
 
 import pytest
 
 from aralia.blocks import BitcellSizes, SramBitcell
 from aralia.blocks.sram_bitcell import MIRRORED, PORTS
 from aralia.kit import Kit, KitError, RuleError, load_kit
-from aralia.layout import Box, magic_script
+from aralia.layout import Box
+from aralia.margins import n_curve, read_sweep
 from aralia.primitives import Tiler
 from magic_run import DRC, drc_counts, run_magic
 
@@ -155,3 +157,70 @@ def test_array_without_mirroring_fails_magic_drc(block, kit, tmp_path):
     tiler = Tiler("sram_bitcell", PORTS, (plan.width, plan.height), lambda r, c: {p: p for p in PORTS}, 2, 2)
     script += "load plain\n" + tiler.tcl() + DRC
     assert drc_counts(run_magic(kit, tmp_path, script))["plain"] != ""
+
+
+# N-CURVE CURRENTS
+# SINM and WTI come from the N-curve alone, so the schematic at TT is checked against a second
+# simulation. A steady current into Q just under SINM must leave a stored zero, and one just over must
+# flip it, and the same for WTI drawn out of a stored one.
+
+def ngspice(directory, deck: str) -> str:
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    path = directory / "deck.sp"
+    path.write_text(deck)
+    run = subprocess.run([ngspice, "-b", str(path)], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout
+
+
+def deck(kit, schematic: str, body: str) -> str:
+    return (f"bitcell at tt\n.lib {kit.models} tt\n{schematic}\n.option gmin=1e-15 abstol=1e-15\n"
+            "Vdd vdd 0 1.8\nVss vss 0 0\n" + body + "\n.end\n")
+
+
+@pytest.fixture(scope="module")
+def currents(block, kit, tmp_path_factory):
+    directory = tmp_path_factory.mktemp("ncurve")
+    ngspice(directory, deck(kit, block.spice(kit), """\
+Vsweep force 0 0
+Xread vdd vdd vdd vdd vss sram_bitcell
+Vread xread.q force 0
+.control
+set wr_singlescale
+set wr_vecnames
+dc vsweep 0 1.8 1m
+let current = -i(vread)
+wrdata ncurve.txt current
+.endc"""))
+    svnm, sinm, wtv, wti = n_curve(*read_sweep(directory / "ncurve.txt"))
+    assert svnm > 0 and wtv > 0
+    return {"sinm": sinm, "wti": wti}
+
+
+CASES = {"sinm_under": ("sinm", 0, 0.9, False), "sinm_over": ("sinm", 0, 1.1, True),
+         "wti_under": ("wti", 1.8, 0.9, False), "wti_over": ("wti", 1.8, 1.1, True)}
+
+
+@pytest.fixture(scope="module")
+def injected(block, kit, tmp_path_factory, currents) -> dict[str, float]:
+    cells = []
+    for name, (figure, stored, scale, _) in CASES.items():
+        into_q = f"0 x{name}.q" if figure == "sinm" else f"x{name}.q 0"
+        cells.append(f"X{name} vdd vdd vdd vdd vss sram_bitcell\n"
+                     f"I{name} {into_q} pwl(0 0 10n 0 20n {scale * currents[figure]:.6g})\n"
+                     f".ic v(x{name}.q)={stored} v(x{name}.qb)={1.8 - stored}")
+    measures = "\n".join(f"meas tran {name} find v(x{name}.q) at=300n" for name in CASES)
+    out = ngspice(tmp_path_factory.mktemp("inject"), deck(kit, block.spice(kit), "\n".join(cells) + f"""
+.control
+tran 0.1n 300n
+{measures}
+.endc"""))
+    return {name: float(re.search(rf"^{name}\s*=\s*(\S+)", out, re.MULTILINE).group(1)) for name in CASES}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_steady_current_against_the_n_curve(injected, case):
+    _, stored, _, flips = CASES[case]
+    assert (abs(injected[case] - stored) > 0.9) == flips
