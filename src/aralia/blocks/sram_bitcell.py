@@ -238,7 +238,8 @@ class SramBitcell:
             if port == "WL":
                 out.label(port, "m1", Box(0, p.middle - m1_half, 300, p.middle + m1_half), index + 1)
             elif port == "VSS":
-                out.label(port, "m3", Box(0, rail - rail_half, 300, rail + rail_half), index + 1)
+                # Clear of the word line's label, which Magic would otherwise take into the same port
+                out.label(port, "m3", Box(350, rail - rail_half, 650, rail + rail_half), index + 1)
             else:
                 x = lines[port]
                 out.label(port, "m2", Box(x - line_half, p.middle - 150, x + line_half, p.middle + 150), index + 1)
