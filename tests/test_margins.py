@@ -101,6 +101,22 @@ def test_snm_next_to_its_limit(tmp_path, monkeypatch, capsys, figure, limit, off
     assert figures["snm_method_difference_mv"] < 1
 
 
+@pytest.mark.parametrize("hold_gap, read_gap", [(4.9e-3, 0.1e-3), (0.1e-3, 5.1e-3), (5.1e-3, 0.1e-3)])
+def test_method_difference_takes_the_larger_condition(tmp_path, monkeypatch, capsys, hold_gap, read_gap):
+    # The rotated method is shifted by a known gap per condition, hold first and read second
+    gaps = iter([hold_gap, read_gap])
+
+    def shifted(q, qb):
+        gap = next(gaps)
+        return tuple(side + gap for side in square_lobes(q, qb))
+
+    monkeypatch.setattr("aralia.margins.rotated_lobes", shifted)
+    status, figures, _ = run(butterfly_bench(tmp_path), monkeypatch, capsys, "butterfly")
+    assert status == 0
+    assert figures["snm_method_difference_mv"] == pytest.approx(1e3 * max(hold_gap, read_gap), abs=1e-6)
+    assert (figures["snm_method_difference_mv"] <= 5) == (max(hold_gap, read_gap) < 5e-3)
+
+
 # N-CURVE AND WRITE TRIP
 def test_n_curve_of_a_cubic():
     # i = k (Q - 0.2)(Q - 0.8)(Q - 1.6) peaks where its derivative 3Q^2 - 5.2Q + 1.76 is zero
