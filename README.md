@@ -1,6 +1,6 @@
 # aralia-layout
 
-aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`, signed off beside its self-reset reference `tfs_pixel_gen1`.
+aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`, signed off beside its self-reset reference `tfs_pixel_gen1`. The second is the timestamp SRAM, of which the 6T bitcell `sram_bitcell` is drawn so far.
 
 ## Required tools
 
@@ -17,11 +17,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 ## Set-up
 
 ```
-make signoff      # build every layout and netlist, then signoff run signoff/tfs_pixel.toml
+make signoff      # build every layout and netlist, then signoff run signoff/tfs_pixel.toml and signoff/ts_sram.toml
 make test         # the test suite
 make check-guard  # closed p+ guard ring on VSS round every photodiode of the built GDS
 make matching     # spike spread of the last signoff run against its Pelgrom estimate
 make mc           # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
+make sram-mc      # bitcell margins over 40 mismatch samples at tt
 ```
 
 `make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
@@ -35,20 +36,23 @@ make mc           # mismatch histograms of the spike and standby benches, and th
 
 It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read. A handful of samples scatters too much for that comparison. With MC_SAMPLES=4 the spread read 0.42 % and the comparison failed.
 
+`make sram-mc` runs the butterfly and ncurve benches at tt with `SRAM_SAMPLES` mismatch samples (40 unless set) and prints the same table for the bitcell's margins, with histograms in `build/mc_sram/` and no Pelgrom estimate. With MC_JOBS=6 it took about two minutes on this machine.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `src/aralia/kit.py` | the kit's rules in one table, model bins, input checks |
 | `src/aralia/devices.py` | MOS strips, taps and the photodiode, drawn from paint and contact commands |
-| `src/aralia/primitives/` | power-gate switch and guard ring |
+| `src/aralia/primitives/` | power-gate switch, guard ring, matched pair, dummies and tiler |
 | `src/aralia/route.py` | met1 and met3 stubs to met2 tracks |
 | `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
 | `src/aralia/fill.py`, `src/aralia/guard.py`, `src/aralia/gds.py` | fill factor of the fill bench and the guard ring check, both read from the built GDS |
 | `src/aralia/spike.py` | spike times, monotonicity, threshold sensitivities and the transfer cross-check of the spike and sweep benches |
-| `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` report |
+| `src/aralia/margins.py` | static noise margins, N-curve figures and write trip of the butterfly and ncurve benches |
+| `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` and `make sram-mc` reports |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
