@@ -69,6 +69,10 @@ We tried butted taps first. Magic refused them (diff/tap.3, nFET cannot abut P-d
 
 The cell tiles by abutment when each odd row is mirrored upside down and each odd column left to right. The test `test_cell_and_mirrored_array_pass_magic_drc` builds a 3 x 3 array with the tiler primitive, so that every edge meets both its mirror and its copy, and Magic's full rules find no error in it. The same array without mirroring fails, and a second test keeps that case.
 
+## Layout fault
+
+The two ground lines on the side edges meet only through the met3 rail. Our first layout had no rail, LVS refused it, and the read SNM on that extraction was 0 mV at TT, because the turned half's pull-down reached VSS through the substrate. The fault `open_ground_rail` drops the rail's via on the right edge, and signoff's lvs check fails it with "the device at (4.835, 0.775) reaches the rest of its net only through the well or substrate" (`signoff run signoff/ts_sram.toml --only faults -v`).
+
 ## Benches
 
 Both benches run on the R/C extraction at TT 27 C, SS -40 C and FF 85 C, all at 1.8 V, with gmin and abstol at 1e-15.
