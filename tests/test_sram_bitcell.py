@@ -127,8 +127,8 @@ def test_bit_lines_run_vertical_and_word_line_horizontal(block, kit, layout):
         [line] = [s.box for s in layout.on("m2") if s.net == net and s.box.height > plan.height]
         assert line.width < line.height
     [word] = [s.box for s in layout.on("m1") if s.net == "WL" and s.box.width > plan.width]
-    [rail] = [s.box for s in layout.on("m3") if s.net == "VSS"]
-    assert rail.width > plan.width
+    [rail] = [s.box for s in layout.on("m3") if s.net == "VSS" and s.box.width > plan.width]
+    assert rail.height < rail.width and word.height < word.width
 
 
 def test_probes_on_the_storage_nodes(layout):

@@ -48,7 +48,7 @@ class Router:
                 return shape
         return None
 
-    def _via1(self, x: int, y: int) -> list[tuple[str, Box]]:
+    def via1(self, x: int, y: int) -> list[tuple[str, Box]]:
         r = self.kit.rules
         v, e = r["via1"], r["via1_enclosure_end"]
         return [("via1", Box.centred(x, y, v, v)), ("m1", Box.centred(x, y, v, v + 2 * e)),
@@ -73,10 +73,10 @@ class Router:
             if p.stub == "m1":
                 half = r["mcon"] // 2 + r["m1_mcon_enclosure_end"]
                 shapes.append(("m1", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
-                shapes += self._via1(p.x, y)
+                shapes += self.via1(p.x, y)
             else:
                 half = self._met3_pad() // 2
-                shapes += self._via1(p.x, p.y) + self.via2(p.x, p.y) + self.via2(p.x, y)
+                shapes += self.via1(p.x, p.y) + self.via2(p.x, p.y) + self.via2(p.x, y)
                 shapes.append(("m3", Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y))))
         return shapes
 

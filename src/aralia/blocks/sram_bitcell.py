@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from ..kit import MOS_DEVICES, Kit, RuleError
 from ..layout import Box, Layout, magic_script
+from ..route import Router
 from ..spice import render
 
 PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
@@ -134,10 +135,8 @@ class SramBitcell:
             out.paint("mcon", Box.centred(x, y, r["mcon"], r["mcon"]), net)
 
         def via1(x: int, y: int, net: str) -> None:
-            v, e = r["via1"], r["via1_enclosure_end"]
-            out.paint("via1", Box.centred(x, y, v, v), net)
-            out.paint("m1", Box.centred(x, y, v, v + 2 * e), net)
-            out.paint("m2", Box.centred(x, y, v + 2 * e, v), net)
+            for layer, box in Router(kit, out).via1(x, y):
+                out.paint(layer, box, net)
 
         middle, top = p.middle, p.height
 
@@ -227,9 +226,8 @@ class SramBitcell:
         # Ground rail on met3 joining the two ground lines, which meet only in the substrate otherwise
         rail = p.middle
         for x in (0, p.width):
-            via = r["via2"]
-            out.paint("via2", Box.centred(x, rail, via, via), "VSS")
-            out.paint("m2", Box.centred(x, rail, via + 2 * r["via2_enclosure_end"], via), "VSS")
+            for layer, box in Router(kit, out).via2(x, rail):
+                out.paint(layer, box, "VSS")
         rail_half = max(r["via2"] // 2 + r["m3_via2_enclosure"], r["m3_width"] // 2)
         out.paint("m3", Box(-rail_half, rail - rail_half, p.width + rail_half, rail + rail_half), "VSS")
 
