@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PIXELS := tfs_pixel tfs_pixel_gen1
-MEMORY := sram_bitcell
+MEMORY := sram_bitcell ts_sram8x8
 CELLS := $(PIXELS) $(MEMORY)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
 MC_SAMPLES ?= 300
@@ -28,7 +28,7 @@ $(VENV)/done: pyproject.toml
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/spice/%.spice)
+netlists: $(CELLS:%=build/spice/%.spice) build/spice/ts_sram_pattern.cir
 
 # The venv's editable install points at the tree that made it, so a fault's copy of the tree
 # names its own sources.
@@ -40,6 +40,9 @@ build/gds/%.gds: build/tcl/%.tcl tcl/write_cell.tcl
 
 build/spice/%.spice: $(SOURCES) $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m aralia netlist $* --out build
+
+build/spice/ts_sram_pattern.cir: $(SOURCES) $(VENV)/done
+	PYTHONPATH=src $(PYTHON) -m aralia.pattern bench $@
 
 check-guard: layout
 	PYTHONPATH=src $(PYTHON) -m aralia.guard $(PIXELS:%=build/gds/%.gds)

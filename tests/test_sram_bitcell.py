@@ -169,6 +169,7 @@ def ngspice(directory, deck: str) -> str:
     assert ngspice, "ngspice is not on PATH"
     path = directory / "deck.sp"
     path.write_text(deck)
+    (directory / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run([ngspice, "-b", str(path)], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
                          text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]

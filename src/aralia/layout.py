@@ -104,13 +104,13 @@ def um(value: int) -> str:
 
 
 def magic_script(layout: Layout) -> str:
-    lines = [
-        "drc off",
-        "snap internal",
-        f"cellname rename (UNNAMED) {layout.name}",
-        "",
-        "# PAINT",
-    ]
+    lines = ["drc off", "snap internal", f"cellname rename (UNNAMED) {layout.name}", ""]
+    return "\n".join(lines) + "\n" + magic_drawing(layout)
+
+
+def magic_drawing(layout: Layout) -> str:
+    """The paint and labels of a layout, drawn into Magic's current cell."""
+    lines = ["# PAINT"]
     for shape in layout.shapes:
         b = shape.box
         lines.append(f"box values {um(b.x0)} {um(b.y0)} {um(b.x1)} {um(b.y1)}; paint {shape.layer}")

@@ -1,0 +1,216 @@
+import re
+
+import pytest
+
+from aralia.pattern import (COLUMNS, PATTERNS, RESOLVED, ROWS, PatternError, Timing, bench, figures, readback, report,
+                            schedule, stimulus, stop_time, word)
+
+VDD = 1.8
+
+
+# PATTERNS
+def test_checkerboards_alternate_both_ways():
+    for row in range(ROWS):
+        bits = word("checkerboard", row)
+        assert all(bits[c] != bits[c + 1] for c in range(COLUMNS - 1))
+        assert word("checkerboard", row + 1)[0] != bits[0]
+        assert word("inverse_checkerboard", row) == tuple(1 - b for b in bits)
+
+
+def test_address_words_are_all_different():
+    words = {word("address", row) for row in range(ROWS)}
+    assert len(words) == ROWS
+    assert word("address", 5)[:3] == (1, 0, 1)
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(PatternError, match="unknown pattern 'march'"):
+        word("march", 0)
+
+
+def test_every_word_written_before_it_is_read():
+    ops = schedule()
+    assert len(ops) == len(PATTERNS) * 2 * ROWS
+    for pattern in PATTERNS:
+        kinds = [op.kind for op in ops if op.pattern == pattern]
+        assert kinds == ["write"] * ROWS + ["read"] * ROWS
+
+
+# TIMING
+@pytest.mark.parametrize("change, message", [
+    ({"precharge": 1.2}, "precharge must end"),
+    ({"sense_at": 1.2}, "latch must fire after"),
+    ({"sample_at": 4.0}, "latch must fire after"),
+    ({"word": 1.7}, "write enable must cover"),
+    ({"write": 2.8}, "within its cycle"),
+    ({"sense_at": 1.93}, "sense_at = 1.93 ns is off the 0.05 ns output grid"),
+    ({"period": 4.01}, "period = 4.01 ns is off"),
+])
+def test_overlapping_phases_fail(change, message):
+    with pytest.raises(PatternError, match=message):
+        Timing(**change)
+
+
+def edges(text: str, source: str) -> list[tuple[int, float]]:
+    """The (time in ps, level) points of one PWL source."""
+    body = re.search(rf"^{source} \S+ 0 PWL\((.*?)\)", text, re.MULTILINE | re.DOTALL).group(1)
+    fields = body.replace("+", " ").split()
+    return [(int(t[:-1]), VDD if v == "{vdd}" else 0.0) for t, v in zip(fields[::2], fields[1::2])]
+
+
+def high_at(points: list[tuple[int, float]], ps: int) -> bool:
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= ps <= t1:
+            return (v0 if t1 == t0 else v0 + (v1 - v0) * (ps - t0) / (t1 - t0)) > VDD / 2
+    raise AssertionError(f"{ps} ps lies outside the source")
+
+
+def test_word_lines_rise_only_in_their_own_cycles():
+    t = Timing()
+    text = stimulus(ROWS, COLUMNS, t)
+    ops = schedule()
+    middle = round((t.word_at + t.word / 2) * 1000)
+    for row in range(ROWS):
+        points = edges(text, f"Vword{row}")
+        for op in ops:
+            at = round((t.start + op.index * t.period) * 1000) + middle
+            assert high_at(points, at) == (op.row == row), (row, op)
+
+
+def test_data_and_enables_follow_the_schedule():
+    t = Timing()
+    text = stimulus(ROWS, COLUMNS, t)
+    write = edges(text, "Vwe")
+    sense = edges(text, "Vsae")
+    data = [edges(text, f"Vdata{c}") for c in range(COLUMNS)]
+    for op in schedule():
+        begin = round((t.start + op.index * t.period) * 1000)
+        assert high_at(write, begin + round((t.word_at + t.word / 2) * 1000)) == (op.kind == "write")
+        assert high_at(sense, begin + round(t.sample_at * 1000)) == (op.kind == "read")
+        if op.kind == "write":
+            assert [high_at(d, begin + round(t.word_at * 1000)) for d in data] == [bool(b) for b in op.bits]
+
+
+def test_bench_names_every_periphery_part(kit):
+    text = bench(kit)
+    for part in ("sram_precharge", "sram_write_driver", "sram_sense", "sram_word_driver"):
+        assert re.search(rf"^\.subckt {part} ", text, re.MULTILINE)
+    assert len(re.findall(r"^Xsense\d ", text, re.MULTILINE)) == COLUMNS
+    assert len(re.findall(r"^Xword\d ", text, re.MULTILINE)) == ROWS
+    assert f".csparam pattern_stop = {stop_time(schedule(), Timing()) * 1e-9:.6g}" in text
+    assert "sky130_fd_pr__nfet_01v8" in text and "sky130_fd_pr__pfet_01v8" in text
+
+
+# READ-BACK
+def write_readback(path, latch=None, split=None, drop=(), stop=None, timing=None):
+    """A read-back file on the bench's grid in which every read is right by a full swing, then changed."""
+    t = timing or Timing()
+    latch = latch or {}
+    split = split or {}
+    step = t.step
+    samples, splits = {}, {}
+    for op in schedule():
+        if op.kind != "read":
+            continue
+        begin = t.start + op.index * t.period
+        for c in range(COLUMNS):
+            sign = 1 if op.bits[c] else -1
+            samples[round((begin + t.sample_at) / step), c] = latch.get((op.index, c), sign * VDD)
+            splits[round((begin + t.sense_at) / step), c] = split.get((op.index, c), sign * 0.3)
+    names = [f"latch{c}" for c in range(COLUMNS)] + [f"split{c}" for c in range(COLUMNS)]
+    names = [n for n in names if n not in drop]
+    end = round((stop or stop_time(schedule(), t)) / step)
+    lines = ["time " + " ".join(names)]
+    for k in range(end + 1):
+        values = []
+        for n in names:
+            c = int(n[-1])
+            values.append(samples.get((k, c), 0.0) if n.startswith("latch") else splits.get((k, c), 0.0))
+        lines.append(f"{k * step * 1e-9:.10e} " + " ".join(f"{v:.6e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def reads_of(pattern: str) -> list[int]:
+    return [op.index for op in schedule() if op.kind == "read" and op.pattern == pattern]
+
+
+def test_clean_read_back_has_no_errors(tmp_path):
+    found = figures(readback(write_readback(tmp_path / "p.txt")), VDD)
+    assert found["errors"] == 0 and found["unresolved"] == 0
+    assert found["reads"] == ROWS * COLUMNS * len(PATTERNS)
+    assert found["read_margin_mv"] == pytest.approx(300)
+
+
+def test_latch_just_above_the_threshold_reads(tmp_path):
+    first = reads_of("ones")[0]
+    path = write_readback(tmp_path / "p.txt", latch={(first, 2): RESOLVED * VDD + 0.002})
+    assert figures(readback(path), VDD)["errors"] == 0
+
+
+def test_latch_just_below_the_threshold_is_wrong_not_skipped(tmp_path):
+    first = reads_of("ones")[0]
+    path = write_readback(tmp_path / "p.txt", latch={(first, 2): RESOLVED * VDD - 0.002})
+    reads = readback(path)
+    found = figures(reads, VDD)
+    assert found["errors"] == 1 and found["unresolved"] == 1 and found["errors_ones"] == 1
+    assert report(reads, VDD) == ["wrong bit: ones word 0 bit 2 wrote 1 read unresolved (latch 0.898 V)"]
+
+
+def test_errors_on_the_first_and_the_last_word(tmp_path):
+    first, last = reads_of("checkerboard")[0], reads_of("address")[-1]
+    ops = schedule()
+    flip = {(first, 0): -VDD if ops[first].bits[0] else VDD, (last, 7): -VDD if ops[last].bits[7] else VDD}
+    reads = readback(write_readback(tmp_path / "p.txt", latch=flip))
+    found = figures(reads, VDD)
+    assert found["errors"] == 2
+    assert found["errors_checkerboard"] == 1 and found["errors_address"] == 1
+    lines = report(reads, VDD)
+    assert lines[0].startswith("wrong bit: checkerboard word 0 bit 0 wrote 0 read 1")
+    assert lines[1].startswith("wrong bit: address word 7 bit 7 wrote 0 read 1")
+
+
+@pytest.mark.parametrize("order", ["first_least", "last_least"])
+def test_read_margin_is_the_least_split_either_way_round(tmp_path, order):
+    reads = reads_of("zeros")
+    small, large = (reads[0], reads[-1]) if order == "first_least" else (reads[-1], reads[0])
+    path = write_readback(tmp_path / "p.txt", split={(small, 4): -0.120, (large, 4): -0.250})
+    assert figures(readback(path), VDD)["read_margin_mv"] == pytest.approx(120)
+
+
+def test_split_against_the_written_bit_gives_a_negative_margin(tmp_path):
+    read = reads_of("ones")[3]
+    path = write_readback(tmp_path / "p.txt", split={(read, 1): -0.05})
+    assert figures(readback(path), VDD)["read_margin_mv"] == pytest.approx(-50)
+
+
+def test_missing_read_back_fails(tmp_path):
+    with pytest.raises(PatternError, match="cannot be read"):
+        readback(tmp_path / "absent.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write_readback(tmp_path / "p.txt")
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 3)
+    path.write_text("\n".join(lines))
+    with pytest.raises(PatternError, match="line 41: .* not all numbers"):
+        readback(path)
+
+
+def test_missing_column_fails(tmp_path):
+    with pytest.raises(PatternError, match="no column latch3"):
+        readback(write_readback(tmp_path / "p.txt", drop=("latch3",)))
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    path = write_readback(tmp_path / "p.txt", stop=200.0)
+    with pytest.raises(PatternError, match="no point at 2.*ns; the run may have stopped early"):
+        readback(path)
+
+
+def test_file_without_vector_names_fails(tmp_path):
+    path = write_readback(tmp_path / "p.txt")
+    path.write_text("\n".join(path.read_text().splitlines()[1:]))
+    with pytest.raises(PatternError, match="vector names expected"):
+        readback(path)

@@ -1,0 +1,78 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from aralia.blocks import TsSram
+from aralia.pattern import bench, figures, readback, schedule, wrong
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests/cases/pattern/open_pull_down.patch"
+INCLUDE = ".include $ROOT/build/spice/ts_sram_pattern.cir"
+BROKEN_ROW, BROKEN_COLUMN = 5, 2
+VDD = 1.8
+
+# SECOND SIMULATION
+# The pattern bench's deck runs here on the schematic at tt, once as built and once on a copy of the array
+# netlist whose bit_r5_c2 has lost its pull-down to ground. The copy must give wrong bits in word 5 only.
+
+
+def run_deck(kit, directory: Path, netlist: str) -> Path:
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = (ROOT / "benches/pattern.sp").read_text()
+    assert INCLUDE in deck
+    (directory / "pattern.cir").write_text(bench(kit))
+    (directory / "array.spice").write_text(netlist)
+    title, body = deck.split("\n", 1)
+    body = body.replace(INCLUDE, ".include pattern.cir")
+    header = f".lib {kit.models} tt\n.param vdd={VDD}\n.temp 27\n.include array.spice\n"
+    (directory / "deck.sp").write_text(f"{title}\n{header}{body}")
+    (directory / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
+                         text=True, timeout=900)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return directory / "pattern.txt"
+
+
+@pytest.fixture(scope="module")
+def netlist(kit):
+    return TsSram().spice(kit)
+
+
+@pytest.fixture(scope="module")
+def clean(kit, netlist, tmp_path_factory):
+    return readback(run_deck(kit, tmp_path_factory.mktemp("clean"), netlist))
+
+
+@pytest.fixture(scope="module")
+def broken(kit, netlist, tmp_path_factory):
+    directory = tmp_path_factory.mktemp("open_pull_down")
+    copy = directory / "ts_sram8x8.spice"
+    copy.write_text(netlist)
+    run = subprocess.run(["patch", "--silent", str(copy), str(PATCH)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return readback(run_deck(kit, directory, copy.read_text()))
+
+
+def test_clean_schematic_reads_every_bit(clean):
+    assert figures(clean, VDD)["errors"] == 0
+
+
+def test_open_pull_down_errs_on_its_own_word_only(broken):
+    bad = wrong(broken, VDD)
+    assert bad, "the cell without its pull-down read back right"
+    assert {(r.operation.row, r.column) for r in bad} == {(BROKEN_ROW, BROKEN_COLUMN)}
+
+
+def test_open_pull_down_loses_each_stored_zero(broken):
+    # The cell still holds a 1 on its other pull-down, so each 0 written into it reads back wrong.
+    zeros = {op.pattern for op in schedule() if op.kind == "read" and op.row == BROKEN_ROW and not op.bits[BROKEN_COLUMN]}
+    assert zeros == {"inverse_checkerboard", "zeros"}
+    assert {r.operation.pattern for r in wrong(broken, VDD)} == zeros
+
+
+def test_patch_says_it_is_a_test_bug():
+    assert PATCH.read_text().startswith("Deliberate test bug")
+

@@ -1,6 +1,6 @@
 # aralia-layout
 
-aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`, signed off beside its self-reset reference `tfs_pixel_gen1`. The second is the timestamp SRAM, of which the 6T bitcell `sram_bitcell` is drawn so far.
+aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells from a small set of primitives. Each primitive writes Magic Tcl for its layout and renders a Jinja2 SPICE template with the same devices and sizes. The first block is the self power-off time-to-first-spike pixel `tfs_pixel`, signed off beside its self-reset reference `tfs_pixel_gen1`. The second is the timestamp SRAM `ts_sram8x8`, an 8 x 8 array of the 6T bitcell `sram_bitcell`.
 
 ## Required tools
 
@@ -25,7 +25,7 @@ make mc           # mismatch histograms of the spike and standby benches, and th
 make sram-mc      # bitcell margins over 40 mismatch samples at tt
 ```
 
-`make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. `.ci/run` does all of this from a fresh clone and prints the open items.
+`make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. It also writes `build/spice/ts_sram_pattern.cir`, the periphery and sources of the pattern bench. `.ci/run` does all of this from a fresh clone and prints the open items.
 
 `make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
 
@@ -46,12 +46,13 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `src/aralia/devices.py` | MOS strips, taps and the photodiode, drawn from paint and contact commands |
 | `src/aralia/primitives/` | power-gate switch, guard ring, matched pair, dummies and tiler |
 | `src/aralia/route.py` | met1 and met3 stubs to met2 tracks |
-| `src/aralia/blocks/` | the blocks, each a netlist step and a layout step |
+| `src/aralia/blocks/` | the blocks, each a netlist step and a layout step, and the SRAM periphery that the pattern bench uses |
 | `src/aralia/templates/` | Jinja2 SPICE templates |
 | `src/aralia/state.py`, `src/aralia/wiring.py` | own checks that benches print as figures: pixel states, smallest wire resistor |
 | `src/aralia/fill.py`, `src/aralia/guard.py`, `src/aralia/gds.py` | fill factor of the fill bench and the guard ring check, both read from the built GDS |
 | `src/aralia/spike.py` | spike times, monotonicity, threshold sensitivities and the transfer cross-check of the spike and sweep benches |
 | `src/aralia/margins.py` | static noise margins, N-curve figures and write trip of the butterfly and ncurve benches |
+| `src/aralia/pattern.py` | the pattern bench's schedule and sources, and the read-back that counts wrong bits |
 | `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` and `make sram-mc` reports |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |

@@ -2,7 +2,7 @@
 
 ## Design
 
-The timestamp SRAM is the buffer that a TFS imager keeps next to its array. Its bitcell `sram_bitcell` is a 6T cell drawn by our own code under the kit's ordinary logic rules, with no SRAM core marker and no kit cell copied. ts_sram8x8 will tile it 8 x 8 with the tiler primitive and is not drawn yet.
+The timestamp SRAM is the buffer that a TFS imager keeps next to its array. Its bitcell `sram_bitcell` is a 6T cell drawn by our own code under the kit's ordinary logic rules, with no SRAM core marker and no kit cell copied. The array `ts_sram8x8` tiles it 8 x 8 with the tiler primitive. A row is an 8-bit word on its own word line, and a column is one bit on its own pair of bit lines.
 
 The cell is the thin-cell form. We draw one half and add the same half turned by 180 degrees about the cell's centre.
 
@@ -69,13 +69,41 @@ We tried butted taps first. Magic refused them (diff/tap.3, nFET cannot abut P-d
 
 The cell tiles by abutment when each odd row is mirrored upside down and each odd column left to right. The test `test_cell_and_mirrored_array_pass_magic_drc` builds a 3 x 3 array with the tiler primitive, so that every edge meets both its mirror and its copy, and Magic's full rules find no error in it. The same array without mirroring fails, and a second test keeps that case.
 
+## Array
+
+`ts_sram8x8` (`src/aralia/blocks/ts_sram.py`) places 64 cells with the tiler, mirrored upside down on odd rows and left to right on odd columns, as in the tiling test. The bit lines of a column run through all eight rows on met2, and the word line of a row through all eight columns on met1. The cells already hold the substrate and n-well taps and share their edge contacts, so the array adds only its port stubs and two met3 straps.
+
+- The supply lines of the eight columns meet on a met3 strap 0.7 um below the array.
+- The ground lines of the nine column edges meet on a met3 strap 0.7 um above the array. The met3 ground rail of every row joins them inside the array as well.
+- Odd columns are flipped, so their BL runs on the right-hand line of the column and BLB on the left. The netlist follows the ports, not the sides.
+
+| Port | Layer | Where |
+|---|---|---|
+| WL0 to WL7 | met1 | stubs 1.4 um left of the array, one per row |
+| BL0 to BL7, BLB0 to BLB7 | met2 | stubs 1.4 um below the array, one per bit line |
+| VDD | met3 | the strap below the array |
+| VSS | met3 | the strap above the array |
+
+The schematic `build/spice/ts_sram8x8.spice` holds the bitcell's subcircuit and the array of 64 instances `bit_rR_cC`, written from the same placement list as the layout. signoff's drc, lvs and pex pass for the array with R/C extraction. The extracted array has 384 transistors, 4063 resistors and 5617 capacitors.
+
+### Area per bit
+
+| Figure | Size | um2 per bit | What it includes |
+|---|---|---|---|
+| ts_sram8x8 at the cell pitch | 45.36 um x 8.56 um | 6.067 | the 64 cells with their taps |
+| ts_sram8x8 as signoff's `ts_sram8x8.area_um2` reads it | 510.75 um2 | 7.98 | the cells, the shared edge shapes at the border, the port stubs and both straps, no periphery |
+| kit macro sky130_sram_1kbyte_1rw1r_32x256_8, from its LEF | 479.78 um x 397.5 um | 23.28 | 8192 bits with their decoders, sense amplifiers, write drivers, control and pins |
+| that macro's bit cell, sky130_fd_bd_sram__openram_dp_cell, from its Magic view | 3.12 um x 1.975 um | 6.162 | one dual-port (1rw1r) cell under the kit's SRAM rules |
+
+Our array has no drawn periphery, so only the cell figures compare like with like. Our single-port cell under the logic rules comes out at about the size of the macro's dual-port cell under the SRAM rules. The macro's cell array covers 26 % of its area (64 x 128 cells, 199.68 um x 252.8 um), and the periphery the rest.
+
 ## Layout fault
 
 The two ground lines on the side edges meet only through the met3 rail. Our first layout had no rail, LVS refused it, and the read SNM on that extraction was 0 mV at TT, because the turned half's pull-down reached VSS through the substrate. The fault `open_ground_rail` drops the rail's via on the right edge, and signoff's lvs check fails it with "the device at (4.835, 0.775) reaches the rest of its net only through the well or substrate" (`signoff run signoff/ts_sram.toml --only faults -v`).
 
 ## Benches
 
-Both benches run on the R/C extraction at TT 27 C, SS -40 C and FF 85 C, all at 1.8 V, with gmin and abstol at 1e-15.
+The three benches run on the R/C extraction at TT 27 C, SS -40 C and FF 85 C, all at 1.8 V. butterfly and ncurve set gmin and abstol to 1e-15.
 
 **butterfly.** One cell holds the word line low (hold) and another holds it high (read), with both bit lines at the supply. In each cell the control block pulls one storage node to a swept target through 1 kS and writes the other node, then does the same from the other node. Both curves of a condition therefore come from the two halves of one cell, also under mismatch. `python -m aralia.margins butterfly` finds the largest square in each lobe, as in "Static-noise margin analysis of MOS SRAM cells", and takes the smaller lobe.
 
@@ -86,6 +114,39 @@ Both benches run on the R/C extraction at TT 27 C, SS -40 C and FF 85 C, all at 
 
 The same cell is then written in two transients, with BL held 20 mV below and then 20 mV above that trip while the word line is open for 200 ns. `write_check` is 1 when the first flips the cell and the second does not. The project row write_check holds it at 1.
 
+**pattern.** The extracted `ts_sram8x8` sits in a periphery of the library's own transistors, with kit models and no ideal switches. Only the sources that drive it are ideal. `python -m aralia.pattern bench` writes the periphery and the sources into `build/spice/ts_sram_pattern.cir` (`make netlists`), and `benches/pattern.sp` includes it.
+
+| Part | One per | Devices, W/L in um |
+|---|---|---|
+| `sram_precharge` | column | a PMOS pair 1.0/0.15 from the supply to BL and BLB (matched pair primitive), and an equaliser PMOS 0.5/0.15 between them, all on PCB |
+| `sram_write_driver` | column | an inverter for the data, and two NMOS stacks of 1.0/0.15, write enable above data, that pull BLB low for a 1 and BL low for a 0 |
+| `sram_sense` | column | a latch of cross-coupled NMOS and PMOS pairs (matched pair primitive, common centroid, 1.0/0.15 fingers), an NMOS tail 2.0/0.15 on SAE, and PMOS isolation gates 1.0/0.15 from the bit lines, open while SAE is low |
+| `sram_word_driver` | row | two inverters, 0.84/0.42 and then 2.0/1.0 |
+
+The bench writes five patterns, each into all eight words in address order, and then reads all eight back. The patterns are checkerboard, inverse checkerboard, all zeros, all ones, and each word's own address as data (bit c of word r is bit c of r). Two shorted bit lines show in the checkerboards, whose neighbouring bits differ. Two shorted word lines show in the address pattern, where no two words hold the same data. That is 80 cycles and 320 reads of one bit.
+
+Each cycle lasts 4 ns, and every source edge takes 50 ps. The first cycle starts at 2 ns and the run stops at 322 ns.
+
+| Phase | Starts in the cycle | Lasts | In |
+|---|---|---|---|
+| precharge and equalise (PCB low) | 0.1 ns | 1.0 ns | every cycle |
+| data on D | 0.1 ns | until the next write | writes |
+| write enable | 1.2 ns | 1.7 ns | writes |
+| word-line driver input | 1.3 ns | 1.5 ns | every cycle |
+| sense enable | 1.9 ns | 1.9 ns | reads |
+| latch sampled | 3.6 ns | | reads |
+
+The sense enable rises 0.6 ns after the word-line driver's input, once a cell that the read overturns has overturned. We first fired it 0.3 ns after that input, and the cell with an open pull-down of the cross-check below then read back its 0 right. Its stored charge pulled BL down before the cell flipped, and the flip that followed lost the 0 unseen (schematic transient at TT on the patched netlist, word 5 of the inverse checkerboard). A later sense enable shows such a read as a wrong bit.
+
+`python -m aralia.pattern decode` reads each column's latch difference (SO - SOB) at the sample time and the bit-line split (BL - BLB) at the rise of the sense enable.
+
+- A read is a 1 when SO stands at least half the supply above SOB, and a 0 when it stands at least half the supply below. Anything between has not resolved and counts as a wrong bit.
+- `errors` counts every wrong bit over all five patterns, and `errors_<pattern>` splits it by pattern. Each wrong bit is printed with its pattern, word and bit.
+- `read_margin_mv` is the least bit-line split at the latch's firing over all 320 reads, signed so that a split towards the written bit is positive.
+- `unresolved` and `latch_least_v` show how near the latch came to its threshold.
+
+The extracted array makes a dense matrix, because the coupling capacitors tie every cell to its neighbours and to the pieces of the supply nets. The deck therefore selects ngspice's KLU solver, which factors it about ten times faster than the default one. A run still takes about 10 minutes per corner on this machine.
+
 ## Cross-checks
 
 | Figure | Compared with | Where | Agreement |
@@ -94,6 +155,7 @@ The same cell is then written in two transients, with BL held 20 mV below and th
 | write_trip_mv | transient writes 20 mV either side | the ncurve bench, every run | flips below, holds above |
 | SVNM, WTV | the stable and metastable states of the read butterfly, both from the TT sweeps in `tests/cases/margins` | `tests/test_margins.py` | 1 mV |
 | SINM, WTI | a steady current into Q (for SINM) or out of Q (for WTI) at 0.9 and 1.1 times the figure, on the schematic at TT | `tests/test_sram_bitcell.py` | holds at 0.9, flips at 1.1 |
+| pattern errors | the same deck on the schematic at TT, clean and with bit_r5_c2's pull-down cut from ground in a copy of the netlist (a test patch) | `tests/test_pattern_fault.py` | clean: no wrong bit. Cut: wrong bits only in word 5, bit 2, in the two patterns that store a 0 there |
 
 ## Results
 
@@ -135,6 +197,7 @@ The benches of commit d29d6b5 used a separate cell for each curve and for the tr
 
 ## Open items
 
-- ts_sram8x8, its pattern bench and pattern_errors are not built, and stand in `signoff/pending`.
+- The pattern bench reads each word once per pattern. A read that returns the right bit and only then overturns the cell is not seen, and at the bench's timing the open pull-down of the cross-check is caught only because the cell flips within 0.6 ns. A second read of every word would catch it, at 40 more cycles or half as much time again.
+- The periphery exists only in the bench, as schematic transistors without layout, so signoff notes the pattern deck's kit devices that are in no layout.
 - The rotated-axes method refuses a curve that folds back across the 45 degree axis, which noise of about 1 mV on a 1 mV sweep already causes. The extracted curves are smooth, and a refusal fails the run.
 - Taps in every cell cost area. Worked by hand from the same rule table, a cell without taps would measure 5.09 um x 0.91 um, or 4.63 um2 against 6.07 um2.
