@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from aralia.blocks import TsSram
-from aralia.pattern import bench, figures, readback, schedule, wrong
+from aralia.pattern import Timing, bench, figures, readback, schedule, wrong
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/pattern/open_pull_down.patch"
@@ -18,7 +19,7 @@ VDD = 1.8
 # netlist whose bit_r5_c2 has lost its pull-down to ground. The copy must give wrong bits in word 5 only.
 
 
-def run_deck(kit, directory: Path, netlist: str) -> Path:
+def run_deck(kit, directory: Path, netlist: str, measures: str = "") -> tuple[Path, str]:
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     deck = (ROOT / "benches/pattern.sp").read_text()
@@ -26,14 +27,15 @@ def run_deck(kit, directory: Path, netlist: str) -> Path:
     (directory / "pattern.cir").write_text(bench(kit))
     (directory / "array.spice").write_text(netlist)
     title, body = deck.split("\n", 1)
-    body = body.replace(INCLUDE, ".include pattern.cir")
+    assert "\nlinearize" in body
+    body = body.replace(INCLUDE, ".include pattern.cir").replace("\nlinearize", f"\n{measures}linearize")
     header = f".lib {kit.models} tt\n.param vdd={VDD}\n.temp 27\n.include array.spice\n"
     (directory / "deck.sp").write_text(f"{title}\n{header}{body}")
     (directory / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
                          text=True, timeout=900)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return directory / "pattern.txt"
+    return directory / "pattern.txt", run.stdout
 
 
 @pytest.fixture(scope="module")
@@ -42,8 +44,22 @@ def netlist(kit):
 
 
 @pytest.fixture(scope="module")
-def clean(kit, netlist, tmp_path_factory):
-    return readback(run_deck(kit, tmp_path_factory.mktemp("clean"), netlist))
+def first_read():
+    return next(op for op in schedule() if op.kind == "read")
+
+
+@pytest.fixture(scope="module")
+def clean(kit, netlist, tmp_path_factory, first_read):
+    # ngspice measures the first read of column 0 itself, to be set against the read-back of the same run
+    t = Timing()
+    begin = t.start + first_read.index * t.period
+    measures = ("let split_raw = v(bl0) - v(blb0)\nlet latch_raw = v(so0) - v(sob0)\n"
+                f"meas tran split_first find split_raw at={begin + t.sense_at:g}n\n"
+                f"meas tran latch_first find latch_raw at={begin + t.sample_at:g}n\n")
+    path, out = run_deck(kit, tmp_path_factory.mktemp("clean"), netlist, measures)
+    measured = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", out, re.MULTILINE).group(1))
+                for name in ("split_first", "latch_first")}
+    return readback(path), measured
 
 
 @pytest.fixture(scope="module")
@@ -53,11 +69,20 @@ def broken(kit, netlist, tmp_path_factory):
     copy.write_text(netlist)
     run = subprocess.run(["patch", "--silent", str(copy), str(PATCH)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    return readback(run_deck(kit, directory, copy.read_text()))
+    return readback(run_deck(kit, directory, copy.read_text())[0])
 
 
 def test_clean_schematic_reads_every_bit(clean):
-    assert figures(clean, VDD)["errors"] == 0
+    assert figures(clean[0], VDD)["errors"] == 0
+
+
+def test_read_back_samples_the_edges_that_ngspice_measures(clean, first_read):
+    reads, measured = clean
+    read = next(r for r in reads if r.operation == first_read and r.column == 0)
+    assert read.expected == 0
+    assert read.split_v == pytest.approx(measured["split_first"], abs=1e-3)
+    assert read.latch_v == pytest.approx(measured["latch_first"], abs=1e-3)
+    assert read.split_v < -0.5 and read.latch_v < -0.5 * VDD
 
 
 def test_open_pull_down_errs_on_its_own_word_only(broken):
