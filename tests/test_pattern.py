@@ -23,6 +23,18 @@ def test_address_words_are_all_different():
     assert word("address", 5)[:3] == (1, 0, 1)
 
 
+def test_any_two_words_differ_in_some_pattern():
+    # Two shorted word lines write both words at once, which the read-back sees only where their data differ
+    for first in range(ROWS):
+        for second in range(first + 1, ROWS):
+            assert any(word(p, first) != word(p, second) for p in PATTERNS), (first, second)
+
+
+def test_neighbouring_bits_differ_in_some_pattern():
+    for column in range(COLUMNS - 1):
+        assert any(word(p, row)[column] != word(p, row)[column + 1] for p in PATTERNS for row in range(ROWS))
+
+
 def test_unknown_pattern_fails():
     with pytest.raises(PatternError, match="unknown pattern 'march'"):
         word("march", 0)
@@ -45,6 +57,7 @@ def test_every_word_written_before_it_is_read():
     ({"write": 2.8}, "within its cycle"),
     ({"sense_at": 1.93}, "sense_at = 1.93 ns is off the 0.05 ns output grid"),
     ({"period": 4.01}, "period = 4.01 ns is off"),
+    ({"word": 1.45}, "the word line's middle = 2.025 ns is off"),
 ])
 def test_overlapping_phases_fail(change, message):
     with pytest.raises(PatternError, match=message):
@@ -102,33 +115,46 @@ def test_bench_names_every_periphery_part(kit):
 
 
 # READ-BACK
-def write_readback(path, latch=None, split=None, drop=(), stop=None, timing=None):
-    """A read-back file on the bench's grid in which every read is right by a full swing, then changed."""
-    t = timing or Timing()
-    latch = latch or {}
-    split = split or {}
+def write_readback(path, latch=None, split=None, drop=(), stop=None, controls=None):
+    """A read-back file on the bench's grid in which every read is right by a full swing, then changed.
+
+    `controls` maps (column name, time index) to a level that replaces the schedule's sense enable or word select.
+    """
+    t = Timing()
+    latch, split, controls = latch or {}, split or {}, controls or {}
     step = t.step
-    samples, splits = {}, {}
+    values = {}
     for op in schedule():
+        begin = t.start + op.index * t.period
+        for k in range(round((begin + t.word_at) / step), round((begin + t.word_at + t.word) / step) + 1):
+            values[f"word_select{op.row}", k] = VDD
         if op.kind != "read":
             continue
-        begin = t.start + op.index * t.period
+        for k in range(round((begin + t.sense_at) / step) + 1, round((begin + t.sense_at + t.sense) / step) + 1):
+            values["sense_enable", k] = VDD
         for c in range(COLUMNS):
             sign = 1 if op.bits[c] else -1
-            samples[round((begin + t.sample_at) / step), c] = latch.get((op.index, c), sign * VDD)
-            splits[round((begin + t.sense_at) / step), c] = split.get((op.index, c), sign * 0.3)
+            values[f"latch{c}", round((begin + t.sample_at) / step)] = latch.get((op.index, c), sign * VDD)
+            values[f"split{c}", round((begin + t.sense_at) / step)] = split.get((op.index, c), sign * 0.3)
+    values.update(controls)
     names = [f"latch{c}" for c in range(COLUMNS)] + [f"split{c}" for c in range(COLUMNS)]
+    names += ["sense_enable"] + [f"word_select{r}" for r in range(ROWS)]
     names = [n for n in names if n not in drop]
     end = round((stop or stop_time(schedule(), t)) / step)
     lines = ["time " + " ".join(names)]
     for k in range(end + 1):
-        values = []
-        for n in names:
-            c = int(n[-1])
-            values.append(samples.get((k, c), 0.0) if n.startswith("latch") else splits.get((k, c), 0.0))
-        lines.append(f"{k * step * 1e-9:.10e} " + " ".join(f"{v:.6e}" for v in values))
+        lines.append(f"{k * step * 1e-9:.10e} " + " ".join(f"{values.get((n, k), 0.0):.6e}" for n in names))
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def index_at(op_index: int, ns: float) -> int:
+    t = Timing()
+    return round((t.start + op_index * t.period + ns) / t.step)
+
+
+def readback_of(path):
+    return readback(path, VDD)
 
 
 def reads_of(pattern: str) -> list[int]:
@@ -136,7 +162,7 @@ def reads_of(pattern: str) -> list[int]:
 
 
 def test_clean_read_back_has_no_errors(tmp_path):
-    found = figures(readback(write_readback(tmp_path / "p.txt")), VDD)
+    found = figures(readback_of(write_readback(tmp_path / "p.txt")), VDD)
     assert found["errors"] == 0 and found["unresolved"] == 0
     assert found["reads"] == ROWS * COLUMNS * len(PATTERNS)
     assert found["read_margin_mv"] == pytest.approx(300)
@@ -145,13 +171,13 @@ def test_clean_read_back_has_no_errors(tmp_path):
 def test_latch_just_above_the_threshold_reads(tmp_path):
     first = reads_of("ones")[0]
     path = write_readback(tmp_path / "p.txt", latch={(first, 2): RESOLVED * VDD + 0.002})
-    assert figures(readback(path), VDD)["errors"] == 0
+    assert figures(readback_of(path), VDD)["errors"] == 0
 
 
 def test_latch_just_below_the_threshold_is_wrong_not_skipped(tmp_path):
     first = reads_of("ones")[0]
     path = write_readback(tmp_path / "p.txt", latch={(first, 2): RESOLVED * VDD - 0.002})
-    reads = readback(path)
+    reads = readback_of(path)
     found = figures(reads, VDD)
     assert found["errors"] == 1 and found["unresolved"] == 1 and found["errors_ones"] == 1
     assert report(reads, VDD) == ["wrong bit: ones word 0 bit 2 wrote 1 read unresolved (latch 0.898 V)"]
@@ -161,7 +187,7 @@ def test_errors_on_the_first_and_the_last_word(tmp_path):
     first, last = reads_of("checkerboard")[0], reads_of("address")[-1]
     ops = schedule()
     flip = {(first, 0): -VDD if ops[first].bits[0] else VDD, (last, 7): -VDD if ops[last].bits[7] else VDD}
-    reads = readback(write_readback(tmp_path / "p.txt", latch=flip))
+    reads = readback_of(write_readback(tmp_path / "p.txt", latch=flip))
     found = figures(reads, VDD)
     assert found["errors"] == 2
     assert found["errors_checkerboard"] == 1 and found["errors_address"] == 1
@@ -175,18 +201,42 @@ def test_read_margin_is_the_least_split_either_way_round(tmp_path, order):
     reads = reads_of("zeros")
     small, large = (reads[0], reads[-1]) if order == "first_least" else (reads[-1], reads[0])
     path = write_readback(tmp_path / "p.txt", split={(small, 4): -0.120, (large, 4): -0.250})
-    assert figures(readback(path), VDD)["read_margin_mv"] == pytest.approx(120)
+    assert figures(readback_of(path), VDD)["read_margin_mv"] == pytest.approx(120)
 
 
 def test_split_against_the_written_bit_gives_a_negative_margin(tmp_path):
     read = reads_of("ones")[3]
     path = write_readback(tmp_path / "p.txt", split={(read, 1): -0.05})
-    assert figures(readback(path), VDD)["read_margin_mv"] == pytest.approx(-50)
+    assert figures(readback_of(path), VDD)["read_margin_mv"] == pytest.approx(-50)
+
+
+def test_late_sense_enable_fails(tmp_path):
+    # A deck built from another schedule, here one whose latch fires after the read-back's split sample
+    read = reads_of("checkerboard")[0]
+    t = Timing()
+    late = {("sense_enable", k): 0.0 for k in range(index_at(read, t.sense_at), index_at(read, t.sample_at) + 1)}
+    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, .* sense enable reads \(False, False\)"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=late))
+
+
+def test_sense_enable_high_at_the_split_sample_fails(tmp_path):
+    read = reads_of("zeros")[-1]
+    early = {("sense_enable", index_at(read, Timing().sense_at)): VDD}
+    with pytest.raises(PatternError, match=r"sense enable reads \(True, True\)"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=early))
+
+
+def test_two_words_selected_fails(tmp_path):
+    t = Timing()
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "address" and op.row == 6)
+    both = {("word_select7", index_at(write.index, t.word_at + t.word / 2)): VDD}
+    with pytest.raises(PatternError, match=r"a write of word 6, the deck selects words \[6, 7\]"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=both))
 
 
 def test_missing_read_back_fails(tmp_path):
     with pytest.raises(PatternError, match="cannot be read"):
-        readback(tmp_path / "absent.txt")
+        readback_of(tmp_path / "absent.txt")
 
 
 def test_garbled_line_fails(tmp_path):
@@ -195,22 +245,23 @@ def test_garbled_line_fails(tmp_path):
     lines[40] = lines[40].replace("e", "x", 3)
     path.write_text("\n".join(lines))
     with pytest.raises(PatternError, match="line 41: .* not all numbers"):
-        readback(path)
+        readback_of(path)
 
 
-def test_missing_column_fails(tmp_path):
-    with pytest.raises(PatternError, match="no column latch3"):
-        readback(write_readback(tmp_path / "p.txt", drop=("latch3",)))
+@pytest.mark.parametrize("column", ["latch3", "split0", "sense_enable", "word_select7"])
+def test_missing_column_fails(tmp_path, column):
+    with pytest.raises(PatternError, match=f"no column {column}"):
+        readback_of(write_readback(tmp_path / "p.txt", drop=(column,)))
 
 
 def test_run_that_stopped_early_fails(tmp_path):
     path = write_readback(tmp_path / "p.txt", stop=200.0)
     with pytest.raises(PatternError, match="no point at 2.*ns; the run may have stopped early"):
-        readback(path)
+        readback_of(path)
 
 
 def test_file_without_vector_names_fails(tmp_path):
     path = write_readback(tmp_path / "p.txt")
     path.write_text("\n".join(path.read_text().splitlines()[1:]))
     with pytest.raises(PatternError, match="vector names expected"):
-        readback(path)
+        readback_of(path)

@@ -59,7 +59,7 @@ def clean(kit, netlist, tmp_path_factory, first_read):
     path, out = run_deck(kit, tmp_path_factory.mktemp("clean"), netlist, measures)
     measured = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", out, re.MULTILINE).group(1))
                 for name in ("split_first", "latch_first")}
-    return readback(path), measured
+    return readback(path, VDD), measured
 
 
 @pytest.fixture(scope="module")
@@ -69,7 +69,7 @@ def broken(kit, netlist, tmp_path_factory):
     copy.write_text(netlist)
     run = subprocess.run(["patch", "--silent", str(copy), str(PATCH)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    return readback(run_deck(kit, directory, copy.read_text())[0])
+    return readback(run_deck(kit, directory, copy.read_text())[0], VDD)
 
 
 def test_clean_schematic_reads_every_bit(clean):

@@ -60,7 +60,7 @@ def test_every_port_labelled_once_outside_the_cells(array, kit, edges):
         box = label.box
         outside = box.x1 < 0 or box.y1 < 0 or box.y0 > height or box.x0 > width
         assert outside, name
-        under = [s for s in edges.shapes if s.layer == label.layer and s.net in (name, name.rstrip("0123456789"))]
+        under = [s for s in edges.shapes if s.layer == label.layer and s.net == name]
         assert any(s.box.x0 <= box.x0 and box.x1 <= s.box.x1 and s.box.y0 <= box.y0 and box.y1 <= s.box.y1 for s in under), name
 
 

@@ -56,10 +56,12 @@ class Timing:
 
     def __post_init__(self):
         # The read-back takes its samples from the output grid, so every time has to lie on it
-        for name in ("period", "start", "precharge_at", "sense_at", "sample_at"):
-            steps = getattr(self, name) / self.step
+        samples = {"period": self.period, "start": self.start, "sense_at": self.sense_at, "sample_at": self.sample_at,
+                   "the word line's middle": self.word_at + self.word / 2}
+        for name, value in samples.items():
+            steps = value / self.step
             if abs(steps - round(steps)) > 1e-6:
-                raise PatternError(f"{name} = {getattr(self, name):g} ns is off the {self.step:g} ns output grid")
+                raise PatternError(f"{name} = {value:g} ns is off the {self.step:g} ns output grid")
         if not self.precharge_at + self.precharge + self.edge <= min(self.word_at, self.write_at):
             raise PatternError("the precharge must end before the word line and the write enable rise")
         if not self.word_at < self.sense_at < self.sample_at < self.sense_at + self.sense <= self.period:
@@ -222,10 +224,11 @@ def value_at(times: list[float], values: list[float], at: float, step: float, pa
     return values[index]
 
 
-def readback(path: Path, rows: int = ROWS, columns: int = COLUMNS, timing: Timing | None = None) -> list[Read]:
+def readback(path: Path, vdd: float, rows: int = ROWS, columns: int = COLUMNS, timing: Timing | None = None) -> list[Read]:
     timing = timing or Timing()
     names, table = read_table(path)
-    wanted = [f"latch{c}" for c in range(columns)] + [f"split{c}" for c in range(columns)]
+    controls = ["sense_enable"] + [f"word_select{r}" for r in range(rows)]
+    wanted = [f"latch{c}" for c in range(columns)] + [f"split{c}" for c in range(columns)] + controls
     if names[0] != "time":
         raise PatternError(f"{path}: the first column is {names[0]!r}, not time")
     missing = [n for n in wanted if n not in names]
@@ -234,14 +237,25 @@ def readback(path: Path, rows: int = ROWS, columns: int = COLUMNS, timing: Timin
     times = [row[0] for row in table]
     column_of = {name: [row[names.index(name)] for row in table] for name in wanted}
     step = timing.step * 1e-9
+
+    def at(name: str, ns: float) -> float:
+        return value_at(times, column_of[name], ns * 1e-9, step, path, name)
+
     out = []
     for op in schedule(rows, columns):
+        begin = timing.start + op.index * timing.period
+        # The deck's sources must follow this schedule, or the samples below would be taken at the wrong moments
+        selected = [r for r in range(rows) if at(f"word_select{r}", begin + timing.word_at + timing.word / 2) > vdd / 2]
+        sensing = (at("sense_enable", begin + timing.sense_at) > vdd / 2, at("sense_enable", begin + timing.sample_at) > vdd / 2)
+        if selected != [op.row] or sensing != (False, op.kind == "read"):
+            raise PatternError(f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}, the deck selects words "
+                               f"{selected} and its sense enable reads {sensing}; the sources do not follow the "
+                               f"read-back's schedule")
         if op.kind != "read":
             continue
-        begin = timing.start + op.index * timing.period
         for c in range(columns):
-            latch = value_at(times, column_of[f"latch{c}"], (begin + timing.sample_at) * 1e-9, step, path, f"latch{c}")
-            split = value_at(times, column_of[f"split{c}"], (begin + timing.sense_at) * 1e-9, step, path, f"split{c}")
+            latch = at(f"latch{c}", begin + timing.sample_at)
+            split = at(f"split{c}", begin + timing.sense_at)
             out.append(Read(op, c, op.bits[c], latch, split))
     return out
 
@@ -291,7 +305,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         folder, vdd = environment()
-        reads = readback(folder / READBACK)
+        reads = readback(folder / READBACK, vdd)
         found = figures(reads, vdd)
     except (PatternError, MarginError) as error:
         print(f"aralia.pattern: {error}", file=sys.stderr)

@@ -140,6 +140,7 @@ The sense enable rises 0.6 ns after the word-line driver's input, once a cell th
 
 `python -m aralia.pattern decode` reads each column's latch difference (SO - SOB) at the sample time and the bit-line split (BL - BLB) at the rise of the sense enable.
 
+- The decoder first checks, in every cycle, that the deck selected that cycle's word alone and that the sense enable was low at the split's sample and high at the latch's. It fails otherwise. One of our runs had read a periphery file still written for a sense enable at 0.3 ns, and its splits were taken 0.3 ns late without notice.
 - A read is a 1 when SO stands at least half the supply above SOB, and a 0 when it stands at least half the supply below. Anything between has not resolved and counts as a wrong bit.
 - `errors` counts every wrong bit over all five patterns, and `errors_<pattern>` splits it by pattern. Each wrong bit is printed with its pattern, word and bit.
 - `read_margin_mv` is the least bit-line split at the latch's firing over all 320 reads, signed so that a split towards the written bit is positive.
