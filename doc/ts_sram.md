@@ -146,7 +146,7 @@ The sense enable rises 0.6 ns after the word-line driver's input, once a cell th
 - `read_margin_mv` is the least bit-line split at the latch's firing over all 320 reads, signed so that a split towards the written bit is positive.
 - `unresolved` and `latch_least_v` show how near the latch came to its threshold.
 
-The extracted array makes a dense matrix, because the coupling capacitors tie every cell to its neighbours and to the pieces of the supply nets. The deck therefore selects ngspice's KLU solver, which factors it about ten times faster than the default one. A run still takes about 10 minutes per corner on this machine.
+The extracted array makes a dense matrix, because the coupling capacitors tie every cell to its neighbours and to the pieces of the supply nets. The deck therefore selects ngspice's KLU solver. In two ngspice runs of the first 3 ns of the TT deck, KLU took 9.7 s of analysis against 110 s for the default sparse solver, nearly all of it in factoring. A whole run still takes 8 to 11 minutes per corner (Results, Pattern).
 
 ## Cross-checks
 
@@ -177,6 +177,20 @@ From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 3
 | wti_ua | 27.6 | 21.0 | 34.8 | |
 
 hold_snm, read_snm and write_trip are stretch rows of the specification and met at every corner. snm_methods and write_check are the project's rows.
+
+### Pattern
+
+From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit acb44d5 on two cores, where the three pattern runs took 532 s to 636 s each, two at a time. That CI run took 1806 s in all.
+
+| Figure | TT 27 C | SS -40 C | FF 85 C | Limit |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | at most 0 (pattern_errors) |
+| unresolved | 0 | 0 | 0 | |
+| reads | 320 | 320 | 320 | |
+| read_margin_mv | 1740.3 | 1799.5 | 1757.3 | |
+| latch_least_v | 1.800 | 1.800 | 1.800 | |
+
+pattern_errors is the specification's binding row for the SRAM and is met at every corner. With the sense enable 0.6 ns after the word line's input, the bit line of every read has fallen nearly to ground, so the read margin is close to the full supply. The bench checks function and read disturbance at this timing, not read speed.
 
 ### Mismatch
 
