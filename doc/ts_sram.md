@@ -84,7 +84,7 @@ The cell tiles by abutment when each odd row is mirrored upside down and each od
 | VDD | met3 | the strap below the array |
 | VSS | met3 | the strap above the array |
 
-The schematic `build/spice/ts_sram8x8.spice` holds the bitcell's subcircuit and the array of 64 instances `bit_rR_cC`, written from the same placement list as the layout. signoff's drc, lvs and pex pass for the array with R/C extraction. The extracted array has 384 transistors, 4063 resistors and 5617 capacitors.
+The schematic `build/spice/ts_sram8x8.spice` holds the bitcell's subcircuit and the array of 64 instances `bit_rR_cC`, written from the same placement list as the layout. signoff's drc, lvs and pex pass for the array with R/C extraction. Its R/C extraction in the `.ci/run` of commit acb44d5 has 384 transistors, 4063 resistors and 5617 capacitors.
 
 ### Area per bit
 
@@ -123,7 +123,9 @@ The same cell is then written in two transients, with BL held 20 mV below and th
 | `sram_sense` | column | a latch of cross-coupled NMOS and PMOS pairs (matched pair primitive, common centroid, 1.0/0.15 fingers), an NMOS tail 2.0/0.15 on SAE, and PMOS isolation gates 1.0/0.15 from the bit lines, open while SAE is low |
 | `sram_word_driver` | row | two inverters, 0.84/0.42 and then 2.0/1.0 |
 
-The bench writes five patterns, each into all eight words in address order, and then reads all eight back. The patterns are checkerboard, inverse checkerboard, all zeros, all ones, and each word's own address as data (bit c of word r is bit c of r). Two shorted bit lines show in the checkerboards, whose neighbouring bits differ. Two shorted word lines show in the address pattern, where no two words hold the same data. That is 80 cycles and 320 reads of one bit.
+The bench writes five patterns, each into all eight words in address order, and then reads all eight back. The patterns are checkerboard, inverse checkerboard, all zeros, all ones, and each word's own address as data (bit c of word r is bit c of r). That is 80 cycles and 320 reads of one bit.
+
+A short between neighbouring bit lines would show in the checkerboards, whose neighbouring bits differ. A short between any two word lines would show in the address pattern, where no two words hold the same data. `tests/test_pattern.py` checks both properties of the patterns. No short was simulated.
 
 Each cycle lasts 4 ns, and every source edge takes 50 ps. The first cycle starts at 2 ns and the run stops at 322 ns.
 
@@ -156,6 +158,7 @@ The extracted array makes a dense matrix, because the coupling capacitors tie ev
 | write_trip_mv | transient writes 20 mV either side | the ncurve bench, every run | flips below, holds above |
 | SVNM, WTV | the stable and metastable states of the read butterfly, both from the TT sweeps in `tests/cases/margins` | `tests/test_margins.py` | 1 mV |
 | SINM, WTI | a steady current into Q (for SINM) or out of Q (for WTI) at 0.9 and 1.1 times the figure, on the schematic at TT | `tests/test_sram_bitcell.py` | holds at 0.9, flips at 1.1 |
+| read-back samples | ngspice's own measure of the first read's split and latch in the clean run below | `tests/test_pattern_fault.py` | 1 mV |
 | pattern errors | the same deck on the schematic at TT, clean and with bit_r5_c2's pull-down cut from ground in a copy of the netlist (a test patch) | `tests/test_pattern_fault.py` | clean: no wrong bit. Cut: wrong bits only in word 5, bit 2, in the two patterns that store a 0 there |
 
 ## Results
