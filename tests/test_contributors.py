@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies/standby_co
 
 from contributors import (BUS_DEVICES, MappingError, Sense, deck, kinds, map_devices, plain,
                           read_subcircuit, sensed_netlist)
+from spice_run import run_ngspice
 
 # Part of the extracted tfs_pixel, with the stack M15A, M15B and the bus device M5
 EXTRACTED = """\
@@ -289,13 +288,8 @@ def test_the_sum_check_is_emitted_for_both_pixels_and_both_runs(deck_text):
     (0.01, 0.00889, 0),
 ])
 def test_the_sum_closes_within_one_percent_or_one_femtoampere(deck_text, tmp_path, pin, total, closed):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     emitted = [line for line in deck_text.splitlines() if re.match(r"let (difference|limit|closed)_gen2 ", line)][:3]
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "check.sp").write_text("\n".join([
+    out = run_ngspice(tmp_path, "\n".join([
         "sum check", ".control", f"let i_gen2 = {pin}", f"let sum_gen2 = {total}", *emitted,
-        "echo \"gen2.sum_closed = $&closed_gen2\"", "quit", ".endc", ".end", ""]))
-    run = subprocess.run([ngspice, "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr[-2000:]
-    assert f"gen2.sum_closed = {closed}\n" in run.stdout
+        "echo \"gen2.sum_closed = $&closed_gen2\"", "quit", ".endc", ".end", ""]), timeout=60)
+    assert f"gen2.sum_closed = {closed}\n" in out

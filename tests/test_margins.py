@@ -187,7 +187,7 @@ def test_sweep_reader_names_the_line(tmp_path, text, message):
     (lambda folder: (folder / "read_qb.txt").unlink(), "read_qb.txt: cannot be read"),
     (lambda folder: (folder / "hold_q.txt").write_text(""), "hold_q.txt: the file is empty"),
     (lambda folder: (folder / "hold_qb.txt").write_text(" v-sweep v(q)\n0 1.8\n0.1 1.2x\n"),
-     "hold_qb.txt: line 3: '0.1 1.2x' is not two numbers"),
+     "hold_qb.txt: line 3: '0.1 1.2x' is not 2 numbers"),
     (lambda folder: (folder / "read_q.txt").write_text(" v-sweep v(qb)\n0 1.8 0\n"),
      "read_q.txt: line 2: 3 columns"),
 ])

@@ -244,7 +244,7 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 3)
     path.write_text("\n".join(lines))
-    with pytest.raises(PatternError, match="line 41: .* not all numbers"):
+    with pytest.raises(PatternError, match="line 41: .* is not 26 numbers"):
         readback_of(path)
 
 
@@ -293,3 +293,19 @@ def test_bench_command_writes_the_include(tmp_path):
 def test_unknown_command_fails(capsys):
     assert main(["encode"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_short_row_fails(tmp_path):
+    path = write_readback(tmp_path / "p.txt")
+    lines = path.read_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:-1])
+    path.write_text("\n".join(lines))
+    with pytest.raises(PatternError, match="line 8: 25 columns where 26 are expected"):
+        readback_of(path)
+
+
+def test_header_alone_fails(tmp_path):
+    path = write_readback(tmp_path / "p.txt")
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(PatternError, match="no read-back data"):
+        readback_of(path)

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 
 from aralia.blocks import TsSram
 from aralia.pattern import Timing, bench, figures, readback, schedule, wrong
+from spice_run import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/pattern/open_pull_down.patch"
@@ -20,8 +20,6 @@ VDD = 1.8
 
 
 def run_deck(kit, directory: Path, netlist: str, measures: str = "") -> tuple[Path, str]:
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     deck = (ROOT / "benches/pattern.sp").read_text()
     assert INCLUDE in deck
     (directory / "pattern.cir").write_text(bench(kit))
@@ -30,12 +28,8 @@ def run_deck(kit, directory: Path, netlist: str, measures: str = "") -> tuple[Pa
     assert "\nlinearize" in body
     body = body.replace(INCLUDE, ".include pattern.cir").replace("\nlinearize", f"\n{measures}linearize")
     header = f".lib {kit.models} tt\n.param vdd={VDD}\n.temp 27\n.include array.spice\n"
-    (directory / "deck.sp").write_text(f"{title}\n{header}{body}")
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
-                         text=True, timeout=900)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return directory / "pattern.txt", run.stdout
+    out = run_ngspice(directory, f"{title}\n{header}{body}", timeout=900)
+    return directory / "pattern.txt", out
 
 
 @pytest.fixture(scope="module")

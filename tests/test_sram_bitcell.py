@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -11,6 +9,7 @@ from aralia.layout import Box
 from aralia.margins import n_curve, read_sweep
 from aralia.primitives import Tiler
 from magic_run import DRC, drc_counts, run_magic
+from spice_run import run_ngspice
 
 # Special-rule bitcell of the kit, 1.2 um x 1.58 um, quoted only as a peer
 KIT_CELL_UM2 = 1.2 * 1.58
@@ -164,18 +163,6 @@ def test_array_without_mirroring_fails_magic_drc(block, kit, tmp_path):
 # simulation. A steady current into Q just under SINM must leave a stored zero, and one just over must
 # flip it, and the same for WTI drawn out of a stored one.
 
-def ngspice(directory, deck: str) -> str:
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    path = directory / "deck.sp"
-    path.write_text(deck)
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run([ngspice, "-b", str(path)], cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
-                         text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return run.stdout
-
-
 def deck(kit, schematic: str, body: str) -> str:
     return (f"bitcell at tt\n.lib {kit.models} tt\n{schematic}\n.option gmin=1e-15 abstol=1e-15\n"
             "Vdd vdd 0 1.8\nVss vss 0 0\n" + body + "\n.end\n")
@@ -184,7 +171,7 @@ def deck(kit, schematic: str, body: str) -> str:
 @pytest.fixture(scope="module")
 def currents(block, kit, tmp_path_factory):
     directory = tmp_path_factory.mktemp("ncurve")
-    ngspice(directory, deck(kit, block.spice(kit), """\
+    run_ngspice(directory, deck(kit, block.spice(kit), """\
 Vsweep force 0 0
 Xread vdd vdd vdd vdd vss sram_bitcell
 Vread xread.q force 0
@@ -213,7 +200,7 @@ def injected(block, kit, tmp_path_factory, currents) -> dict[str, float]:
                      f"I{name} {into_q} pwl(0 0 10n 0 20n {scale * currents[figure]:.6g})\n"
                      f".ic v(x{name}.q)={stored} v(x{name}.qb)={1.8 - stored}")
     measures = "\n".join(f"meas tran {name} find v(x{name}.q) at=300n" for name in CASES)
-    out = ngspice(tmp_path_factory.mktemp("inject"), deck(kit, block.spice(kit), "\n".join(cells) + f"""
+    out = run_ngspice(tmp_path_factory.mktemp("inject"), deck(kit, block.spice(kit), "\n".join(cells) + f"""
 .control
 tran 0.1n 300n
 {measures}

@@ -26,36 +26,47 @@ def is_number(text: str) -> bool:
     return True
 
 
-def read_sweep(path) -> tuple[np.ndarray, np.ndarray]:
-    """The swept and measured columns of an ngspice wrdata file, with or without its line of vector names."""
+def read_wrdata(path, width: int | None = None, error: type[Exception] = MarginError):
+    """The vector names (None without that line), the rows and their line numbers of an ngspice wrdata file.
+
+    Every row must hold `width` numbers, or as many as there are names, or as the first row where neither is given.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MarginError(f"{path}: cannot be read ({error.strerror})") from None
-    rows, numbers, header = [], [], False
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from None
+    names, rows, numbers = None, [], []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
-        if not rows and not header and not any(is_number(field) for field in fields):
-            header = True
+        if not rows and names is None and not any(is_number(field) for field in fields):
+            names = fields
             continue
-        if len(fields) != 2:
-            raise MarginError(f"{path}: line {number}: {len(fields)} columns where a sweep has 2")
+        expected = width or (len(names) if names else len(rows[0]) if rows else len(fields))
+        if len(fields) != expected:
+            raise error(f"{path}: line {number}: {len(fields)} columns where {expected} are expected")
         try:
             row = [float(field) for field in fields]
         except ValueError:
-            raise MarginError(f"{path}: line {number}: '{line.strip()}' is not two numbers") from None
+            raise error(f"{path}: line {number}: '{line.strip()}' is not {expected} numbers") from None
         if not all(math.isfinite(value) for value in row):
-            raise MarginError(f"{path}: line {number}: '{line.strip()}' is not finite")
+            raise error(f"{path}: line {number}: '{line.strip()}' is not finite")
         rows.append(row)
         numbers.append(number)
-    if not rows and not header:
+    return names, rows, numbers
+
+
+def read_sweep(path) -> tuple[np.ndarray, np.ndarray]:
+    """The swept and measured columns of an ngspice wrdata file, with or without its line of vector names."""
+    path = Path(path)
+    names, rows, numbers = read_wrdata(path, 2)
+    if not rows and names is None:
         raise MarginError(f"{path}: the file is empty")
     if len(rows) < LEAST_ROWS:
-        raise MarginError(f"{path}: line {len(lines)}: the sweep ends after {len(rows)} rows, "
-                          f"we need at least {LEAST_ROWS}")
+        last = numbers[-1] if numbers else 1
+        raise MarginError(f"{path}: line {last}: the sweep ends after {len(rows)} rows, we need at least {LEAST_ROWS}")
     x, y = np.array(rows).T
     order = np.argsort(x, kind="stable")
     for first, second in zip(order[:-1], order[1:]):

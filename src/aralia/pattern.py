@@ -1,11 +1,10 @@
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .blocks.sram_periphery import periphery_spice
 from .kit import KitError, load_kit
-from .margins import MarginError, environment, is_number
+from .margins import MarginError, environment, read_wrdata
 
 ROWS = 8
 COLUMNS = 8
@@ -188,30 +187,10 @@ class Read:
 
 
 def read_table(path: Path) -> tuple[list[str], list[list[float]]]:
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PatternError(f"{path}: cannot be read ({error.strerror})") from None
-    names, rows = None, []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if names is None:
-            if any(is_number(field) for field in fields):
-                raise PatternError(f"{path}: line {number}: vector names expected, found numbers")
-            names = fields
-            continue
-        if len(fields) != len(names):
-            raise PatternError(f"{path}: line {number}: {len(fields)} columns where the header names {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PatternError(f"{path}: line {number}: '{line.strip()}' is not all numbers") from None
-        if not all(math.isfinite(v) for v in values):
-            raise PatternError(f"{path}: line {number}: '{line.strip()}' is not finite")
-        rows.append(values)
-    if names is None or not rows:
+    names, rows, numbers = read_wrdata(path, error=PatternError)
+    if names is None and rows:
+        raise PatternError(f"{path}: line {numbers[0]}: vector names expected, found numbers")
+    if not rows:
         raise PatternError(f"{path}: no read-back data")
     return names, rows
 
