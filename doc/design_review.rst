@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, and H1 to H3 from a transient of the extracted pixel kept outside the project. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, and H5 from mismatch runs of the extracted pixel outside the project. C1 to C8 come from a reading of the SRAM readers and the layout checks. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -108,4 +108,63 @@ Later findings
      - medium
      - The standby figure is a DC operating point in the state that the handshake transient reached, with the state checked in both (tfs_pixel design note, Standby figure).
      - The standby bench takes its figures from an operating point in the state that its transient reached, checked in both, and prints the transient's late current beside them. At SS -40 C that late current is 3.5 times the operating point for tfs_pixel (``signoff run signoff/tfs_pixel.toml``). Project row ``standby_tolerance`` holds the shift at ten times lower gmin and abstol under 5 %, and it reads 1.4 % or less at every corner. In one of 40 mismatch samples that check run leaves the standby state (tfs_pixel design note, Standby results).
+   * - H5
+     - The spike spread at FF 85 C is four times the limit. Held: spike bench at 100 pA on the R/C extraction over 40 mismatch samples, sigma/mean 12.92 % at FF 85 C against 0.50 % at SS -40 C and 0.64 % at TT.
+     - high
+     - The specification's rows spike_spread_extremes and standby_ratio_mismatch_extremes judge 40 samples at SS -40 C and FF 85 C as well. The leakage paths into N are not resized yet.
+     - Both rows in ``signoff run signoff/tfs_pixel.toml``. standby_ratio_mismatch_extremes is met, 11.34 in the worst of 80 samples. spike_spread_extremes stays open as ``tfs_pixel:spec:spike_spread_extremes`` with its figure.
 
+Reader and check findings
+-------------------------
+
+Each case is a test that failed on the code before the fix, run against a copy of the old file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - C1
+     - The N-curve reader printed SVNM, SINM, WTV and WTI as 0 when it found fewer than three zero crossings, as with the current's sign flipped in the deck or a sweep short of the high stable point, and signoff passed. Four or five crossings gave wrong margins that were not zero.
+     - high
+     - The reader prints ``ncurve_crossings`` and fails the run unless the current crosses zero three times, rising, falling and rising. Five crossings, a read loop with a third stable state, fail with their own message. The bitcell's sign test builds its deck from the lines of the ncurve bench.
+     - ``make test``: ``test_n_curve_without_rise_fall_rise_prints_its_crossings_and_no_margin`` (none, one, high state past VDD, sign flipped, four, five) in the margin tests, and ``test_bench_current_of_the_wrong_sign_fails_the_n_curve`` in the bitcell tests, which runs a copy of the bench with the sign flipped in ngspice.
+   * - C2
+     - The guard ring check measured only from each diode's hole to the tap polygon's outer hull. Two diodes in one tap polygon, with a 0.41 um frame and a 0.10 um bar between them, both passed at 0.410 um.
+     - high
+     - The check measures the narrowest width anywhere in the tap polygon around each diode, bars shared with a neighbour included.
+     - ``make test``: ``test_a_thin_bar_between_two_diodes_fails_both``, ``test_a_shared_bar_fails_just_under_a_row_of_contacts`` (0.285 um fails, 0.29 um passes), and the narrow frame on either side in either order. ``make check-guard`` on both pixels in ``.ci/run``.
+   * - C3
+     - The pattern decoder checked the word selects and the sense enable in every cycle, but not the write enable and the data. A stale include with write enable high in a read cycle rewrites the expected data and hides a read fault.
+     - medium
+     - The deck writes out the write enable and each column's data. The decoder fails unless write enable is high through a write's word-line pulse and low in a read, and the data is the scheduled word while a write's word line is open.
+     - ``make test``: ``test_write_enable_high_in_a_read_cycle_fails`` and ``test_write_data_off_the_schedule_fails`` in the pattern tests. The three pattern runs in ``signoff run signoff/ts_sram.toml`` pass these checks.
+   * - C4
+     - The ncurve bench's may_fail listed q_below_v and q_above_v, fixed-time measures of a sound run. A failed one left write_check to an unset variable instead of voiding the run.
+     - low
+     - may_fail of the ncurve bench holds only bl_trip, the search for the trip.
+     - ``make test``: ``test_sram_benches_may_fail_only_their_crossing_searches`` in the bitcell tests.
+   * - C5
+     - The report of ``make sram-mc`` refused a figure whose mean is 0 or below, so a figure correctly 0 in every sample failed the report.
+     - low
+     - The report prints that figure's sigma/mean and interval as not defined. The Pelgrom cross-check of the spike spread still fails on a mean of 0 or below.
+     - ``make test``: ``test_bitcell_figure_of_no_positive_mean_has_its_spread_not_defined`` in the Monte Carlo report tests.
+   * - C6
+     - The pattern timing accepted a sense enable whose falling edge ran past the end of its cycle.
+     - medium
+     - The check adds the edge time, as the write enable's check does.
+     - ``make test``: ``test_overlapping_phases_fail`` (0.01 ns past) and ``test_sense_enable_falling_at_the_cycle_end_passes`` in the pattern tests.
+   * - C7
+     - The sense latch test checked only the sizes of its halves.
+     - low
+     - The test also checks that each half's gates tie to the other half's drains, for the pull-downs and the pull-ups.
+     - ``make test``: ``test_sense_latch_halves_match`` and ``test_sense_latch_check_fails_on_halves_not_cross_coupled`` (three patched copies of the netlist) in the array tests.
+   * - C8
+     - read_margin_mv was the bit-line split at a sense enable so late that the low bit line had fully discharged, 1740 mV to 1800 mV on a 1.8 V supply, and could not show how near a read comes to failing.
+     - low
+     - The figure is named bitline_split_mv in the decoder, the ts_sram design note and the tests. Read timing is left to a later SRAM bench.
+     - ``make test``, the pattern tests.

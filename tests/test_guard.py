@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from aralia.gds import Gds, GdsError
-from aralia.guard import check, main
+from aralia.guard import check, main, widths
 from aralia.kit import SKY130_GDS
 
 
@@ -60,6 +60,38 @@ def test_a_notch_narrows_the_ring_where_it_is(diode_gds):
     [ring] = check(Gds(path))
     assert ring.width_um == pytest.approx(0.28)
     assert not ring.ok
+
+
+def test_a_jog_narrows_the_ring_to_the_overlap_of_its_two_parts(diode_gds):
+    raised = kdb.Box(6000, 11710, 11710, 11910)
+    path = diode_gds([{"x": 1000, "y": 1000}], covers=[("tap", raised), ("psdm", raised)])
+    cut(path, kdb.Box(6000, 11300, 11300, 11500), "tap", "psdm")
+    [ring] = check(Gds(path))
+    assert ring.width_um == pytest.approx(0.21)
+    assert ring.problems == ["has a ring only 0.210 um wide, under the 0.290 um that a row of contacts needs"]
+
+
+def test_a_plain_ring_measures_only_its_sides():
+    hole = kdb.Box(0, 0, 10600, 10600)
+    [ring] = (kdb.Region(hole.enlarged(410, 410)) - kdb.Region(hole)).each()
+    across = kdb.Region(ring).width_check(20000)
+    assert 11420 in [pair.distance() for pair in across.each()]
+    assert sorted(widths(ring)) == [410] * 4
+
+
+def octagon(half: int, corner: int) -> kdb.Polygon:
+    points = [(-half + corner, -half), (half - corner, -half), (half, -half + corner), (half, half - corner),
+              (half - corner, half), (-half + corner, half), (-half, half - corner), (-half, -half + corner)]
+    return kdb.Polygon([kdb.Point(x, y) for x, y in points])
+
+
+@pytest.mark.parametrize("corner, ok", [(810, False), (809, True)])
+def test_a_45_degree_side_keeps_its_width_off_the_grid(diode_gds, corner, ok):
+    tap = kdb.Region(octagon(5710, corner)) - kdb.Region(octagon(5300, 400))
+    path = diode_gds([{"x": -5000, "y": -5000, "width": 0, "net": None}], covers=[("tap", tap), ("psdm", tap)])
+    [ring] = check(Gds(path))
+    assert ring.width_um == pytest.approx((2 * 410 + 400 - corner) / 2 ** 0.5 / 1000, abs=1e-5)
+    assert any("has a ring only 0.29" in problem for problem in ring.problems) != ok
 
 
 def test_a_gap_in_the_p_implant_alone_opens_the_ring(diode_gds):
@@ -132,6 +164,63 @@ def test_every_file_is_checked(diode_gds, tmp_path):
     bad = diode_gds([{"x": 1000, "y": 1000, "gap": 5}], name="bad")
     assert main([str(good), str(bad)]) == 1
     assert main([str(bad), str(good)]) == 1
+
+
+# TWO PHOTODIODES IN ONE TAP POLYGON
+
+
+def test_a_thin_bar_between_two_diodes_fails_both(diode_gds, capsys):
+    path = diode_gds([], twins={"x": 1000, "y": 1000, "frame": 410, "bar": 100})
+    rings = check(Gds(path))
+    assert [ring.diode for ring in rings] == ["(1.000, 1.000) um", "(11.700, 1.000) um"]
+    for ring in rings:
+        assert ring.width_um == pytest.approx(0.1)
+        assert ring.problems == ["has a ring only 0.100 um wide, under the 0.290 um that a row of contacts needs"]
+    assert main([str(path)]) == 1
+    assert "guard ring check: FAIL, 2 of 2 photodiodes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bar, ok", [(285, False), (290, True)])
+def test_a_shared_bar_fails_just_under_a_row_of_contacts(diode_gds, bar, ok):
+    rings = check(Gds(diode_gds([], twins={"x": 1000, "y": 1000, "bar": bar})))
+    assert [(ring.ok, ring.width_um, ring.net) for ring in rings] == [(ok, pytest.approx(bar / 1000), "VSS")] * 2
+
+
+@pytest.mark.parametrize("left, right", [(285, 350), (350, 285)])
+def test_a_narrow_frame_side_fails_both_diodes_whichever_side(diode_gds, capsys, left, right):
+    path = diode_gds([], twins={"x": 1000, "y": 1000, "left": left, "right": right})
+    rings = check(Gds(path))
+    assert [ring.width_um for ring in rings] == [pytest.approx(0.285)] * 2
+    assert not any(ring.ok for ring in rings)
+    assert main([str(path)]) == 1
+    assert "narrowest ring 0.285 um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bottom, top", [(285, 350), (350, 285)])
+def test_a_narrow_frame_bottom_or_top_fails_both_diodes(diode_gds, bottom, top):
+    rings = check(Gds(diode_gds([], twins={"x": 1000, "y": 1000, "bottom": bottom, "top": top})))
+    assert [(ring.ok, ring.width_um) for ring in rings] == [(False, pytest.approx(0.285))] * 2
+
+
+@pytest.mark.parametrize("frame, bar", [(300, 350), (350, 300)])
+def test_the_narrower_of_frame_and_bar_is_reported_in_either_order(diode_gds, capsys, frame, bar):
+    path = diode_gds([], twins={"x": 1000, "y": 1000, "frame": frame, "bar": bar})
+    assert [(ring.ok, ring.width_um) for ring in check(Gds(path))] == [(True, pytest.approx(0.3))] * 2
+    assert main([str(path)]) == 0
+    assert "closed p+ ring 0.300 um wide on VSS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", ["shared first", "shared second"])
+def test_a_thin_shared_bar_fails_beside_a_good_ring_in_either_order(diode_gds, order):
+    twins = {"x": 1000, "y": 1000, "bar": 100}
+    single = {"x": 1000, "y": 1000}
+    if order == "shared first":
+        single["x"] = 25000
+    else:
+        twins["x"] = 14000
+    rings = {ring.diode: ring for ring in check(Gds(diode_gds([single], twins=twins)))}
+    assert rings[f"({single['x'] / 1000:.3f}, 1.000) um"].ok
+    assert [ring.width_um for ring in rings.values() if not ring.ok] == [pytest.approx(0.1)] * 2
 
 
 # BAD INPUT

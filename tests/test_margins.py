@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -48,10 +49,14 @@ def butterfly_bench(folder, hold=0.81, read=0.4):
     return folder
 
 
-def ncurve_bench(folder, trip=0.6):
+def cubic(scale=50e-6, roots=(0.2, 0.8, 1.6)):
+    return scale * np.prod([SWEEP - root for root in roots], axis=0)
+
+
+def ncurve_bench(folder, trip=0.6, current=None):
     bl = SWEEP[::-1]
     save(folder / "write.txt", (bl, np.clip(VDD / 2 + 20 * (bl - trip), 0, VDD)), " v-sweep   v(xdut.q)")
-    save(folder / "ncurve.txt", (SWEEP, 50e-6 * (SWEEP - 0.2) * (SWEEP - 0.8) * (SWEEP - 1.6)), " v-sweep   i(vq)")
+    save(folder / "ncurve.txt", (SWEEP, cubic() if current is None else current), " v-sweep   i(vq)")
     return folder
 
 
@@ -127,8 +132,45 @@ def test_n_curve_of_a_cubic():
         (0.6, sinm, 0.8, wti), rel=1e-4)
 
 
-def test_n_curve_with_one_crossing_is_zero():
-    assert n_curve(SWEEP, 50e-6 * (SWEEP - 0.2) * ((SWEEP - 0.9) ** 2 + 0.1)) == (0.0, 0.0, 0.0, 0.0)
+# The third root at 1.81 V puts the high stable point just past the supply, where a sweep to VDD never meets it.
+NOT_THREE_CROSSINGS = [
+    pytest.param(50e-6 * ((SWEEP - 0.9) ** 2 + 0.1), 0, "never crosses zero", id="none"),
+    pytest.param(50e-6 * (SWEEP - 0.2) * ((SWEEP - 0.9) ** 2 + 0.1), 1,
+                 "crosses zero once (rising at 0.2 V), where a cell", id="one"),
+    pytest.param(cubic(roots=(0.2, 0.8, 1.81)), 2,
+                 "crosses zero 2 times (rising at 0.2 V, falling at 0.8 V), where a cell", id="high state past vdd"),
+    pytest.param(cubic(-50e-6), 3,
+                 "crosses zero 3 times (falling at 0.2 V, rising at 0.8 V, falling at 1.6 V), where a cell",
+                 id="sign flipped"),
+    pytest.param(cubic(-50e-6, (0.2, 0.8, 1.2, 1.6)), 4, "crosses zero 4 times (rising at 0.2 V, falling at 0.8 V, "
+                 "rising at 1.2 V, falling at 1.6 V), where a cell", id="four"),
+    pytest.param(cubic(roots=(0.2, 0.5, 0.8, 1.1, 1.6)), 5,
+                 "crosses zero 5 times (rising at 0.2 V, falling at 0.5 V, rising at 0.8 V, falling at 1.1 V, "
+                 "rising at 1.6 V), so the cell has 3 stable states in read and no two-state margins", id="five"),
+]
+
+
+@pytest.mark.parametrize("current, count, message", NOT_THREE_CROSSINGS)
+def test_n_curve_without_rise_fall_rise_fails(current, count, message):
+    with pytest.raises(MarginError, match=re.escape(message)) as caught:
+        n_curve(SWEEP, current)
+    assert caught.value.figures == {"ncurve_crossings": count}
+
+
+@pytest.mark.parametrize("current, count, message", NOT_THREE_CROSSINGS)
+def test_n_curve_without_rise_fall_rise_prints_its_crossings_and_no_margin(tmp_path, monkeypatch, capsys, current,
+                                                                           count, message):
+    status, figures, err = run(ncurve_bench(tmp_path, current=current), monkeypatch, capsys, "ncurve")
+    assert (status, figures) == (2, {"ncurve_crossings": count})
+    assert "ncurve.txt: the current" in err and message in err and len(err.splitlines()) == 1
+
+
+def test_n_curve_of_a_cubic_prints_three_crossings_first(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ncurve_bench(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["ncurve"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == "ncurve_crossings = 3"
 
 
 @pytest.mark.parametrize("offset", [1, -1])
@@ -138,6 +180,7 @@ def test_write_trip_next_to_its_limit(tmp_path, monkeypatch, capsys, offset):
     assert figures["write_trip_mv"] == pytest.approx(450 + offset, abs=0.01)
     assert (figures["write_trip_mv"] >= 450) == (offset > 0)
     assert figures["svnm_mv"] == pytest.approx(600) and figures["wtv_mv"] == pytest.approx(800)
+    assert figures["ncurve_crossings"] == 3
 
 
 def test_write_that_never_flips_is_zero():

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from aralia.kit import KitError
-from aralia.matching import GLOBALS, MODELS, TOLERANCE, chi_square_quantile, main, pelgrom_spread, samples, sigma_vth, spread
+from aralia.matching import (GLOBALS, MODELS, TOLERANCE, chi_square_quantile, main, pelgrom_spread, samples,
+                             sigma_vth, spread, statistics)
 from aralia.state import ReadingError, readings
 
 SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
@@ -140,9 +141,27 @@ def test_spread_keeps_the_least_and_greatest_in_either_order(values):
     assert (s.smallest, s.largest) == (1.0, 3.0)
 
 
-def test_spread_of_a_non_positive_mean_fails():
+@pytest.mark.parametrize("values", [[-1.0, 0.5], [0.0, 0.0], [-1.0, 1.0]])
+def test_spread_of_a_non_positive_mean_fails(values):
     with pytest.raises(ReadingError, match="not positive"):
-        spread([-1.0, 0.5])
+        spread(values)
+    found = statistics(values)
+    assert not found.defined
+    with pytest.raises(ReadingError, match="not positive"):
+        found.low
+
+
+def test_spread_of_a_mean_just_over_zero():
+    s = spread([-1.0, 1.001])
+    assert s.defined and s.spread == pytest.approx(math.sqrt(2.001**2 / 2) / 0.0005)
+
+
+def test_spike_times_of_zero_mean_fail_the_command(tmp_path, capsys):
+    write_samples(tmp_path, [0.0] * 5)
+    write_sweep(tmp_path)
+    assert main([str(tmp_path)]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and "mean 0 is not positive" in printed.err
 
 
 # KIT MATCHING CONSTANTS

@@ -126,13 +126,14 @@ BITCELL = {"butterfly": [("hold_snm_mv", [700.0, 650.0, 710.0]), ("read_snm_mv",
                       ("wtv_mv", [960.0, 950.0, 970.0]), ("wti_ua", [27.0, 26.0, 28.0])]}
 
 
-def write_bitcell_runs(root: Path, drop: str | None = None) -> None:
+def write_bitcell_runs(root: Path, drop: str | None = None, replace: dict | None = None) -> None:
+    replace = replace or {}
     for bench, figures in BITCELL.items():
         for number in range(1, 4):
             folder = root / bench / "spec" / bench / f"tt_sample_{number}"
             folder.mkdir(parents=True)
             (folder / "run.log").write_text("supply_v = 1.8\n")
-            (folder / "post.log").write_text("".join(f"{name} = {values[number - 1]}\n"
+            (folder / "post.log").write_text("".join(f"{name} = {replace.get(name, values)[number - 1]}\n"
                                                      for name, values in figures if name != drop))
 
 
@@ -149,3 +150,43 @@ def test_bitcell_report_fails_on_a_missing_figure(tmp_path, capsys):
     write_bitcell_runs(tmp_path, drop="wti_ua")
     assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 1
     assert "ncurve.wti_ua" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.0, 0.0], [-1.0, 0.0, 1.0], [-3e-7, -2e-7, -4e-7]])
+def test_bitcell_figure_of_no_positive_mean_has_its_spread_not_defined(tmp_path, capsys, values):
+    write_bitcell_runs(tmp_path, replace={"snm_method_difference_mv": values})
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 0
+    printed = capsys.readouterr()
+    line = next(line for line in printed.out.splitlines() if line.startswith("butterfly.snm_method_difference_mv"))
+    assert line.split()[1] == "3" and line.count("not defined") == 2
+    assert [float(value) for value in line.split()[-2:]] == [min(values), max(values)]
+    assert (tmp_path / "butterfly_snm_method_difference_mv.svg").is_file()
+    assert printed.err == ""
+
+
+def test_bitcell_figure_of_a_mean_just_over_zero_has_a_spread(tmp_path, capsys):
+    write_bitcell_runs(tmp_path, replace={"snm_method_difference_mv": [-1.0, 0.0, 1.03]})
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines()
+                if line.startswith("butterfly.snm_method_difference_mv"))
+    assert "not defined" not in line
+    assert float(line.split()[3]) == pytest.approx(100 * math.sqrt((1.01**2 + 0.01**2 + 1.02**2) / 2) / 0.01)
+
+
+@pytest.mark.parametrize("printed, message", [("0.0x", "'0.0x' is not a number"), ("nan", "'nan' is not a finite")])
+def test_bitcell_report_fails_on_a_garbled_figure(tmp_path, capsys, printed, message):
+    write_bitcell_runs(tmp_path, replace={"snm_method_difference_mv": [0.0, printed, 0.0]})
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 1
+    report = capsys.readouterr()
+    assert "butterfly.snm_method_difference_mv: " in report.err and message in report.err
+    assert "butterfly.snm_method_difference_mv" not in report.out
+
+
+def test_pelgrom_estimate_still_fails_on_spike_times_of_no_positive_mean(tmp_path, capsys):
+    write_runs(tmp_path, ratio=1.0)
+    for post in (tmp_path / "spike").rglob("post.log"):
+        post.write_text("t_spike_us = 0\n")
+    assert main([str(tmp_path), "--samples", "5"]) == 1
+    printed = capsys.readouterr()
+    assert any(line.startswith("spike.t_spike_us") and "not defined" in line for line in printed.out.splitlines())
+    assert "Pelgrom estimate: mean 0 is not positive" in printed.err

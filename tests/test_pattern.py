@@ -54,14 +54,22 @@ def test_every_word_written_before_it_is_read():
     ({"sense_at": 1.2}, "latch must fire after"),
     ({"sample_at": 4.0}, "latch must fire after"),
     ({"word": 1.7}, "write enable must cover"),
-    ({"write": 2.8}, "within its cycle"),
+    ({"write": 2.8}, "write enable must fall within its cycle"),
+    ({"sense": 2.06}, "sense enable must fall within its cycle"),
     ({"sense_at": 1.93}, "sense_at = 1.93 ns is off the 0.05 ns output grid"),
+    ({"write_at": 1.23}, "write_at = 1.23 ns is off"),
+    ({"word_at": 1.32, "word": 1.46}, "word_at = 1.32 ns is off"),
     ({"period": 4.01}, "period = 4.01 ns is off"),
     ({"word": 1.45}, "the word line's middle = 2.025 ns is off"),
 ])
 def test_overlapping_phases_fail(change, message):
     with pytest.raises(PatternError, match=message):
         Timing(**change)
+
+
+def test_sense_enable_falling_at_the_cycle_end_passes():
+    t = Timing(sense=2.05)
+    assert t.sense_at + t.sense + t.edge == pytest.approx(t.period)
 
 
 def edges(text: str, source: str) -> list[tuple[int, float]]:
@@ -118,7 +126,7 @@ def test_bench_names_every_periphery_part(kit):
 def write_readback(path, latch=None, split=None, drop=(), stop=None, controls=None):
     """A read-back file on the bench's grid in which every read is right by a full swing, then changed.
 
-    `controls` maps (column name, time index) to a level that replaces the schedule's sense enable or word select.
+    `controls` maps (column name, time index) to a level that replaces the schedule's enables, word selects or data.
     """
     t = Timing()
     latch, split, controls = latch or {}, split or {}, controls or {}
@@ -128,7 +136,12 @@ def write_readback(path, latch=None, split=None, drop=(), stop=None, controls=No
         begin = t.start + op.index * t.period
         for k in range(round((begin + t.word_at) / step), round((begin + t.word_at + t.word) / step) + 1):
             values[f"word_select{op.row}", k] = VDD
-        if op.kind != "read":
+        if op.kind == "write":
+            for k in range(round((begin + t.write_at) / step) + 1, round((begin + t.write_at + t.write) / step) + 1):
+                values["write_enable", k] = VDD
+            for k in range(round((begin + t.data_at) / step) + 1, round((begin + t.period) / step) + 1):
+                for c in range(COLUMNS):
+                    values[f"write_data{c}", k] = VDD * op.bits[c]
             continue
         for k in range(round((begin + t.sense_at) / step) + 1, round((begin + t.sense_at + t.sense) / step) + 1):
             values["sense_enable", k] = VDD
@@ -139,6 +152,7 @@ def write_readback(path, latch=None, split=None, drop=(), stop=None, controls=No
     values.update(controls)
     names = [f"latch{c}" for c in range(COLUMNS)] + [f"split{c}" for c in range(COLUMNS)]
     names += ["sense_enable"] + [f"word_select{r}" for r in range(ROWS)]
+    names += ["write_enable"] + [f"write_data{c}" for c in range(COLUMNS)]
     names = [n for n in names if n not in drop]
     end = round((stop or stop_time(schedule(), t)) / step)
     lines = ["time " + " ".join(names)]
@@ -165,7 +179,7 @@ def test_clean_read_back_has_no_errors(tmp_path):
     found = figures(readback_of(write_readback(tmp_path / "p.txt")), VDD)
     assert found["errors"] == 0 and found["unresolved"] == 0
     assert found["reads"] == ROWS * COLUMNS * len(PATTERNS)
-    assert found["read_margin_mv"] == pytest.approx(300)
+    assert found["bitline_split_mv"] == pytest.approx(300)
 
 
 def test_latch_just_above_the_threshold_reads(tmp_path):
@@ -197,17 +211,17 @@ def test_errors_on_the_first_and_the_last_word(tmp_path):
 
 
 @pytest.mark.parametrize("order", ["first_least", "last_least"])
-def test_read_margin_is_the_least_split_either_way_round(tmp_path, order):
+def test_bitline_split_is_the_least_either_way_round(tmp_path, order):
     reads = reads_of("zeros")
     small, large = (reads[0], reads[-1]) if order == "first_least" else (reads[-1], reads[0])
     path = write_readback(tmp_path / "p.txt", split={(small, 4): -0.120, (large, 4): -0.250})
-    assert figures(readback_of(path), VDD)["read_margin_mv"] == pytest.approx(120)
+    assert figures(readback_of(path), VDD)["bitline_split_mv"] == pytest.approx(120)
 
 
-def test_split_against_the_written_bit_gives_a_negative_margin(tmp_path):
+def test_split_against_the_written_bit_gives_a_negative_figure(tmp_path):
     read = reads_of("ones")[3]
     path = write_readback(tmp_path / "p.txt", split={(read, 1): -0.05})
-    assert figures(readback_of(path), VDD)["read_margin_mv"] == pytest.approx(-50)
+    assert figures(readback_of(path), VDD)["bitline_split_mv"] == pytest.approx(-50)
 
 
 def test_late_sense_enable_fails(tmp_path):
@@ -234,6 +248,50 @@ def test_two_words_selected_fails(tmp_path):
         readback_of(write_readback(tmp_path / "p.txt", controls=both))
 
 
+def test_write_enable_high_in_a_read_cycle_fails(tmp_path):
+    # A stale include that still writes during a read rewrites the word and hides a fault in the cell
+    read = reads_of("checkerboard")[0]
+    t = Timing()
+    stale = {("write_enable", k): VDD for k in range(index_at(read, t.write_at) + 1, index_at(read, t.write_at + t.write) + 1)}
+    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, the write enable reads \(False, True, True\)"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=stale))
+
+
+@pytest.mark.parametrize("last, passes", [(0, True), (-1, False)])
+def test_write_enable_must_hold_to_the_word_line_end(tmp_path, last, passes):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "ones" and op.row == 4)
+    t = Timing()
+    end = index_at(write.index, t.word_at + t.word) + last
+    short = {("write_enable", k): 0.0 for k in range(end + 1, index_at(write.index, t.period))}
+    path = write_readback(tmp_path / "p.txt", controls=short)
+    if passes:
+        assert figures(readback_of(path), VDD)["errors"] == 0
+    else:
+        with pytest.raises(PatternError, match=rf"in cycle {write.index}, a write of word 4, the write enable reads "
+                                               r"\(False, True, False\)"):
+            readback_of(path)
+
+
+def test_write_enable_high_before_its_rise_fails(tmp_path):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "zeros" and op.row == 0)
+    early = {("write_enable", index_at(write.index, Timing().write_at)): VDD}
+    with pytest.raises(PatternError, match=r"a write of word 0, the write enable reads \(True, True, True\)"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=early))
+
+
+@pytest.mark.parametrize("moment", ["whole_cycle", "word_line_end"])
+def test_write_data_off_the_schedule_fails(tmp_path, moment):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "address" and op.row == 5)
+    t = Timing()
+    first = index_at(write.index, t.data_at) + 1 if moment == "whole_cycle" else index_at(write.index, t.word_at + t.word)
+    flipped = {("write_data1", k): VDD * (1 - write.bits[1]) for k in range(first, index_at(write.index, t.period) + 1)}
+    when = t.word_at if moment == "whole_cycle" else t.word_at + t.word
+    with pytest.raises(PatternError, match=rf"in cycle {write.index}, a write of word 5, the write data read "
+                                           rf"\(1, 1, 1, 0, 0, 0, 0, 0\) at {when:g} ns into the cycle, where the "
+                                           r"schedule writes \(1, 0, 1, 0, 0, 0, 0, 0\)"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=flipped))
+
+
 def test_missing_read_back_fails(tmp_path):
     with pytest.raises(PatternError, match="cannot be read"):
         readback_of(tmp_path / "absent.txt")
@@ -244,11 +302,12 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 3)
     path.write_text("\n".join(lines))
-    with pytest.raises(PatternError, match="line 41: .* is not 26 numbers"):
+    with pytest.raises(PatternError, match="line 41: .* is not 35 numbers"):
         readback_of(path)
 
 
-@pytest.mark.parametrize("column", ["latch3", "split0", "sense_enable", "word_select7"])
+@pytest.mark.parametrize("column", ["latch3", "split0", "sense_enable", "word_select7", "write_enable", "write_data0",
+                                    "write_data7"])
 def test_missing_column_fails(tmp_path, column):
     with pytest.raises(PatternError, match=f"no column {column}"):
         readback_of(write_readback(tmp_path / "p.txt", drop=(column,)))
@@ -274,7 +333,7 @@ def test_decode_prints_the_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["decode"]) == 0
     out = capsys.readouterr().out
-    assert "errors = 0\n" in out and "read_margin_mv = 300\n" in out
+    assert "errors = 0\n" in out and "bitline_split_mv = 300\n" in out
 
 
 def test_decode_without_its_file_fails(tmp_path, monkeypatch, capsys):
@@ -300,7 +359,7 @@ def test_short_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[7] = " ".join(lines[7].split()[:-1])
     path.write_text("\n".join(lines))
-    with pytest.raises(PatternError, match="line 8: 25 columns where 26 are expected"):
+    with pytest.raises(PatternError, match="line 8: 34 columns where 35 are expected"):
         readback_of(path)
 
 

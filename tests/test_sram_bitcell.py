@@ -1,4 +1,6 @@
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -6,7 +8,7 @@ from aralia.blocks import BitcellSizes, SramBitcell
 from aralia.blocks.sram_bitcell import MIRRORED, PORTS
 from aralia.kit import Kit, KitError, RuleError, load_kit
 from aralia.layout import Box
-from aralia.margins import n_curve, read_sweep
+from aralia.margins import MarginError, n_curve, read_sweep
 from aralia.primitives import Tiler
 from magic_run import DRC, drc_counts, run_magic
 from spice_run import run_ngspice
@@ -161,30 +163,80 @@ def test_array_without_mirroring_fails_magic_drc(block, kit, tmp_path):
 # N-CURVE CURRENTS
 # SINM and WTI come from the N-curve alone, so the schematic at TT is checked against a second
 # simulation. A steady current into Q just under SINM must leave a stored zero, and one just over must
-# flip it, and the same for WTI drawn out of a stored one.
+# flip it, and the same for WTI drawn out of a stored one. The N-curve lines are the bench's own, so the
+# sign of its current is checked as signoff runs it.
+
+BENCH = Path(__file__).parents[1] / "benches" / "ncurve.sp"
+SECTION = "* N-CURVE"
+CONTROL = ["dc vsweep", "let current", "wrdata ncurve.txt"]
+SUPPLY = {"{vdd}": "1.8", "$&supply": "1.8"}
+
+
+def n_curve_lines(text: str, name: str = BENCH.name) -> tuple[list[str], list[str]]:
+    """The netlist lines of the bench's N-curve section and its N-curve control lines, at a 1.8 V supply."""
+    lines = [line.strip() for line in text.splitlines()]
+    if SECTION not in lines:
+        pytest.fail(f"{name}: no '{SECTION}' section")
+    netlist = []
+    for line in lines[lines.index(SECTION) + 1:]:
+        if not line:
+            break
+        if not line.startswith("*"):
+            netlist.append(line)
+    if not netlist:
+        pytest.fail(f"{name}: the '{SECTION}' section holds no netlist line")
+    control = []
+    for start in CONTROL:
+        found = [line for line in lines if line.split()[:len(start.split())] == start.split()]
+        if len(found) != 1:
+            pytest.fail(f"{name}: {len(found)} lines start with '{start}', one expected")
+        control += found
+    for word, value in SUPPLY.items():
+        netlist, control = ([line.replace(word, value) for line in part] for part in (netlist, control))
+    for line in netlist + control:
+        if "{" in line or "$&" in line:
+            pytest.fail(f"{name}: '{line}' holds a parameter other than {' and '.join(SUPPLY)}")
+    return netlist, control
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("* N-CURVE\n", "* N CURVE\n"), "no '* N-CURVE' section"),
+    (lambda text: text.replace("let current = -i(vread)\n", ""), "0 lines start with 'let current'"),
+    (lambda text: text.replace("wrdata ncurve.txt current\n", "wrdata ncurve.txt current\n" * 2),
+     "2 lines start with 'wrdata ncurve.txt'"),
+    (lambda text: text.replace("Vsweep force 0 0", "Vsweep force 0 {vsweep}"), "'Vsweep force 0 {vsweep}' holds"),
+])
+def test_damaged_bench_fails_the_n_curve_lines(damage, message):
+    n_curve_lines(BENCH.read_text())
+    with pytest.raises(pytest.fail.Exception, match=re.escape(message)):
+        n_curve_lines(damage(BENCH.read_text()))
+
 
 def deck(kit, schematic: str, body: str) -> str:
     return (f"bitcell at tt\n.lib {kit.models} tt\n{schematic}\n.option gmin=1e-15 abstol=1e-15\n"
             "Vdd vdd 0 1.8\nVss vss 0 0\n" + body + "\n.end\n")
 
 
+def n_curve_sweep(block, kit, directory, bench: str):
+    netlist, control = n_curve_lines(bench)
+    run_ngspice(directory, deck(kit, block.spice(kit), "\n".join(
+        netlist + [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc"])))
+    return read_sweep(directory / "ncurve.txt")
+
+
 @pytest.fixture(scope="module")
 def currents(block, kit, tmp_path_factory):
-    directory = tmp_path_factory.mktemp("ncurve")
-    run_ngspice(directory, deck(kit, block.spice(kit), """\
-Vsweep force 0 0
-Xread vdd vdd vdd vdd vss sram_bitcell
-Vread xread.q force 0
-.control
-set wr_singlescale
-set wr_vecnames
-dc vsweep 0 1.8 1m
-let current = -i(vread)
-wrdata ncurve.txt current
-.endc"""))
-    svnm, sinm, wtv, wti = n_curve(*read_sweep(directory / "ncurve.txt"))
+    svnm, sinm, wtv, wti = n_curve(*n_curve_sweep(block, kit, tmp_path_factory.mktemp("ncurve"), BENCH.read_text()))
     assert svnm > 0 and wtv > 0
     return {"sinm": sinm, "wti": wti}
+
+
+def test_bench_current_of_the_wrong_sign_fails_the_n_curve(block, kit, tmp_path):
+    # Deliberate test bug: the copy of the bench measures the current out of Q instead of into it.
+    bench = BENCH.read_text().replace("let current = -i(vread)", "let current = i(vread)")
+    assert bench != BENCH.read_text()
+    with pytest.raises(MarginError, match=re.escape("crosses zero 3 times (falling at")):
+        n_curve(*n_curve_sweep(block, kit, tmp_path, bench))
 
 
 CASES = {"sinm_under": ("sinm", 0, 0.9, False), "sinm_over": ("sinm", 0, 1.1, True),
@@ -212,3 +264,39 @@ tran 0.1n 300n
 def test_steady_current_against_the_n_curve(injected, case):
     _, stored, _, flips = CASES[case]
     assert (abs(injected[case] - stored) > 0.9) == flips
+
+
+# BENCH MEASURES
+# A measure in may_fail leaves its variable unset when it fails, and the run goes on. Only a search
+# for a crossing may fail in a sound run, so a fixed-time measure that fails must void the run.
+def may_fail_measures(config: Path) -> list[tuple[str, str]]:
+    found = []
+    for bench in tomllib.loads(config.read_text())["bench"]:
+        if "deck" not in bench:
+            continue
+        deck = (config.parent.parent / bench["deck"]).read_text()
+        for name in bench.get("may_fail", []):
+            lines = [line for line in deck.splitlines() if re.match(rf"\s*meas\s+\w+\s+{name}\s", line)]
+            if not lines:
+                raise AssertionError(f"{bench['name']}: may_fail names {name}, which the deck does not measure")
+            found += [(name, line) for line in lines]
+    return found
+
+
+def test_sram_benches_may_fail_only_their_crossing_searches():
+    measures = may_fail_measures(Path(__file__).parent.parent / "signoff" / "ts_sram.toml")
+    assert measures
+    fixed = [name for name, line in measures if not re.search(r"\swhen\s", line)]
+    assert not fixed, f"fixed-time measures in may_fail: {fixed}"
+
+
+def test_a_fixed_time_measure_in_may_fail_is_found(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "deck.sp").write_text("t\n.control\nmeas tran q_v find v(q) at=310n\n"
+                                      "meas tran t_q when v(q)=0.9 fall=1\n.endc\n.end\n")
+    config = tmp_path / "signoff" / "ts_sram.toml"
+    config.write_text('[[bench]]\nname = "b"\ndeck = "deck.sp"\nmay_fail = ["t_q", "q_v"]\n')
+    assert [name for name, _ in may_fail_measures(config)] == ["t_q", "q_v"]
+    config.write_text('[[bench]]\nname = "b"\ndeck = "deck.sp"\nmay_fail = ["q_missing"]\n')
+    with pytest.raises(AssertionError, match="does not measure"):
+        may_fail_measures(config)

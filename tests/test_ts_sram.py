@@ -88,9 +88,32 @@ def test_periphery_parts_have_their_ports(kit):
         assert set(part.ports) <= nodes, part.name
 
 
-def test_sense_latch_halves_match(kit):
-    devices = re.findall(r"^XM([NU])([AB])\d (\S+) (\S+) \S+ \S+ (\S+) W=(\S+) L=(\S+)$", SenseAmplifier().spice(kit), re.MULTILINE)
+def check_sense_latch(text: str):
+    devices = re.findall(r"^XM([NU])([AB])\d (\S+) (\S+) \S+ \S+ (\S+) W=(\S+) L=(\S+)$", text, re.MULTILINE)
     assert len(devices) == 8
     for kind in "NU":
         sizes = {(side, w, l) for k, side, _, _, _, w, l in devices if k == kind}
         assert {(w, l) for _, w, l in sizes} == {("1", "0.15")}
+        assert {side for side, _, _ in sizes} == {"A", "B"}
+        drains = {side: {d for k, s, d, _, _, _, _ in devices if (k, s) == (kind, side)} for side in "AB"}
+        gates = {side: {g for k, s, _, g, _, _, _ in devices if (k, s) == (kind, side)} for side in "AB"}
+        assert len(drains["A"]) == len(drains["B"]) == 1 and drains["A"] != drains["B"], (kind, drains)
+        assert gates == {"A": drains["B"], "B": drains["A"]}, (kind, gates)
+
+
+def test_sense_latch_halves_match(kit):
+    check_sense_latch(SenseAmplifier().spice(kit))
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"^(XMNA\d SO) SOB ", r"\1 SO "),
+    (r"^(XMUB2 SOB) SO ", r"\1 SOB "),
+    (r"^(XMNB\d) SOB SO ", r"\1 SO SOB "),
+], ids=["diode_connected_pull_downs", "one_pull_up_on_its_own_drain", "both_pull_down_halves_on_one_drain"])
+def test_sense_latch_check_fails_on_halves_not_cross_coupled(kit, pattern, replacement):
+    # Deliberate test bug: a copy of the latch netlist in which some gates no longer tie to the other half's drain.
+    text = SenseAmplifier().spice(kit)
+    broken = re.sub(pattern, replacement, text, flags=re.MULTILINE)
+    assert broken != text
+    with pytest.raises(AssertionError):
+        check_sense_latch(broken)

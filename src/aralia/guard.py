@@ -10,6 +10,8 @@ from .kit import LABEL_DATATYPE, METALS, SKY130_RULES, ring_width
 # Vertical stack from tap diffusion to the top metal, each cut joining the layers beside it
 STACK = ("tap", "licon", "li", "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5")
 
+MAGNIFICATION = 100
+
 
 @dataclass
 class Ring:
@@ -50,28 +52,39 @@ def inside_point(polygon: kdb.Polygon) -> kdb.Point:
     return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
 
 
-def enclosing_hole(diode: kdb.Polygon, taps: kdb.Region) -> tuple[kdb.Polygon, kdb.Region] | None:
-    """The innermost tap polygon with a hole that holds the whole diode, and that hole."""
+def enclosing_ring(diode: kdb.Polygon, taps: kdb.Region) -> kdb.Polygon | None:
+    """The innermost tap polygon with a hole that holds the whole diode."""
     found = []
     for polygon in taps.each():
         for index in range(polygon.holes()):
             hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
             if (kdb.Region(diode) - hole).is_empty():
-                found.append((hole.area(), polygon, hole))
+                found.append((hole.area(), polygon))
     if not found:
         return None
-    _, polygon, hole = min(found, key=lambda f: f[0])
-    return polygon, hole
+    return min(found, key=lambda f: f[0])[1]
 
 
-def narrowest(polygon: kdb.Polygon, hole: kdb.Region) -> int:
-    """Least distance from the hole to the ring's outer edge, in database units."""
-    hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
-    reach = max(hull.bbox().width(), hull.bbox().height())
-    pairs = hull.enclosing_check(hole, reach)
-    if pairs.is_empty():
+def widths(polygon: kdb.Polygon) -> list[float]:
+    """Every width of the polygon, in database units: facing edges with tap all the way between them."""
+    # Measure a hundredfold copy, since edge pairs give whole-unit distances and a 45 degree
+    # side on the grid is a fraction of a unit off.
+    shape = kdb.Region(polygon.transformed(kdb.ICplxTrans(MAGNIFICATION)))
+    box = shape.bbox()
+    pairs = shape.width_check(max(box.width(), box.height()) + 1)
+    # Shielding keeps a pair whose strip only partly crosses other edges, so a plain ring also
+    # pairs its outer sides across the hole. Drop any pair whose strip leaves the tap, after
+    # shrinking the strip by one grid step so that rounding at angled edges keeps a true width.
+    return [pair.distance() / MAGNIFICATION for pair in pairs.each()
+            if (kdb.Region(pair.polygon(0)).sized(-MAGNIFICATION) - shape).is_empty()]
+
+
+def narrowest(polygon: kdb.Polygon) -> float:
+    """Least width anywhere in the ring polygon, in database units."""
+    found = widths(polygon)
+    if not found:
         raise GdsError("the ring's width could not be measured")
-    return min(pair.distance() for pair in pairs.each())
+    return min(found)
 
 
 def check(gds: Gds, net: str = "VSS", least_width: int = ring_width(SKY130_RULES)) -> list[Ring]:
@@ -86,12 +99,11 @@ def check(gds: Gds, net: str = "VSS", least_width: int = ring_width(SKY130_RULES
     for diode in diodes:
         ring = Ring(gds.name, gds.where(diode))
         out.append(ring)
-        enclosing = enclosing_hole(diode, taps)
-        if enclosing is None:
+        polygon = enclosing_ring(diode, taps)
+        if polygon is None:
             ring.problems.append("has no closed p+ tap ring around it")
             continue
-        polygon, hole = enclosing
-        width = narrowest(polygon, hole)
+        width = narrowest(polygon)
         ring.width_um = width * gds.dbu
         if width < least:
             ring.problems.append(f"has a ring only {ring.width_um:.3f} um wide, under the "

@@ -14,7 +14,9 @@ SLACK = 1e-9
 
 
 class MarginError(ValueError):
-    pass
+    def __init__(self, message: str, figures: dict[str, float] | None = None):
+        super().__init__(message)
+        self.figures = figures or {}
 
 
 # SWEEP FILES
@@ -209,15 +211,25 @@ def rotated_lobes(curve_q, curve_qb) -> tuple[float, float]:
 
 # N-CURVE AND WRITE TRIP
 def n_curve(q, current) -> tuple[float, float, float, float]:
-    """SVNM and WTV in volts, SINM and WTI in amperes, all 0 when the cell has one state in read."""
+    """SVNM and WTV in volts, SINM and WTI in amperes, from the stable, metastable and stable states in read.
+
+    The current must cross zero exactly three times, rising, falling and rising, or the curve is refused.
+    """
     q, current = ascending(q, current)
-    wanted, found = [1, -1, 1], []
-    for at, direction in crossings(q, current):
-        if len(found) < 3 and direction == wanted[len(found)]:
-            found.append(at)
-    if len(found) < 3:
-        return 0.0, 0.0, 0.0, 0.0
-    a, b, c = found
+    found = crossings(q, current)
+    count = {"ncurve_crossings": len(found)}
+    times = "once" if len(found) == 1 else f"{len(found)} times"
+    where = ", ".join(f"{'rising' if direction > 0 else 'falling'} at {at:.4g} V" for at, direction in found)
+    directions = [direction for _, direction in found]
+    if not found:
+        raise MarginError("the current never crosses zero, so the sweep holds no state of the cell in read", count)
+    if len(found) > 3 and len(found) % 2 and directions[0] > 0:
+        raise MarginError(f"the current crosses zero {times} ({where}), so the cell has {(len(found) + 1) // 2} "
+                          "stable states in read and no two-state margins", count)
+    if directions != [1, -1, 1]:
+        raise MarginError(f"the current crosses zero {times} ({where}), where a cell with two states in read "
+                          "crosses three times, rising, falling and rising", count)
+    a, b, c = (at for at, _ in found)
     sinm = float(np.max(current[(q >= a) & (q <= b)], initial=0.0))
     wti = float(np.max(-current[(q >= b) & (q <= c)], initial=0.0))
     return b - a, sinm, c - b, wti
@@ -267,9 +279,14 @@ def ncurve_figures(folder: Path, vdd: float) -> dict[str, float]:
         trip = write_trip(bl, q, vdd)
     except MarginError as error:
         raise MarginError(f"{path}: {error}") from None
-    svnm, sinm, wtv, wti = n_curve(*sweep(folder / "ncurve.txt", vdd))
-    return {"write_trip_mv": 1e3 * trip, "svnm_mv": 1e3 * svnm, "sinm_ua": 1e6 * sinm, "wtv_mv": 1e3 * wtv,
-            "wti_ua": 1e6 * wti}
+    path = folder / "ncurve.txt"
+    q, current = sweep(path, vdd)
+    try:
+        svnm, sinm, wtv, wti = n_curve(q, current)
+    except MarginError as error:
+        raise MarginError(f"{path}: {error}", error.figures) from None
+    return {"ncurve_crossings": 3, "write_trip_mv": 1e3 * trip, "svnm_mv": 1e3 * svnm, "sinm_ua": 1e6 * sinm,
+            "wtv_mv": 1e3 * wtv, "wti_ua": 1e6 * wti}
 
 
 BENCHES = {"butterfly": butterfly_figures, "ncurve": ncurve_figures}
@@ -294,6 +311,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         figures = BENCHES[argv[0]](*environment())
     except MarginError as error:
+        for name, value in error.figures.items():
+            print(f"{name} = {value:.6g}")
         print(f"aralia.margins: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():

@@ -80,30 +80,45 @@ class Spread:
     count: int
     mean: float
     sigma: float
-    low: float
-    high: float
     smallest: float
     largest: float
 
     @property
+    def defined(self) -> bool:
+        return self.mean > 0
+
+    def with_spread(self) -> "Spread":
+        if not self.defined:
+            raise ReadingError(f"mean {self.mean:.6g} is not positive, so sigma/mean means nothing")
+        return self
+
+    @property
     def spread(self) -> float:
-        return self.sigma / self.mean
+        return self.with_spread().sigma / self.mean
+
+    # The interval covers sigma alone. The mean's relative error is sqrt(2) sigma/mean times that
+    # of sigma, under a twentieth at spreads up to 3 %, so it is left out.
+    @property
+    def low(self) -> float:
+        freedom = self.count - 1
+        return self.spread * math.sqrt(freedom / chi_square_quantile(1 - (1 - CONFIDENCE) / 2, freedom))
+
+    @property
+    def high(self) -> float:
+        freedom = self.count - 1
+        return self.spread * math.sqrt(freedom / chi_square_quantile((1 - CONFIDENCE) / 2, freedom))
+
+
+def statistics(values: list[float]) -> Spread:
+    """Count, mean, sigma, least and greatest of the values, whatever the sign of their mean."""
+    if len(values) < 2:
+        raise ReadingError(f"{len(values)} values, at least two needed")
+    return Spread(len(values), fmean(values), stdev(values), min(values), max(values))
 
 
 def spread(values: list[float]) -> Spread:
-    if len(values) < 2:
-        raise ReadingError(f"{len(values)} values, at least two needed")
-    mean, sigma = fmean(values), stdev(values)
-    if mean <= 0:
-        raise ReadingError(f"mean {mean:.6g} is not positive, so sigma/mean means nothing")
-    # The interval covers sigma alone. The mean's relative error is sqrt(2) sigma/mean times that
-    # of sigma, under a twentieth at spreads up to 3 %, so it is left out.
-    freedom = len(values) - 1
-    tail = (1 - CONFIDENCE) / 2
-    scale_low = math.sqrt(freedom / chi_square_quantile(1 - tail, freedom))
-    scale_high = math.sqrt(freedom / chi_square_quantile(tail, freedom))
-    return Spread(len(values), mean, sigma, sigma * scale_low / mean, sigma * scale_high / mean,
-                  min(values), max(values))
+    """The statistics of values whose sigma/mean is wanted, failing on a mean of 0 or below."""
+    return statistics(values).with_spread()
 
 
 # KIT MATCHING CONSTANTS

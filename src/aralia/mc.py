@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .kit import KitError
-from .matching import DEFAULT_KIT, Spread, compare, disagreement, samples, spread
+from .matching import DEFAULT_KIT, Spread, compare, disagreement, samples, statistics
 from .state import ReadingError
 
 FIGURES = {
@@ -22,12 +22,19 @@ def spec(root: Path, bench: str) -> Path:
 
 # TABLE
 
-HEADER = f"{'figure':<20} {'count':>5} {'mean':>11} {'sigma/mean':>10} {'95 % interval':>19} {'min':>11} {'max':>11}"
+HEADER = f"{'figure':<20} {'count':>5} {'mean':>11} {'sigma/mean':>11} {'95 % interval':>19} {'min':>11} {'max':>11}"
+UNDEFINED = "not defined"
 
 
+# A figure whose mean is 0 or below, such as one that is 0 in every sample, has no sigma/mean. Its
+# row says so and the report goes on.
 def row(figure: str, s: Spread) -> str:
-    interval = f"{100 * s.low:.3f} to {100 * s.high:.3f} %"
-    return (f"{figure:<20} {s.count:>5} {s.mean:>11.5g} {100 * s.spread:>8.3f} % {interval:>19} "
+    if s.defined:
+        relative = f"{100 * s.spread:>9.3f} %"
+        interval = f"{100 * s.low:.3f} to {100 * s.high:.3f} %"
+    else:
+        relative, interval = UNDEFINED, UNDEFINED
+    return (f"{figure:<20} {s.count:>5} {s.mean:>11.5g} {relative:>11} {interval:>19} "
             f"{s.smallest:>11.5g} {s.largest:>11.5g}")
 
 
@@ -86,11 +93,11 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figu
                 values = samples(spec(root, bench), bench, name)
                 if expected is not None and len(values) != expected:
                     raise ReadingError(f"{len(values)} samples, {expected} expected")
-                statistics = spread(values)
+                found = statistics(values)
             except ReadingError as error:
                 failures.append(f"{figure}: {error}")
                 continue
-            print(row(figure, statistics))
+            print(row(figure, found))
             plot.write_text(svg_histogram(values, figure))
     if figures != "pixel":
         return failures

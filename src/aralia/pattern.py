@@ -55,7 +55,8 @@ class Timing:
 
     def __post_init__(self):
         # The read-back takes its samples from the output grid, so every time has to lie on it
-        samples = {"period": self.period, "start": self.start, "sense_at": self.sense_at, "sample_at": self.sample_at,
+        samples = {"period": self.period, "start": self.start, "write_at": self.write_at, "word_at": self.word_at,
+                   "sense_at": self.sense_at, "sample_at": self.sample_at,
                    "the word line's middle": self.word_at + self.word / 2}
         for name, value in samples.items():
             steps = value / self.step
@@ -63,8 +64,10 @@ class Timing:
                 raise PatternError(f"{name} = {value:g} ns is off the {self.step:g} ns output grid")
         if not self.precharge_at + self.precharge + self.edge <= min(self.word_at, self.write_at):
             raise PatternError("the precharge must end before the word line and the write enable rise")
-        if not self.word_at < self.sense_at < self.sample_at < self.sense_at + self.sense <= self.period:
+        if not self.word_at < self.sense_at < self.sample_at < self.sense_at + self.sense:
             raise PatternError("the latch must fire after the word line rises and hold until it is sampled")
+        if not self.sense_at + self.sense + self.edge <= self.period:
+            raise PatternError("the sense enable must fall within its cycle")
         if not (self.write_at <= self.word_at and self.word_at + self.word <= self.write_at + self.write):
             raise PatternError("the write enable must cover the word-line pulse")
         if not self.write_at + self.write + self.edge <= self.period:
@@ -181,7 +184,7 @@ class Read:
             return None
         return 1 if self.latch_v > 0 else 0
 
-    def margin_v(self) -> float:
+    def signed_split_v(self) -> float:
         """The bit-line split at the latch's firing, positive when it points at the written bit."""
         return self.split_v if self.expected else -self.split_v
 
@@ -206,7 +209,8 @@ def value_at(times: list[float], values: list[float], at: float, step: float, pa
 def readback(path: Path, vdd: float, rows: int = ROWS, columns: int = COLUMNS, timing: Timing | None = None) -> list[Read]:
     timing = timing or Timing()
     names, table = read_table(path)
-    controls = ["sense_enable"] + [f"word_select{r}" for r in range(rows)]
+    controls = ["sense_enable", "write_enable"] + [f"word_select{r}" for r in range(rows)]
+    controls += [f"write_data{c}" for c in range(columns)]
     wanted = [f"latch{c}" for c in range(columns)] + [f"split{c}" for c in range(columns)] + controls
     if names[0] != "time":
         raise PatternError(f"{path}: the first column is {names[0]!r}, not time")
@@ -220,16 +224,34 @@ def readback(path: Path, vdd: float, rows: int = ROWS, columns: int = COLUMNS, t
     def at(name: str, ns: float) -> float:
         return value_at(times, column_of[name], ns * 1e-9, step, path, name)
 
+    def high(name: str, ns: float) -> bool:
+        return at(name, ns) > vdd / 2
+
     out = []
     for op in schedule(rows, columns):
         begin = timing.start + op.index * timing.period
+        word_start, word_end = begin + timing.word_at, begin + timing.word_at + timing.word
         # The deck's sources must follow this schedule, or the samples below would be taken at the wrong moments
-        selected = [r for r in range(rows) if at(f"word_select{r}", begin + timing.word_at + timing.word / 2) > vdd / 2]
-        sensing = (at("sense_enable", begin + timing.sense_at) > vdd / 2, at("sense_enable", begin + timing.sample_at) > vdd / 2)
+        selected = [r for r in range(rows) if high(f"word_select{r}", begin + timing.word_at + timing.word / 2)]
+        sensing = (high("sense_enable", begin + timing.sense_at), high("sense_enable", begin + timing.sample_at))
         if selected != [op.row] or sensing != (False, op.kind == "read"):
             raise PatternError(f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}, the deck selects words "
                                f"{selected} and its sense enable reads {sensing}; the sources do not follow the "
                                f"read-back's schedule")
+        # A write enable left high in a read rewrites the word with the data on the drivers and hides a read fault
+        writing = tuple(high("write_enable", ns) for ns in (begin + timing.write_at, word_start, word_end))
+        expected = (False, op.kind == "write", op.kind == "write")
+        if writing != expected:
+            raise PatternError(f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}, the write enable reads "
+                               f"{writing} at its rise and at the word line's start and end, where the schedule "
+                               f"has {expected}")
+        if op.kind == "write":
+            for ns in (word_start, word_end):
+                data = tuple(int(high(f"write_data{c}", ns)) for c in range(columns))
+                if data != op.bits:
+                    raise PatternError(f"{path}: in cycle {op.index}, a write of word {op.row}, the write data read "
+                                       f"{data} at {ns - begin:.4g} ns into the cycle, where the schedule "
+                                       f"writes {op.bits}")
         if op.kind != "read":
             continue
         for c in range(columns):
@@ -250,7 +272,7 @@ def figures(reads: list[Read], vdd: float) -> dict[str, float]:
     out = {"errors": len(bad), "unresolved": sum(r.value(vdd) is None for r in reads), "reads": len(reads)}
     for pattern in PATTERNS:
         out[f"errors_{pattern}"] = sum(r.operation.pattern == pattern for r in bad)
-    out["read_margin_mv"] = 1e3 * min(r.margin_v() for r in reads)
+    out["bitline_split_mv"] = 1e3 * min(r.signed_split_v() for r in reads)
     out["latch_least_v"] = min(abs(r.latch_v) for r in reads)
     return out
 

@@ -370,7 +370,8 @@ The fill factor by hand is 99.9125 / 400 = 0.249781. The bench read pd_open_um2 
 R/C extraction and LVS do not see the photodiode's guard ring, so the project checks it itself. `make check-guard` runs `python -m aralia.guard` on the built GDS of tfs_pixel and tfs_pixel_gen1, and `.ci/run` calls it after `make all`. For every photodiode (diffusion under the diode marker) the check does three things.
 
 - It looks for p+ tap (tap 65/44 under psdm 94/20) with a hole that holds the whole photodiode. It fails when there is none, as with a gap of one 5 nm grid step in the ring or an n+ ring.
-- It measures the least distance from that hole to the ring's outer edge and fails under 0.29 um. That is the width that a row of contacts needs (licon 0.17 um and 0.06 um of diffusion on each side), the same bound at which the guard ring primitive refuses to draw.
+- It measures the narrowest width anywhere in that tap polygon and fails under 0.29 um. That is the width that a row of contacts needs (licon 0.17 um and 0.06 um of diffusion on each side), the same bound at which the guard ring primitive refuses to draw.
+- The whole polygon is measured, not only the part between the hole and the outer edge, because a tile merges neighbouring rings into one polygon with shared bars between the photodiodes. A bar of 0.10 um between two diodes in a 0.41 um frame fails both of them (`make test`, guard ring tests).
 - It extracts the connectivity from tap through licon, li1, mcon and the metals, names each net by the labels on it, and fails unless the ring is on VSS.
 
 It prints a line for each photodiode and the narrowest ring of all. It exits with 1 when a ring fails, and with 2 on a missing or unreadable GDS or a cell without a photodiode. On the built cells of `.ci/run` both rings are closed, 0.410 um wide and on VSS.

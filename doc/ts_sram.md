@@ -110,7 +110,7 @@ The three benches run on the R/C extraction at TT 27 C, SS -40 C and FF 85 C, al
 - `hold_snm_mv` and `read_snm_mv` are the largest-square figures that the specification judges.
 - A second method, the rotated-axes formulation of the same paper, gives `hold_snm_rotated_mv` and `read_snm_rotated_mv`. The project row snm_methods holds the larger difference, `snm_method_difference_mv`, at 5 mV or less. Both methods read the same curves, so the row catches a fault of either computation but not of the simulation.
 
-**ncurve.** With the word line high and both bit lines at the supply, Q is forced from 0 to 1.8 V and the current into Q is the N-curve of "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies". `python -m aralia.margins ncurve` prints SVNM, SINM, WTV and WTI for the datasheet. On a second cell, with the word line high, BLB at the supply and a one on Q, BL is swept down from the supply. `write_trip_mv` is the BL level at which Q falls through half the supply, so a higher figure is an easier write.
+**ncurve.** With the word line high and both bit lines at the supply, Q is forced from 0 to 1.8 V and the current into Q is the N-curve of "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies". `python -m aralia.margins ncurve` prints SVNM, SINM, WTV and WTI for the datasheet. These need the current to cross zero three times, rising at the stable 0, falling at the metastable point and rising at the stable 1. The reader prints the count as `ncurve_crossings` and fails the run on any other count or order. Fewer crossings come from a current of the wrong sign or a sweep that stops short of a stable point, and five from a read loop with a third stable state, where a two-state margin means nothing. On a second cell, with the word line high, BLB at the supply and a one on Q, BL is swept down from the supply. `write_trip_mv` is the BL level at which Q falls through half the supply, so a higher figure is an easier write.
 
 The same cell is then written in two transients, with BL held 20 mV below and then 20 mV above that trip while the word line is open for 200 ns. `write_check` is 1 when the first flips the cell and the second does not. The project row write_check holds it at 1.
 
@@ -142,10 +142,10 @@ The sense enable rises 0.6 ns after the word-line driver's input, once a cell th
 
 `python -m aralia.pattern decode` reads each column's latch difference (SO - SOB) at the sample time and the bit-line split (BL - BLB) at the rise of the sense enable.
 
-- The decoder first checks, in every cycle, that the deck selected that cycle's word alone and that the sense enable was low at the split's sample and high at the latch's. It fails otherwise. One of our runs had read a periphery file still written for a sense enable at 0.3 ns, and its splits were taken 0.3 ns late without notice.
+- The decoder first checks, in every cycle, that the deck selected that cycle's word alone and that the sense enable was low at the split's sample and high at the latch's. It also checks that write enable is high through the word-line pulse of a write and low in a read, and that each column's data is the scheduled word while a write's word line is open. It fails otherwise. A stale include with write enable high in a read would rewrite the expected data and hide a read fault. One of our runs had read a periphery file still written for a sense enable at 0.3 ns, and its splits were taken 0.3 ns late without notice.
 - A read is a 1 when SO stands at least half the supply above SOB, and a 0 when it stands at least half the supply below. Anything between has not resolved and counts as a wrong bit.
 - `errors` counts every wrong bit over all five patterns, and `errors_<pattern>` splits it by pattern. Each wrong bit is printed with its pattern, word and bit.
-- `read_margin_mv` is the least bit-line split at the latch's firing over all 320 reads, signed so that a split towards the written bit is positive.
+- `bitline_split_mv` is the least bit-line split at the latch's firing over all 320 reads, signed so that a split towards the written bit is positive. The sense enable fires so late that the low bit line has nearly reached ground, so this figure says nothing about how near a read comes to failing.
 - `unresolved` and `latch_least_v` show how near the latch came to its threshold.
 
 The extracted array makes a dense matrix, because the coupling capacitors tie every cell to its neighbours and to the pieces of the supply nets. The deck therefore selects ngspice's KLU solver. In two ngspice runs of the first 3 ns of the TT deck, KLU took 9.7 s of analysis against 110 s for the default sparse solver, nearly all of it in factoring. A whole run still takes 8 to 11 minutes per corner (Results, Pattern).
@@ -190,10 +190,10 @@ From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit a
 | errors | 0 | 0 | 0 | at most 0 (pattern_errors) |
 | unresolved | 0 | 0 | 0 | |
 | reads | 320 | 320 | 320 | |
-| read_margin_mv | 1740.3 | 1799.5 | 1757.3 | |
+| bitline_split_mv | 1740.3 | 1799.5 | 1757.3 | |
 | latch_least_v | 1.800 | 1.800 | 1.800 | |
 
-pattern_errors is the specification's binding row for the SRAM and is met at every corner. With the sense enable 0.6 ns after the word line's input, the bit line of every read has fallen nearly to ground, so the read margin is close to the full supply. The bench checks function and read disturbance at this timing, not read speed.
+pattern_errors is the specification's binding row for the SRAM and is met at every corner. With the sense enable 0.6 ns after the word line's input, the bit line of every read has fallen nearly to ground, so the split is close to the full supply. The bench checks function and read disturbance at this timing, not read speed.
 
 ### Mismatch
 
