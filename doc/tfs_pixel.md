@@ -175,6 +175,8 @@ The TT run at ten times lower gmin and abstol reads 0.0697 pA and 0.451 pA, a sh
 
 Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 5.76 (sample 3) to 7.15 (sample 22), with a mean of 6.48. i_gen2_pa runs from 0.0634 to 0.0757 and i_gen1_pa from 0.431 to 0.475.
 
+The specification judges the same ratio over 40 samples at SS -40 C and FF 85 C as well (row standby_ratio_mismatch_extremes, design review H5). In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 79bf74e every sample holds its state. The ratio runs from 11.34 to 11.59 at SS -40 C (mean 11.43) and from 20.59 to 24.34 at FF 85 C (mean 22.39).
+
 In sample 17 the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state (4.7 pA and 9.3 pA), so tolerance_shift reads 69. The sample's figures at 1e-16 are in their state, and the row standby_tolerance is judged at the three corners only. The fallback also adds about 13 s to that sample's run.
 
 ### Where the current flows
@@ -231,6 +233,8 @@ From `signoff run signoff/tfs_pixel.toml`, bench spike.
 The three nominals are these figures, and the rows allow 10 % either way (design review, R4). They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final.
 
 Over the 40 mismatch samples at TT (row spike_spread) the mean is 1225.0 us and sigma is 7.81 us, so sigma/mean is 0.638 % against the limit of 3 %. Its 95 % interval is 0.522 % to 0.819 %, and the samples run from 1207.6 us to 1241.6 us.
+
+Row spike_spread_extremes judges the same spread over 40 samples at SS -40 C and FF 85 C. In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 79bf74e it reads 0.503 % at SS -40 C (1333.4 us to 1359.2 us) and 12.92 % at FF 85 C, where the samples run from 359.0 us to 696.7 us about a mean of 618.2 us. The row is not met and stands in `signoff/pending`. At FF 85 C the dark current at N is about 40 % of the 100 pA signal, and the subthreshold leakage of the minimum-length feedback device M3 sets much of it, with a threshold mismatch that moves it severalfold from sample to sample (design review H5).
 
 `make mc` ran the same bench on 300 samples at TT (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 0.638 % of the 40 samples of the signoff run lies below that interval, and 0.799 % lies inside theirs. The report's sigma/mean of those 40 samples equals the figure that signoff prints for spike_spread, 0.006378.
 
@@ -398,11 +402,13 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | ack_to_gate_off | 3.760 ns at TT, 4.693 ns at SS -40 C, 3.025 ns at FF 85 C, state_ok 1 at each | `signoff run signoff/tfs_pixel.toml`, bench handshake |
 | standby_ratio | 6.42 at TT, 11.4 at SS -40 C, 22.4 at FF 85 C | the same run, bench standby |
 | standby_ratio_mismatch | 5.76 to 7.15 over 40 samples at TT | the same run |
+| standby_ratio_mismatch_extremes | 11.34 to 11.59 at SS -40 C and 20.59 to 24.34 at FF 85 C, 40 samples each | `signoff run` in the `.ci/run` of commit 79bf74e |
 | standby_current (stretch), reference_standby | 0.0704, 0.0161 and 2.863 pA for tfs_pixel, 0.452, 0.184 and 64.16 pA for tfs_pixel_gen1 | the same run |
 | standby_tolerance | 0.0138 at SS -40 C, the largest | the same run |
 | faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
 | spike_time_tt, _ss_cold, _ff_hot | 1225.26, 1343.59 and 652.22 us, each its own nominal | the same run, bench spike |
 | spike_spread | 0.638 % over 40 samples at TT, 95 % interval 0.522 % to 0.819 % | the same run |
+| spike_spread_extremes | 0.503 % at SS -40 C, 12.92 % at FF 85 C, not met | `signoff run` in the `.ci/run` of commit 79bf74e |
 | spike_monotonic | 1 at each corner | the same run, bench sweep |
 | transfer_model | 0.050 at SS -40 C, the largest | the same run |
 | sweep_tolerance | 0.0030 at FF 85 C, the largest | the same run |

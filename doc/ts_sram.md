@@ -165,7 +165,7 @@ The extracted array makes a dense matrix, because the coupling capacitors tie ev
 
 ### Corners
 
-From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 30d712a. The spec check of both benches at three corners took 7 s.
+From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 79bf74e on two cores, after the bitcell's via change and the reader change. Every figure equals that of the earlier run of commit 30d712a to the digits shown.
 
 | Figure | TT 27 C | SS -40 C | FF 85 C | Limit |
 |---|---|---|---|---|
@@ -178,12 +178,13 @@ From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 3
 | sinm_ua | 220.3 | 244.4 | 199.5 | |
 | wtv_mv | 964.3 | 990.9 | 936.2 | |
 | wti_ua | 27.6 | 21.0 | 34.8 | |
+| ncurve_crossings | 3 | 3 | 3 | |
 
 hold_snm, read_snm and write_trip are stretch rows of the specification and met at every corner. snm_methods and write_check are the project's rows.
 
 ### Pattern
 
-From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit acb44d5 on two cores, where the three pattern runs took 532 s to 636 s each, two at a time. That CI run took 1806 s in all.
+From `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 79bf74e on two cores, where the three pattern runs took 428 s to 442 s each, two at a time. That CI run took 1691 s in all.
 
 | Figure | TT 27 C | SS -40 C | FF 85 C | Limit |
 |---|---|---|---|---|
@@ -197,19 +198,21 @@ pattern_errors is the specification's binding row for the SRAM and is met at eve
 
 ### Mismatch
 
-From `make sram-mc MC_JOBS=6` at commit 4de4571, which runs both benches at TT over 40 fixed-seed mismatch samples with `signoff sim`. Worst is the least value, except for the method difference, where it is the greatest.
+The specification judges hold_snm, read_snm and write_trip in every one of 40 fixed-seed mismatch samples at TT as stretch rows (hold_snm_mismatch, read_snm_mismatch, write_trip_mismatch). The worst values are from `signoff run signoff/ts_sram.toml` in the fresh-clone `.ci/run` of commit 79bf74e. The means and the other figures are from `make sram-mc MC_JOBS=4` at the same commit, which runs both benches over the same 40 samples with `signoff sim`, and whose worst values equal signoff's. Worst is the least value, except for the method difference, where it is the greatest.
 
 | Figure | Mean | Worst | Limit |
 |---|---|---|---|
-| hold_snm_mv | 688.2 | 645.4 | at least 500 (stretch) |
-| read_snm_mv | 370.3 | 307.9 | at least 250 (stretch) |
-| write_trip_mv | 661.0 | 544.7 | at least 450 (stretch) |
+| hold_snm_mv | 688.2 | 645.4 (sample 18) | at least 500 (hold_snm_mismatch, stretch) |
+| read_snm_mv | 370.3 | 307.9 (sample 30) | at least 250 (read_snm_mismatch, stretch) |
+| write_trip_mv | 661.0 | 544.7 (sample 13) | at least 450 (write_trip_mismatch, stretch) |
 | snm_method_difference_mv | 3.3e-7 | 3.7e-7 | at most 5 |
 | write_check | 1 | 1, in all 40 samples | at least 1 |
 | svnm_mv | 638.9 | 493.3 | |
 | sinm_ua | 221.3 | 180.1 | |
 | wtv_mv | 951.2 | 809.1 | |
 | wti_ua | 27.2 | 22.8 | |
+
+The three stretch rows are met in every sample. The N-curve crossed zero three times in every sample, or the reader would have failed the run.
 
 The benches of commit d29d6b5 used a separate cell for each curve and for the transient write. Under mismatch each instance draws its own sample, and write_check then failed in 30 of 40 samples, because the transient wrote a different sample from the one whose trip was swept, and the trip spreads with a sigma of 49 mV.
 
