@@ -109,10 +109,10 @@ Later findings
      - The standby figure is a DC operating point in the state that the handshake transient reached, with the state checked in both (tfs_pixel design note, Standby figure).
      - The standby bench takes its figures from an operating point in the state that its transient reached, checked in both, and prints the transient's late current beside them. At SS -40 C that late current is 3.5 times the operating point for tfs_pixel (``signoff run signoff/tfs_pixel.toml``). Project row ``standby_tolerance`` holds the shift at ten times lower gmin and abstol under 5 %, and it reads 1.4 % or less at every corner. In one of 40 mismatch samples that check run leaves the standby state (tfs_pixel design note, Standby results).
    * - H5
-     - The spike spread at FF 85 C is four times the limit. Held: spike bench at 100 pA on the R/C extraction over 40 mismatch samples, sigma/mean 12.92 % at FF 85 C against 0.50 % at SS -40 C and 0.64 % at TT.
+     - The spike spread at FF 85 C is four times the limit. Held: spike bench at 100 pA on the R/C extraction over 40 mismatch samples, sigma/mean 12.92 % at FF 85 C against 0.50 % at SS -40 C and 0.64 % at TT (``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 79bf74e).
      - high
      - The specification's rows spike_spread_extremes and standby_ratio_mismatch_extremes judge 40 samples at SS -40 C and FF 85 C as well. The leakage paths into N are not resized yet.
-     - Both rows in ``signoff run signoff/tfs_pixel.toml``. standby_ratio_mismatch_extremes is met, 11.34 in the worst of 80 samples. spike_spread_extremes stays open as ``tfs_pixel:spec:spike_spread_extremes`` with its figure.
+     - Both rows in ``signoff run signoff/tfs_pixel.toml``. In the run of commit 79bf74e standby_ratio_mismatch_extremes is met, 11.34 in the worst of 80 samples. spike_spread_extremes stays open as ``tfs_pixel:spec:spike_spread_extremes`` with its figure.
 
 Reader and check findings
 -------------------------
