@@ -12,7 +12,7 @@ MC_JOBS ?= $(shell nproc)
 MC := build/mc
 SRAM_SAMPLES ?= 40
 
-.PHONY: all layout netlists check-guard test signoff matching mc sram-mc venv clean
+.PHONY: all layout netlists check-guard test signoff matching dark-current mc sram-mc venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -57,6 +57,12 @@ signoff: all
 # Spike spread of the last signoff run against its Pelgrom estimate
 matching:
 	PYTHONPATH=src $(PYTHON) -m aralia.matching build/signoff/tfs_pixel/spec
+
+# Spike spread at SS -40 C and FF 85 C of the last signoff run against the dark-current study's
+# prediction, on the netlist that signoff extracted
+dark-current:
+	$(MAKE) -C studies/dark_current -j2 EXTRACTED=$(abspath build/signoff/tfs_pixel/netlists/tfs_pixel.spice) \
+		SCHEMATIC=$(abspath build/spice/tfs_pixel.spice) SPEC=$(abspath build/signoff/tfs_pixel/spec)
 
 # signoff sim exits non-zero whenever a row is unmet, and it judges the per-corner spike_time rows
 # at tt as well, so its status is not taken. The report fails on any sample or figure it cannot read.

@@ -61,7 +61,9 @@ print supply_v
 
 * THRESHOLD
 * N is swept in 20 mV steps with the pixel integrating, for the time at which N crosses the event
-* inverter's threshold. The sweep bench finds the threshold to 0.2 mV.
+* inverter's threshold, which places the time steps. A second sweep in 0.2 mV steps from 5 mV below
+* that crossing to 15 mV above gives the threshold from which the event delay is taken. At 100 pA N
+* falls about 1 mV per microsecond, so the 4 mV error of the first sweep would be 4 us of delay.
 alter vforce = 1
 dc vtarget 0.3 1.3 20m
 let v_trip = -1
@@ -70,6 +72,19 @@ set trip = $&v_trip
 let below = v_trip - 0.03
 set below = $&below
 print v_trip
+let v_threshold = -1
+if v_trip gt 0
+  let low = v_trip - 5m
+  let high = v_trip + 15m
+  set low = $&low
+  set high = $&high
+  dc vtarget $low $high 0.2m
+  * The preset above belongs to the plot of the first sweep
+  let v_threshold = -1
+  meas dc v_threshold find v(xdut.n) when v(xdut.x)=$&half fall=1
+end
+set threshold = $&v_threshold
+print v_threshold
 alter vforce = 0
 
 * SPIKE
@@ -168,12 +183,14 @@ foreach current 100p
     let t_spike_{$current}a = -1
     let t_acknowledge_{$current}a = -1
     let t_release_{$current}a = -1
+    let t_threshold_{$current}a = -1
     let t_power_off = -1
     meas tran t_opening_{$current}a when v(frame)=$half rise=1
     meas tran t_reset_end_{$current}a when v(rst)=$half fall=1
     meas tran t_spike_{$current}a when v(rowreqb)=$half fall=1 from=1.2u
     meas tran t_acknowledge_{$current}a when v(rowack)=$half rise=1
     meas tran t_release_{$current}a when v(rowack)=$half fall=1
+    meas tran t_threshold_{$current}a when v(xdut.n)=$threshold fall=1 from=1.2u
     let reset_pc_v = supply
     let reset_vp_v = 0
     let reset_n_v = 0
@@ -194,6 +211,9 @@ foreach current 100p
   end
   let attempts_{$current}a = tries
   print t_opening_{$current}a t_reset_end_{$current}a t_spike_{$current}a t_acknowledge_{$current}a t_release_{$current}a attempts_{$current}a
+  * Printed as a difference, because the times alone carry seven digits, a nanosecond at 1 ms
+  let delay_{$current}a = t_spike_{$current}a - t_threshold_{$current}a
+  print t_threshold_{$current}a delay_{$current}a
   print reset_pc_v reset_vp_v reset_n_v reset_rowreqb_v reset_colreqb_v
 end
 

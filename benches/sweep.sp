@@ -6,7 +6,13 @@ spike times of tfs_pixel from 1 pA to 10 nA, the event inverter's threshold and 
 * The bus pull-ups hang on their own supply, so VDD carries only the pixel's current.
 Vdd vdd 0 {vdd}
 Vperiphery periphery 0 {vdd}
-Vss vss 0 0
+
+* VSS through 1 milliohm, with no source in it. The current of an ideal VSS source sums every return of
+* the R/C netlist and jitters by femtoamperes, so in the rerun at abstol 1e-17 its branch stopped
+* converging and the run at SS -40 C ended with "Timestep too small". Ishift raises VSS for the
+* threshold sensitivity of M7, 10 mV at 10 A.
+Rss vss 0 1m
+Ishift 0 vss 0
 
 * PIXEL
 Xdut vdd vss rst rstb rowack rowackb rowreqb colreqb tfs_pixel
@@ -90,12 +96,14 @@ let v_trip_vdd = -1
 meas dc v_trip_vdd find v(xdut.n) when v(xdut.x)=$&half fall=1
 print v_trip_vdd
 alter vdd = $supply
-alter vss = $shift
+let shift_a = $shift * 1000
+set shift_a = $&shift_a
+alter ishift = $shift_a
 dc vtarget $low $high 0.2m
 let v_trip_vss = -1
 meas dc v_trip_vss find v(xdut.n) when v(xdut.x)=$&half fall=1
 print v_trip_vss
-alter vss = 0
+alter ishift = 0
 
 * CAPACITANCE AT N
 * From an AC analysis at 1 MHz with N held halfway through its swing, as the imaginary part of the

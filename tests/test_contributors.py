@@ -213,7 +213,7 @@ def test_every_rail_terminal_gets_its_own_sense_source(tmp_path):
         "Vm16_source VDD__label4xt7 m16_source 0", "Vm16_body VDD__label4xt6 m16_body 0",
         "Vm18_source VSS__label5xt5 m18_source 0", "Vm18_body VSS__label5xt0 m18_body 0"}
     assert len(senses) == len(sources)
-    assert {s.rail for s in senses if s.device == "m16"} == {"vdd"}
+    assert {s.net for s in senses if s.device == "m16"} == {"vdd"}
 
 
 def test_sensed_devices_keep_their_other_nets_and_the_wiring_stays(tmp_path):

@@ -14,7 +14,8 @@ def point(current: str, seconds: float, window: float = 0.2, **changed) -> dict[
     spike = RESET_END + seconds
     values = {"window_{}a": window, "t_crossing_{}a": spike * 0.999, "t_opening_{}a": spike * 1.03,
               "t_reset_end_{}a": RESET_END, "t_spike_{}a": spike, "t_acknowledge_{}a": spike * 1.03 + 1e-9,
-              "t_release_{}a": spike * 1.03 + 2e-7, "attempts_{}a": 1}
+              "t_release_{}a": spike * 1.03 + 2e-7, "attempts_{}a": 1, "t_threshold_{}a": spike - 2e-8,
+              "delay_{}a": 2e-8}
     values = {name.format(current): value for name, value in values.items()}
     return values | {name.format(current): value for name, value in changed.items()}
 
@@ -37,15 +38,43 @@ def sweep_readings(times: dict[str, float] | None = None, dark: float = 0.5, **c
 # SPIKE BENCH
 
 RESET_STATE = {"supply_v": 1.8, "reset_pc_v": 1e-6, "reset_vp_v": 1.8, "reset_n_v": 1.8, "reset_rowreqb_v": 1.8,
-               "reset_colreqb_v": 1.8}
+               "reset_colreqb_v": 1.8, "v_threshold": 0.665}
 
 
 def test_spike_time_runs_from_rst_falling_to_rowreqb_falling():
     found = readings((CASES / "spike_tt_run.txt").read_text(), SPIKE_READINGS)
     figures, failures = spike_figures(found)
     assert failures == []
-    # 1.2263600 ms at ROWREQB less 1.1005250 us at RST, both as the deck prints them
-    assert figures["t_spike_us"] == pytest.approx(1226.3600 - 1.1005250, abs=1e-3)
+    # 1.2208710 ms at ROWREQB less 1.1005250 us at RST, both as the deck prints them
+    assert figures["t_spike_us"] == pytest.approx(1220.8710 - 1.1005250, abs=1e-3)
+    # 1.2208710 ms at ROWREQB less 1.2208590 ms at the threshold
+    assert figures["event_delay_ns"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_event_delay_is_the_deck_difference():
+    values = RESET_STATE | point("100p", 1.2e-3, t_threshold_100pa=RESET_END + 1.2e-3 - 3.5e-8, delay_100pa=3.5e-8)
+    figures, failures = spike_figures(values)
+    assert failures == []
+    assert figures["event_delay_ns"] == pytest.approx(35.0)
+
+
+def test_threshold_never_crossed_prints_the_window():
+    values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_threshold_100pa=-1)
+    figures, failures = spike_figures(values)
+    assert figures["t_spike_us"] == pytest.approx(2001.2)
+    assert figures["event_delay_ns"] == pytest.approx(2.0012e6)
+    assert failures == ["N crossed the fine threshold after RST fell and before ROWREQB fell at 100pA"]
+
+
+def test_threshold_crossed_after_rowreqb_fell_fails():
+    values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_threshold_100pa=RESET_END + 1.2e-3 + 1e-9)
+    _, failures = spike_figures(values)
+    assert failures == ["N crossed the fine threshold after RST fell and before ROWREQB fell at 100pA"]
+
+
+def test_threshold_sweep_that_found_nothing_fails():
+    _, failures = spike_figures(RESET_STATE | point("100p", 1.2e-3) | {"v_threshold": -1})
+    assert failures == ["N crossed the fine threshold after RST fell and before ROWREQB fell at 100pA"]
 
 
 def test_spike_after_the_aer_opened_prints_the_window():
@@ -79,7 +108,7 @@ def test_spike_log_without_its_readings_fails(tmp_path):
 def test_spike_log_with_a_garbled_reading_fails(tmp_path):
     log = tmp_path / "run.log"
     text = (CASES / "spike_tt_run.txt").read_text()
-    log.write_text(text.replace("t_spike_100pa = 1.2263600000e-03", "t_spike_100pa = 1.22636OOe-03"))
+    log.write_text(text.replace("t_spike_100pa = 1.2208710000e-03", "t_spike_100pa = 1.22087lOe-03"))
     assert main(["spike", str(log)]) == 2
 
 

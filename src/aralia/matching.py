@@ -15,7 +15,6 @@ from .state import ReadingError, readings
 
 SPIKE_FIGURE = "t_spike_us"
 SWEEP_READINGS = ["v_trip_v", "swing_v", "sensitivity_n", "sensitivity_p"]
-SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 CONFIDENCE = 0.95
 
 # The measured spread may lie within this factor of the Pelgrom estimate either way.
@@ -44,19 +43,20 @@ def run_readings(run: Path, names: list[str]) -> dict[str, float]:
         raise ReadingError(f"{run}: {error}") from None
 
 
-def sample_runs(spec: Path, bench: str) -> list[Path]:
+def sample_runs(spec: Path, bench: str, corner: str = "tt") -> list[Path]:
     folder = spec / bench
     if not folder.is_dir():
         raise ReadingError(f"{folder}: no such folder")
-    numbers = sorted(int(match.group(1)) for path in folder.iterdir() if (match := SAMPLE.match(path.name)))
+    pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
+    numbers = sorted(int(match.group(1)) for path in folder.iterdir() if (match := pattern.match(path.name)))
     gaps = sorted(set(range(1, len(numbers) + 1)) - set(numbers))
     if gaps:
-        raise ReadingError(f"{folder}: tt_sample_{gaps[0]} missing among {len(numbers)} samples")
-    return [folder / f"tt_sample_{number}" for number in numbers]
+        raise ReadingError(f"{folder}: {corner}_sample_{gaps[0]} missing among {len(numbers)} samples")
+    return [folder / f"{corner}_sample_{number}" for number in numbers]
 
 
-def samples(spec: Path, bench: str, name: str) -> list[float]:
-    values = [run_readings(run, [name])[name] for run in sample_runs(spec, bench)]
+def samples(spec: Path, bench: str, name: str, corner: str = "tt") -> list[float]:
+    values = [run_readings(run, [name])[name] for run in sample_runs(spec, bench, corner)]
     if len(values) < 2:
         raise ReadingError(f"{spec / bench}: {len(values)} mismatch samples, at least two needed")
     return values

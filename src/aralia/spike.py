@@ -49,13 +49,21 @@ def spike_time(r: dict[str, float], current: str) -> tuple[float, bool]:
 # The pixel starts in standby with N discharged and requests during reset (design review, H2), so the
 # bench also checks its reset state as RST falls.
 
-SPIKE_READINGS = RESET_READINGS + point_names(SPIKE_CURRENT)
+# The event delay runs from N crossing the threshold of the fine sweep to ROWREQB falling. It has no
+# row. When it cannot be taken it prints the window, as the spike time does.
+SPIKE_READINGS = (RESET_READINGS + point_names(SPIKE_CURRENT)
+                  + ["v_threshold", f"t_threshold_{SPIKE_CURRENT}a", f"delay_{SPIKE_CURRENT}a"])
 
 
 def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
     failures = reset_failures(r) + point_failures(r, SPIKE_CURRENT)
-    seconds = r[f"window_{SPIKE_CURRENT}a"] if failures else spike_time(r, SPIKE_CURRENT)[0]
-    return {"t_spike_us": seconds * 1e6}, failures
+    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
+    if not (r["v_threshold"] > 0 and r[f"t_reset_end_{SPIKE_CURRENT}a"] < crossing < spike):
+        failures.append(f"N crossed the fine threshold after RST fell and before ROWREQB fell at {SPIKE_CURRENT}A")
+    window = r[f"window_{SPIKE_CURRENT}a"]
+    if failures:
+        return {"t_spike_us": window * 1e6, "event_delay_ns": window * 1e9}, failures
+    return {"t_spike_us": spike_time(r, SPIKE_CURRENT)[0] * 1e6, "event_delay_ns": r[f"delay_{SPIKE_CURRENT}a"] * 1e9}, failures
 
 
 # SWEEP BENCH

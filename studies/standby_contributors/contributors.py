@@ -179,7 +179,7 @@ def map_devices(extracted: Subcircuit, schematic: Subcircuit) -> list[Mapped]:
 class Sense:
     device: str
     role: str
-    rail: str
+    net: str
     model: str
 
     @property
@@ -187,7 +187,12 @@ class Sense:
         return f"{self.device}_{self.role}"
 
 
-def sensed_netlist(extracted: Subcircuit, mapped: list[Mapped]) -> tuple[str, list[Sense]]:
+def sensed_netlist(extracted: Subcircuit, mapped: list[Mapped], sensed: tuple[str, ...] = RAILS,
+                   shifted: tuple[str, ...] = ()) -> tuple[str, list[Sense]]:
+    """The extraction with a 0 V source in every device terminal on a piece of a sensed net.
+
+    Each device named in shifted gets a source named Vshift_<device> in series with its gate, at 0 V.
+    """
     table: list[str] = []
     devices: list[str] = []
     sources: list[str] = []
@@ -198,24 +203,30 @@ def sensed_netlist(extracted: Subcircuit, mapped: list[Mapped]) -> tuple[str, li
         device = m.schematic.name[1:].lower()
         nodes = []
         for net, role in zip(element.nodes, m.roles):
-            if plain(net) in RAILS:
+            node = net
+            if plain(net) in sensed:
                 sense = Sense(device, role, plain(net), element.model)
                 if sense.name in nets:
                     raise MappingError(f"{extracted.name}: sense node {sense.name} is already a net of the extraction")
-                sources.append(f"V{sense.name} {net} {sense.name} 0")
+                sources.append(f"V{sense.name} {node} {sense.name} 0")
                 senses.append(sense)
-                nodes.append(sense.name)
-            else:
-                nodes.append(net)
+                node = sense.name
+            if role == "gate" and device in shifted:
+                gate = f"{device}_shifted_gate"
+                if gate in nets:
+                    raise MappingError(f"{extracted.name}: shift node {gate} is already a net of the extraction")
+                sources.append(f"Vshift_{device} {node} {gate} 0")
+                node = gate
+            nodes.append(node)
         params = " ".join(f"{k}={v}" for k, v in element.params.items())
         devices.append(f"X{device} {' '.join(nodes)} {element.model} {params}")
         flipped = ", drain and source swapped" if m.roles[0] == "source" else ""
         table.append(f"* {m.schematic.name} is {element.name}{flipped}")
     mapped_names = {m.extracted.name for m in mapped}
     wiring = [e.line for e in extracted.elements if e.name not in mapped_names]
-    senses.sort(key=lambda s: s.rail)
+    senses.sort(key=lambda s: s.net)
     lines = [f".subckt {extracted.name} {' '.join(extracted.ports)}", "", "* MAPPING", *table, "",
-             "* SUPPLY SENSE", *sources, "", "* DEVICES", *devices, "", "* WIRING", *wiring,
+             "* SENSE SOURCES", *sources, "", "* DEVICES", *devices, "", "* WIRING", *wiring,
              f".ends {extracted.name}"]
     return "\n".join(lines) + "\n", senses
 
@@ -229,12 +240,12 @@ def hierarchy(pixel: str, device: str, model: str) -> str:
 def measure(pixel: str, senses: list[Sense], prefix: str = "") -> list[str]:
     out = [f"let sum_{pixel} = 0"]
     for s in senses:
-        sign = "" if s.rail == "vdd" else "-"
-        vector = f"{pixel}_{s.rail}_{s.name}"
-        direction = "from_vdd" if s.rail == "vdd" else "to_vss"
+        sign = "" if s.net == "vdd" else "-"
+        vector = f"{pixel}_{s.net}_{s.name}"
+        direction = "from_vdd" if s.net == "vdd" else "to_vss"
         out += [f"let {vector} = {sign}v.x{pixel}.v{s.name}#branch * 1e12",
                 f"echo \"{prefix}{pixel}.{direction}.{s.name} = $&{vector}\""]
-        if s.rail == "vdd":
+        if s.net == "vdd":
             out.append(f"let sum_{pixel} = sum_{pixel} + {vector}")
     # A false operating point shows up here first, as a sum far from the pin current.
     # The limit is the larger of 1 % and 1 fA.
@@ -256,7 +267,7 @@ def body_split(pixel: str, senses: list[Sense]) -> list[str]:
             continue
         device = hierarchy(pixel, s.device, s.model)
         base = f"{pixel}_{s.device}"
-        measured = f"{pixel}_{s.rail}_{s.name}"
+        measured = f"{pixel}_{s.net}_{s.name}"
         out += [f"let {base}_gidl = ({device}[igidl] + {device}[igisl]) * 1e12",
                 f"let {base}_junction = -({device}[ibd] + {device}[ibs]) * 1e12",
                 f"let {base}_rest = {measured} - {base}_gidl - {base}_junction",
@@ -281,8 +292,8 @@ def gate_current(pixel: str, mos: list[tuple[str, str]]) -> list[str]:
 def kinds(pixel: str, senses: list[Sense]) -> list[str]:
     out = [f"let split_{pixel}_{kind} = 0" for kind in ("gidl", "junction", "photodiode")]
     for s in senses:
-        measured = f"{pixel}_{s.rail}_{s.name}"
-        if s.role == "body" and s.rail == "vdd":
+        measured = f"{pixel}_{s.net}_{s.name}"
+        if s.role == "body" and s.net == "vdd":
             out += [f"let split_{pixel}_gidl = split_{pixel}_gidl + {pixel}_{s.device}_gidl",
                     f"let split_{pixel}_junction = split_{pixel}_junction + {measured} - {pixel}_{s.device}_gidl"]
         elif s.role == "body" and s.device not in BUS_DEVICES:

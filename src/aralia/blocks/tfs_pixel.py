@@ -18,7 +18,8 @@ class PixelSizes:
 
     power_gate: tuple[float, float] = (0.6, 3.5)
     reset: tuple[float, float] = (0.42, 1.0)
-    feedback: tuple[float, float] = (0.42, 0.15)
+    feedback: tuple[float, float] = (0.42, 1.0)
+    feedback_enable: tuple[float, float] = (0.42, 0.15)
     request: tuple[float, float] = (0.42, 0.15)
     event_p: tuple[float, float] = (1.0, 1.0)
     event_n: tuple[float, float] = (0.42, 1.0)
@@ -28,7 +29,7 @@ class PixelSizes:
     keeper_p: tuple[float, float] = (0.42, 2.0)
     keeper_n: tuple[float, float] = (0.42, 3.0)
     self_reset: tuple[float, float] = (0.42, 2.0)
-    feedback_enable: tuple[float, float] = (0.42, 3.0)
+    latch_enable: tuple[float, float] = (0.42, 3.0)
     photodiode: tuple[float, float] = (10.0, 10.0)
 
 
@@ -57,7 +58,7 @@ class TfsPixel:
         n, p = "nfet_01v8", "pfet_01v8"
         return {
             "feedback_row": MosStrip(n, s.feedback[0], [
-                Finger("M3", "X", s.feedback[1], "top"), Finger("M4", "RSTB", s.feedback[1], "bottom"),
+                Finger("M3", "X", s.feedback[1], "top"), Finger("M4", "RSTB", s.feedback_enable[1], "bottom"),
                 Finger("M5", "ROWACKB", s.request[1], "top", flip=True), Finger("M11", "X", s.request[1], "bottom", flip=True)],
                 ["N", "F", "VSS", "R1", "ROWREQB"], "VSS", [True, False, True, False, True]),
             "column_row": MosStrip(n, s.request[0], [

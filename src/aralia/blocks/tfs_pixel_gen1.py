@@ -30,7 +30,7 @@ class TfsPixelGen1(TfsPixel):
         n, p = "nfet_01v8", "pfet_01v8"
         return {
             "feedback_row": MosStrip(n, s.feedback[0], [
-                Finger("M3", "X", s.feedback[1], "top"), Finger("M4", "RSTB", s.feedback[1], "bottom")],
+                Finger("M3", "X", s.feedback[1], "top"), Finger("M4", "RSTB", s.feedback_enable[1], "bottom")],
                 ["N", "F", "E"], "VSS", [True, False, True]),
             "request_row": MosStrip(n, s.request[0], [
                 Finger("M5", "ROWACKB", s.request[1], "top", flip=True), Finger("M11", "X", s.request[1], "bottom", flip=True)],
@@ -46,8 +46,8 @@ class TfsPixelGen1(TfsPixel):
             "keeper_n": MosStrip(n, s.keeper_n[0], [
                 Finger("M17A", "SB", s.keeper_n[1], "top"), Finger("M17B", "SB", s.keeper_n[1], "top")],
                 ["S", "m17_1", "VSS"], "VSS", [True, False, True], joined=True),
-            "enable": MosStrip(n, s.feedback_enable[0], [
-                Finger("M4B", "SB", s.feedback_enable[1], "top", flip=True)], ["VSS", "E"], "VSS", joined=True),
+            "enable": MosStrip(n, s.latch_enable[0], [
+                Finger("M4B", "SB", s.latch_enable[1], "top", flip=True)], ["VSS", "E"], "VSS", joined=True),
             "power_off": MosStrip(p, s.power_off[0], [
                 Finger("M14", "COLREQB", s.power_off[1], "bottom", flip=True), Finger("M13", "ROWACKB", s.power_off[1], "top", flip=True)],
                 ["VDD", "P1", "S"], "VDD", [True, False, True]),

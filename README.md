@@ -21,6 +21,7 @@ make signoff      # build every layout and netlist, then signoff run signoff/tfs
 make test         # the test suite
 make check-guard  # closed p+ guard ring on VSS round every photodiode of the built GDS
 make matching     # spike spread of the last signoff run against its Pelgrom estimate
+make dark-current # spike spread at SS -40 C and FF 85 C against the prediction of the study "Dark current at N"
 make mc           # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
 make sram-mc      # bitcell margins over 40 mismatch samples at tt
 ```
@@ -57,6 +58,6 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
-| `studies/` | studies behind the sizes, the set-up and the standby figures |
+| `studies/` | studies behind the sizes, the set-up, the standby figures and the spike spread |
 
 The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
