@@ -111,8 +111,8 @@ Later findings
    * - H5
      - The spike spread at FF 85 C is four times the limit. Held: spike bench at 100 pA on the R/C extraction over 40 mismatch samples, sigma/mean 12.92 % at FF 85 C against 0.50 % at SS -40 C and 0.64 % at TT (``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 79bf74e).
      - high
-     - The specification's rows spike_spread_extremes and standby_ratio_mismatch_extremes judge 40 samples at SS -40 C and FF 85 C as well. The leakage paths into N are not resized yet.
-     - Both rows in ``signoff run signoff/tfs_pixel.toml``. In the run of commit 79bf74e standby_ratio_mismatch_extremes is met, 11.34 in the worst of 80 samples. spike_spread_extremes stays open as ``tfs_pixel:spec:spike_spread_extremes`` with its figure.
+     - The specification's rows spike_spread_extremes and standby_ratio_mismatch_extremes judge 40 samples at SS -40 C and FF 85 C as well. The study "Dark current at N" traced the paths into N at FF 85 C and found M3, with a threshold sigma of 55 mV at 0.42/0.15, behind 6.07 % of a linear spread of 6.11 %. M3 is 0.42/1 in tfs_pixel and tfs_pixel_gen1, and M4 stays at 0.42/0.15 (tfs_pixel design note, Sizes). On this layout the sweep bench's rerun at abstol 1e-17 stopped at SS -40 C on the branch current of its VSS source, so VSS now ties to ground through 1 milliohm (tfs_pixel design note, Sweep bench).
+     - Both rows in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 5e1b959. spike_spread_extremes reads 0.654 % at SS -40 C and 1.125 % at FF 85 C, and standby_ratio_mismatch_extremes 10.71 in the worst of 80 samples. ``make dark-current``, which CI runs, holds the measured spread within a factor of 1.5 of the study's prediction at both corners (0.97 and 1.18). With M3 at 0.42/0.15 the study's prediction was 9.95 % against the measured 12.92 %.
 
 Reader and check findings
 -------------------------

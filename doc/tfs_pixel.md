@@ -25,12 +25,15 @@ W/L in um. The long channels come from the schematic study "Standby prototype" (
 |---|---|---|---|
 | M1A, M1B | 0.6/3.5 | M9, M10, M11, M12 | 0.42/0.15 |
 | M2 | 0.42/1 | M13, M14 | 1.5/0.15 |
-| M3, M4, M5 | 0.42/0.15 | M15A, M15B | 0.42/3 |
-| M6 | 1/1 | M16 | 0.42/2 |
-| M7 | 0.42/1 | M17A, M17B | 0.42/3 |
-| M18 | 0.42/0.15 | D1 | 10 um x 10 um |
+| M3 | 0.42/1 | M15A, M15B | 0.42/3 |
+| M4, M5 | 0.42/0.15 | M16 | 0.42/2 |
+| M6 | 1/1 | M17A, M17B | 0.42/3 |
+| M7 | 0.42/1 | M18 | 0.42/0.15 |
+| D1 | 10 um x 10 um | | |
 
 The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate sits at 0.6/3.5, away from the edges of its bin. A change of W or L there must be rerun through the study before layout.
+
+M3, the current-feedback device, leaks from N through M4 while the pixel integrates. At 0.42/0.15 its threshold sigma is 55 mV, and at FF 85 C its leakage made the spike spread 12.9 %. At 0.42/1 its sigma is 9.6 mV and the spread is about 1 % (study "Dark current at N", design review H5). M4 stays at 0.42/0.15, because it is on while the pixel integrates. tfs_pixel_gen1 has the same sizes.
 
 ## Floorplan
 
@@ -42,7 +45,7 @@ The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate si
 
 ## Extraction
 
-signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.6 fF of wiring capacitance and 127 resistors (pex of `signoff run signoff/tfs_pixel.toml`).
+signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.7 fF of wiring capacitance and 127 resistors (pex of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959).
 
 The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. The project row wire_resistance holds the smallest resistor of the extraction at 0.25 ohm or more, where the steps are 0.9 fA. `python -m aralia.wiring` reads it from the netlist that signoff simulates. The fault `probe_labels_centred` puts the labels back over their whole tracks, and its copy fails the row with 5.3 milliohm.
 
@@ -123,19 +126,19 @@ The bench clamps N at -50 mV through 500 ohm. The clamp carries no current while
 
 ### Handshake results
 
-The figures come from `signoff sim signoff/tfs_pixel.toml handshake --corner tt,ss_cold,ff_hot`.
+The figures come from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1.
 
 | Corner | Pixel fires at 1 pA | t_off_1pa_ns | t_off_10na_ns | t_off_ns | state_1pa, state_10na, state_ok |
 |---|---|---|---|---|---|
-| TT 27 C | 98.5 ms | 3.760 | 3.760 | 3.760 | 1, 1, 1 |
-| SS -40 C | 133.8 ms | 4.691 | 4.693 | 4.693 | 1, 1, 1 |
-| FF 85 C | 1.51 ms | 3.025 | 3.025 | 3.025 | 1, 1, 1 |
+| TT 27 C | 92.0 ms | 3.757 | 3.752 | 3.757 | 1, 1, 1 |
+| SS -40 C | 132.9 ms | 4.697 | 4.694 | 4.697 | 1, 1, 1 |
+| FF 85 C | 1.68 ms | 3.018 | 3.017 | 3.018 | 1, 1, 1 |
 
 | Corner | PC and VP 1 us after ROWACK falls, 1 pA | The same, 10 nA | Lowest ROWREQB after ROWACK falls |
 |---|---|---|---|
 | TT 27 C | 1.79999 V, 0.40 uV | 1.79999 V, 0.46 uV | 1.79 V |
-| SS -40 C | 1.79999 V, 0.48 uV | 1.79999 V, 0.58 uV | 1.79 V |
-| FF 85 C | 1.79999 V, 0.34 uV | 1.79999 V, 0.38 uV | 1.79 V |
+| SS -40 C | 1.79999 V, 0.48 uV | 1.79999 V, 0.57 uV | 1.79 V |
+| FF 85 C | 1.79999 V, 0.34 uV | 1.79999 V, 0.37 uV | 1.79 V |
 
 The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2.4 s at FF 85 C (`ngspice -b run.sp` in the run folders of that run, one thread), and the slowest up to 5.5 s, against the 3 s of the architecture. Most of it goes to the two runs at 1 pA, whose steps stay at 100 us until the pixel fires.
 
@@ -163,21 +166,21 @@ Gear stepped across the 100 nA flash in a few long steps, the 200 ns hold of the
 
 ### Standby results
 
-From `signoff run signoff/tfs_pixel.toml`, bench standby. Currents in pA.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench standby, with M3 at 0.42/1 in both pixels. Currents in pA.
 
 | Corner | i_gen2_pa | i_gen1_pa | ratio | state_ok | tolerance_shift | Hold shift, gen2 and gen1 | tran_gen2_pa, tran_gen1_pa |
 |---|---|---|---|---|---|---|---|
-| TT 27 C | 0.0704 | 0.452 | 6.42 | 1 | 0.0095 | 0.03 %, 0.02 % | 0.078, 0.541 |
-| SS -40 C | 0.0161 | 0.184 | 11.4 | 1 | 0.0138 | 0.21 %, 0.04 % | 0.056, 0.207 |
-| FF 85 C | 2.863 | 64.16 | 22.4 | 1 | 0.00004 | 0.003 %, 0.0002 % | 2.864, 64.16 |
+| TT 27 C | 0.0707 | 0.461 | 6.52 | 1 | 0.0078 | 0.15 %, 0.008 % | 0.091, 0.593 |
+| SS -40 C | 0.0168 | 0.184 | 11.0 | 1 | 0.0199 | 0.76 %, 0.07 % | 0.055, 0.337 |
+| FF 85 C | 2.864 | 63.44 | 22.1 | 1 | 0.00002 | 0.001 %, 0.0001 % | 2.864, 63.44 |
 
-The TT run at ten times lower gmin and abstol reads 0.0697 pA and 0.451 pA, a shift of 0.95 % and 0.21 %. The tfs_pixel datasheet is not written yet, so the figure is recorded here.
+The TT run at ten times lower gmin and abstol reads 0.0702 pA and 0.460 pA, a shift of 0.78 % and 0.29 %. The tfs_pixel datasheet is not written yet, so the figure is recorded here.
 
-Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 5.76 (sample 3) to 7.15 (sample 22), with a mean of 6.48. i_gen2_pa runs from 0.0634 to 0.0757 and i_gen1_pa from 0.431 to 0.475.
+Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 5.79 (sample 32) to 7.25 (sample 39), with a mean of 6.57. i_gen2_pa runs from 0.0638 to 0.0778 and i_gen1_pa from 0.450 to 0.471.
 
-The specification judges the same ratio over 40 samples at SS -40 C and FF 85 C as well (row standby_ratio_mismatch_extremes, design review H5). In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 79bf74e every sample holds its state. The ratio runs from 11.34 to 11.59 at SS -40 C (mean 11.43) and from 20.59 to 24.34 at FF 85 C (mean 22.39).
+The specification judges the same ratio over 40 samples at SS -40 C and FF 85 C as well (row standby_ratio_mismatch_extremes, design review H5). In the same run every sample holds its state. The ratio runs from 10.71 (sample 14) to 11.15 at SS -40 C (mean 10.93) and from 20.33 (sample 32) to 24.09 at FF 85 C (mean 22.32).
 
-In sample 17 the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state (4.7 pA and 9.3 pA), so tolerance_shift reads 69. The sample's figures at 1e-16 are in their state, and the row standby_tolerance is judged at the three corners only. The fallback also adds about 13 s to that sample's run.
+In some samples the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state, so tolerance_shift reads far above 0.05. In the same run that happens at SS -40 C in samples 28 and 32 (9.0e5 and 154), and sample 14 reads 0.058. No TT or FF 85 C sample reads above 0.05. The samples' figures at 1e-16 are in their state, and the row standby_tolerance is judged at the three corners only. With M3 at 0.42/0.15 it was TT sample 17 that read 69.
 
 ### Where the current flows
 
@@ -207,6 +210,7 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 - The first run keeps the AER closed and stops once N is 30 mV below the threshold. It gives the time at which N crosses the threshold.
 - The second run repeats the first with fine steps around that time and opens the AER 3 % of the spike time later. The AER acknowledges, the column buffer restores COLREQB and ROWACK falls.
 - `python -m aralia.spike spike` prints t_spike_us. It prints the window, 2001.2 us, when the reset state fails, when N never crosses the threshold, when ROWREQB falls only after the AER opened, or when ROWACK does not rise and fall after it (design review, R6).
+- It also prints event_delay_ns (see Event delay), which has no row.
 
 ### Time steps
 
@@ -220,23 +224,49 @@ We checked the accuracy at TT and 100 pA with single runs of fixed maximum step 
 
 One spike run takes about 4 s against the 3 s of the architecture (`ngspice -b run.sp` in the run folder, one thread, two repeats of 4.3 s and 3.7 s).
 
+### Event delay
+
+event_delay_ns runs from N falling through the event inverter's threshold to ROWREQB falling, at 100 pA. A second DC sweep, in 0.2 mV steps from 5 mV below the first sweep's crossing to 15 mV above, gives the threshold. At 100 pA N falls about 1 mV per microsecond, so the 4 mV error of the 20 mV sweep would be 4 us of delay. The deck prints the delay as a difference, because each time alone carries seven digits, a nanosecond at 1 ms. The bench prints the window when N does not cross that threshold between the fall of RST and the fall of ROWREQB.
+
+| Corner | M3 at 0.42/0.15 | M3 at 0.42/1 |
+|---|---|---|
+| TT 27 C | 9 ns | 12 ns |
+| SS -40 C | 59 ns | 32 ns |
+| FF 85 C | 7.8 ns | 15.8 ns |
+
+The 0.42/1 column is the `signoff run` in the fresh-clone `.ci/run` of commit 5e1b959. The 0.42/0.15 column is `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on the layout of commit def3825 with the spike bench and post script of commit 5e1b959. The delay is below 0.005 % of the spike time at every corner, before and after.
+
+The figure resolves the delay to a few tens of nanoseconds only. Near the threshold N moves a microvolt per nanosecond, so a threshold off by 10 uV, or a time step that lands the crossing 10 uV late, moves the delay by 10 ns. The SS -40 C deck rerun with steps of at most 20 ns read 24 ns before and 63 ns after, where the bench reads 59 ns and 32 ns. So the change of M3 leaves the event delay within tens of nanoseconds, and the bench cannot say more.
+
 ### Spike results
 
-From `signoff run signoff/tfs_pixel.toml`, bench spike.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench spike, with M3 at 0.42/1.
 
-| Corner | t_spike_us | Row | Limits |
+| Corner | t_spike_us | Row | Limits | M3 at 0.42/0.15 (commit 79bf74e) |
+|---|---|---|---|---|
+| TT 27 C | 1219.77 | spike_time_tt | 1097.8 to 1341.7 | 1225.26 |
+| SS -40 C | 1336.66 | spike_time_ss_cold | 1203.0 to 1470.3 | 1343.59 |
+| FF 85 C | 667.58 | spike_time_ff_hot | 600.9 to 734.3 | 652.22 |
+
+The three nominals are these figures, and the rows allow 10 % either way, rounded inward to 0.1 us (design review, R4). They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The nominals of `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on that layout are the same to the printed digit.
+
+| Row, 40 samples | Corner | Mean (us) | sigma/mean | 95 % interval | Least, greatest (us) | M3 at 0.42/0.15 (commit 79bf74e) |
+|---|---|---|---|---|---|---|
+| spike_spread | TT 27 C | 1220.4 | 0.727 % | 0.595 % to 0.933 % | 1207.2, 1242.6 | 0.638 % |
+| spike_spread_extremes | SS -40 C | 1337.7 | 0.654 % | 0.536 % to 0.840 % | 1324.8, 1359.4 | 0.503 % |
+| spike_spread_extremes | FF 85 C | 667.1 | 1.125 % | 0.922 % to 1.445 % | 654.0, 686.2 | 12.92 % (359.0 to 696.7 us) |
+
+With M3 at 0.42/0.15 the dark current at N was about 40 % of the 100 pA signal at FF 85 C, and the subthreshold leakage of M3 set most of its spread, with a threshold sigma of 55 mV (design review H5). The study "Dark current at N" traces each path into and out of N and predicts the spread from each device's sensitivity to its own threshold. `make dark-current` holds the prediction against the measured spread of the last signoff run, and CI runs it.
+
+| Corner | Predicted | Measured | Measured over predicted |
 |---|---|---|---|
-| TT 27 C | 1225.26 | spike_time_tt | 1102.7 to 1347.8 |
-| SS -40 C | 1343.59 | spike_time_ss_cold | 1209.2 to 1478.0 |
-| FF 85 C | 652.22 | spike_time_ff_hot | 587.0 to 717.4 |
+| FF 85 C, M3 at 0.42/0.15 | 9.95 % | 12.92 % | 1.30 |
+| FF 85 C, M3 at 0.42/1 | 0.96 % | 1.125 % | 1.18 |
+| SS -40 C, M3 at 0.42/1 | 0.67 % | 0.654 % | 0.97 |
 
-The three nominals are these figures, and the rows allow 10 % either way (design review, R4). They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final.
+The 0.42/0.15 row is the study's run on the extraction of commit def3825 against the samples of commit 79bf74e, which has the same layout. The others come from `make dark-current` in the fresh-clone `.ci/run` of commit 5e1b959.
 
-Over the 40 mismatch samples at TT (row spike_spread) the mean is 1225.0 us and sigma is 7.81 us, so sigma/mean is 0.638 % against the limit of 3 %. Its 95 % interval is 0.522 % to 0.819 %, and the samples run from 1207.6 us to 1241.6 us.
-
-Row spike_spread_extremes judges the same spread over 40 samples at SS -40 C and FF 85 C. In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 79bf74e it reads 0.503 % at SS -40 C (1333.4 us to 1359.2 us) and 12.92 % at FF 85 C, where the samples run from 359.0 us to 696.7 us about a mean of 618.2 us. The row is not met and stands in `signoff/pending`. At FF 85 C the dark current at N is about 40 % of the 100 pA signal, and the subthreshold leakage of the minimum-length feedback device M3 sets much of it, with a threshold mismatch that moves it severalfold from sample to sample (design review H5).
-
-`make mc` ran the same bench on 300 samples at TT (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 0.638 % of the 40 samples of the signoff run lies below that interval, and 0.799 % lies inside theirs. The report's sigma/mean of those 40 samples equals the figure that signoff prints for spike_spread, 0.006378.
+`make mc` ran the same bench on 300 samples at TT, with M3 at 0.42/0.15 (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 0.638 % of the 40 samples of that layout's signoff run lies below that interval, and 0.799 % lies inside theirs. The report's sigma/mean of those 40 samples equals the figure that signoff printed for spike_spread, 0.006378. We have not rerun `make mc` with M3 at 0.42/1.
 
 | make mc, 300 samples at TT | mean | sigma/mean | 95 % interval | least | greatest |
 |---|---|---|---|---|---|
@@ -259,10 +289,10 @@ The constants come from the models that signoff simulates, the kit's continuous 
 | threshold sigma | 7.34 mV |
 | swing VDD - v_trip | 1.135 V |
 | estimate | 0.646 % |
-| measured, 40 samples | 0.638 % (0.522 % to 0.819 %) |
-| measured over estimate | 0.987, and 1.235 for the 300 samples of make mc |
+| measured, 40 samples, M3 at 0.42/1 | 0.727 % (0.595 % to 0.933 %) |
+| measured over estimate | 1.124, against 0.987 with M3 at 0.42/0.15 and 1.235 for the 300 samples of make mc on that layout |
 
-The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.72 below the measurement and outside the check. The scaling in the continuous models accounts for the whole gap.
+The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.96 below the measurement of 0.727 % and outside the check. The scaling in the continuous models accounts for the whole gap.
 
 ### Undersized event PMOS
 
@@ -274,7 +304,7 @@ The fault `undersized_event_pmos` draws M6 of tfs_pixel at 0.42 um x 4.2 um, a t
 | SS -40 C | 1343.6 us | 1408.5 us | +4.8 % |
 | FF 85 C | 652.2 us | 722.2 us | +10.7 % |
 
-The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing grows by 4.3 %. The faulty layout is DRC and LVS clean. The runs are `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot` and `signoff sim ... sweep --corner tt` on a copy with the patch. The fault entry stays, and `signoff run` reports it as not caught. It stands in `signoff/pending` as `tfs_pixel:faults:undersized_event_pmos` with its figure. No gate was eased for it.
+The table is for M3 at 0.42/0.15. With M3 at 0.42/1 the fault's TT run in the fresh-clone `.ci/run` of commit 5e1b959 reads 1314.6 us against 1219.8 us, still +7.8 %. The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing grows by 4.3 %. The faulty layout is DRC and LVS clean. The runs are `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot` and `signoff sim ... sweep --corner tt` on a copy with the patch. The fault entry stays, and `signoff run` reports it as not caught. It stands in `signoff/pending` as `tfs_pixel:faults:undersized_event_pmos` with its figure. No gate was eased for it.
 
 ## Sweep bench
 
@@ -287,6 +317,7 @@ The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing g
 - An AC analysis at 1 MHz, with N held halfway between VDD and v_trip, gives c_n_ff as the imaginary part of the admittance at N.
 - Each current then runs as the spike bench does. The window holds 200 fC, enough for 1 pA at SS -40 C. The dark run has a window of 10 s.
 - The first run at 1 pA is repeated with gmin and abstol at 1e-17. The relative shift of its threshold crossing is tolerance_shift, which the project row sweep_tolerance holds under 0.05.
+- VSS is tied to ground through 1 milliohm, with no source in it, and a current source into that resistor raises VSS by 10 mV for sensitivity_n. An ideal VSS source carries the sum of every return current of the R/C netlist, and that sum jitters by femtoamperes from one Newton iteration to the next. In the rerun at abstol 1e-17 its branch current could not converge, and with M3 at 0.42/1 the run at SS -40 C stopped 43 us into the 1 pA transient ("Timestep too small", trouble with node vss#branch), which voided the whole sweep. The pixel's largest currents, tens of microamperes while it fires, lift VSS through the resistor by tens of nanovolts.
 - `python -m aralia.spike sweep` prints the figures below. A point that fails any check of the spike bench prints its window, and monotonic is then 0 (design review, R6).
 
 | Figure | Meaning |
@@ -305,40 +336,40 @@ The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing g
 
 The model time at each current is C (VDD - v_trip) / (I + I_dark), with C = c_n_ff. I_dark is the charge C (VDD - v_trip) over the dark run's spike time (design review, R7). When the dark run does not fire in its 10 s, I_dark lies between zero and the charge over 10 s, and the error is taken at the worse end. The project row transfer_model holds the largest error at 0.2. A factor of 2 reads 0.5 or 1, and leaving out the dark current at FF 85 C reads 0.985 at 1 pA (test).
 
-We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.6 fF of wiring on N. The remaining 8.2 fF of the 104.5 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires. The spike bench's own 20 mV sweep puts the threshold at 0.6689 V at TT, 4 mV above the sweep bench's 0.2 mV sweep. The dark current at TT, 0.232 pA averaged over the swing, is close to the 0.2 pA at 1.8 V of the architecture's known hazards.
+We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.5 fF of wiring on N. The remaining 8.1 fF of the 104.3 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires. The spike bench's own 20 mV sweep puts the threshold at 0.6689 V at TT, 4 mV above the sweep bench's 0.2 mV sweep. The dark current at TT, 0.307 pA averaged over the swing, is close to the 0.2 pA at 1.8 V of the architecture's known hazards. With M3 at 0.42/0.15 it read 0.232 pA. The study "Dark current at N" did not run at TT, so we have not split that rise by path.
 
 ### Sweep results
 
-From `signoff run signoff/tfs_pixel.toml`, bench sweep. Spike times in us.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench sweep, with M3 at 0.42/1. Spike times in us.
 
 | Current | TT 27 C | SS -40 C | FF 85 C |
 |---|---|---|---|
-| 1 pA | 98520 | 133880 | 1605.4 |
-| 2 pA | 54558 | 66979 | 1581.9 |
-| 5 pA | 23348 | 26809 | 1515.4 |
-| 10 pA | 11957 | 13411 | 1416.7 |
-| 20 pA | 6054.7 | 6708.5 | 1253.2 |
-| 50 pA | 2442.1 | 2685.3 | 931.1 |
-| 100 pA | 1225.2 | 1343.4 | 652.2 |
-| 200 pA | 613.9 | 672.2 | 408.2 |
-| 500 pA | 246.0 | 269.1 | 192.5 |
-| 1 nA | 123.21 | 134.71 | 102.46 |
-| 2 nA | 61.70 | 67.45 | 53.00 |
-| 5 nA | 24.74 | 27.05 | 21.68 |
-| 10 nA | 12.40 | 13.57 | 10.94 |
+| 1 pA | 92022 | 133035 | 1704.8 |
+| 2 pA | 52365 | 66579 | 1678.2 |
+| 5 pA | 22874 | 26657 | 1603.9 |
+| 10 pA | 11808 | 13338 | 1493.5 |
+| 20 pA | 6004.6 | 6673.4 | 1312.5 |
+| 50 pA | 2429.0 | 2671.8 | 963.2 |
+| 100 pA | 1219.9 | 1337.0 | 667.7 |
+| 200 pA | 611.6 | 668.9 | 413.9 |
+| 500 pA | 245.3 | 267.9 | 193.7 |
+| 1 nA | 122.84 | 134.14 | 102.76 |
+| 2 nA | 61.53 | 67.18 | 53.05 |
+| 5 nA | 24.68 | 26.96 | 21.69 |
+| 10 nA | 12.38 | 13.53 | 10.94 |
 
 | Figure | TT 27 C | SS -40 C | FF 85 C |
 |---|---|---|---|
 | monotonic | 1 | 1 | 1 |
-| worst_step | 0.554 | 0.502 | 0.985 |
+| worst_step | 0.569 | 0.502 | 0.984 |
 | v_trip_v | 0.6648 | 0.6748 | 0.6450 |
 | sensitivity_n, sensitivity_p | 0.745, 0.291 | 0.648, 0.367 | 0.793, 0.258 |
-| c_n_ff | 104.5 | 114.9 | 91.7 |
-| i_dark_pa | 0.232 (fired at 0.511 s) | below 0.0129 (no spike in 10 s) | 65.0 (fired at 1.63 ms) |
-| transfer_error, at | 0.046, 10 nA | 0.050, 10 nA | 0.040, 10 nA |
-| tolerance_shift | 0.00006 | 0.0017 | 0.0030 |
+| c_n_ff | 104.3 | 114.7 | 91.6 |
+| i_dark_pa | 0.307 (fired at 0.385 s) | below 0.0129 (no spike in 10 s) | 61.1 (fired at 1.73 ms) |
+| transfer_error, at | 0.046, 10 nA | 0.049, 10 nA | 0.041, 10 nA |
+| tolerance_shift | 0.00014 | 0 | 0.0015 |
 
-At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.5 %. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA.
+At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.6 %. At SS -40 C both 1 pA crossings print as 132.7873 ms, so tolerance_shift reads 0 to the seven digits that the deck prints. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA.
 
 A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim), against the 60 s of the architecture. Most of it goes to the fine corners of the second runs.
 
@@ -394,29 +425,31 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 
 | Figure | Value | Run |
 |---|---|---|
-| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml`, figures pixel_width and pixel_height |
-| drc, lvs, pex | pass, pex with 57.6 fF and 127 resistors of wiring | the same run |
+| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, figures pixel_width and pixel_height |
+| drc, lvs, pex | pass, pex with 57.7 fF and 127 resistors of wiring | the same run |
 | reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
 | wire_resistance | 0.324 ohm, on VDD | the same run, bench wiring |
-| PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.8 V and 0.58 uV at SS -40 C, 1.8 V and 0.41 uV at FF 85 C | `signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot` |
-| ack_to_gate_off | 3.760 ns at TT, 4.693 ns at SS -40 C, 3.025 ns at FF 85 C, state_ok 1 at each | `signoff run signoff/tfs_pixel.toml`, bench handshake |
-| standby_ratio | 6.42 at TT, 11.4 at SS -40 C, 22.4 at FF 85 C | the same run, bench standby |
-| standby_ratio_mismatch | 5.76 to 7.15 over 40 samples at TT | the same run |
-| standby_ratio_mismatch_extremes | 11.34 to 11.59 at SS -40 C and 20.59 to 24.34 at FF 85 C, 40 samples each | `signoff run` in the `.ci/run` of commit 79bf74e |
-| standby_current (stretch), reference_standby | 0.0704, 0.0161 and 2.863 pA for tfs_pixel, 0.452, 0.184 and 64.16 pA for tfs_pixel_gen1 | the same run |
-| standby_tolerance | 0.0138 at SS -40 C, the largest | the same run |
+| PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.79999 V and 0.58 uV at SS -40 C, 1.79998 V and 0.38 uV at FF 85 C | the same run, bench power_off |
+| ack_to_gate_off | 3.757 ns at TT, 4.697 ns at SS -40 C, 3.018 ns at FF 85 C, state_ok 1 at each | the same run, bench handshake |
+| standby_ratio | 6.52 at TT, 11.0 at SS -40 C, 22.1 at FF 85 C | the same run, bench standby |
+| standby_ratio_mismatch | 5.79 to 7.25 over 40 samples at TT | the same run |
+| standby_ratio_mismatch_extremes | 10.71 to 11.15 at SS -40 C and 20.33 to 24.09 at FF 85 C, 40 samples each | the same run |
+| standby_current (stretch), reference_standby | 0.0707, 0.0168 and 2.864 pA for tfs_pixel, 0.461, 0.184 and 63.44 pA for tfs_pixel_gen1 | the same run |
+| standby_tolerance | 0.0199 at SS -40 C, the largest | the same run |
 | faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
-| spike_time_tt, _ss_cold, _ff_hot | 1225.26, 1343.59 and 652.22 us, each its own nominal | the same run, bench spike |
-| spike_spread | 0.638 % over 40 samples at TT, 95 % interval 0.522 % to 0.819 % | the same run |
-| spike_spread_extremes | 0.503 % at SS -40 C, 12.92 % at FF 85 C, not met | `signoff run` in the `.ci/run` of commit 79bf74e |
+| spike_time_tt, _ss_cold, _ff_hot | 1219.77, 1336.66 and 667.58 us, each its own nominal | the same run, bench spike |
+| event_delay_ns | 12, 32 and 15.8 ns, resolved to tens of nanoseconds | the same run, bench spike |
+| spike_spread | 0.727 % over 40 samples at TT, 95 % interval 0.595 % to 0.933 % | the same run |
+| spike_spread_extremes | 0.654 % at SS -40 C, 1.125 % at FF 85 C | the same run |
 | spike_monotonic | 1 at each corner | the same run, bench sweep |
-| transfer_model | 0.050 at SS -40 C, the largest | the same run |
-| sweep_tolerance | 0.0030 at FF 85 C, the largest | the same run |
-| Pelgrom estimate of the spread | 0.646 %, measured over estimate 0.987 | `make matching` after the same run |
+| transfer_model | 0.049 at SS -40 C, the largest | the same run |
+| sweep_tolerance | 0.0015 at FF 85 C, the largest | the same run |
+| Pelgrom estimate of the spread | 0.646 %, measured over estimate 1.124 | `make matching` after the same run |
+| dark-current prediction of the spread | 0.67 % at SS -40 C and 0.96 % at FF 85 C, measured over predicted 0.97 and 1.18 | `make dark-current` after the same run |
 | fault undersized_event_pmos | not caught, spike time +7.8 % at TT | the same run, check faults, and the Undersized event PMOS section |
 | fill_factor | 0.249781, with 99.9125 um2 of open junction; 0.249781 by hand | the same run, bench fill, and the Fill bench section |
-| guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in `.ci/run` |
-| faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml`, check faults |
+| guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in the same `.ci/run` |
+| faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml` in the same `.ci/run`, check faults |
 
 The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 
@@ -434,14 +467,16 @@ The rule leaves the late pixel fired and requesting its row again. Where its col
 
 ### Requests during reset
 
-The later finding H2 is a row request during global reset. RST pulls PC low through the M15 stack, VP comes up through the power gate, and M6 lifts X before M2 has charged N past the inverter threshold. X then falls again as N rises. The power-off bench starts from standby with N at 0 V, the case in which this happens, and shows it at every corner (`signoff sim signoff/tfs_pixel.toml power_off --corner tt,ss_cold,ff_hot`, figures t_reset_request, t_reset_release and reset_rowreqb_min_v):
+The later finding H2 is a row request during global reset. RST pulls PC low through the M15 stack, VP comes up through the power gate, and M6 lifts X before M2 has charged N past the inverter threshold. X then falls again as N rises. The power-off bench starts from standby with N at 0 V, the case in which this happens, and shows it at every corner (`signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench power_off, figures t_reset_request, t_reset_release and reset_rowreqb_min_v, with M3 at 0.42/1):
 
 | Corner | ROWREQB below VDD/2 after RST rises | For | Lowest ROWREQB, one pixel on a 20 kohm pull-up | reset_ok |
 |---|---|---|---|---|
-| TT 27 C | 92 ns | 12.9 ns | 0.85 V | 1 |
-| SS -40 C | 102 ns | 17.2 ns | 0.83 V | 1 |
-| FF 85 C | 82 ns | 13.7 ns | 0.84 V | 1 |
+| TT 27 C | 91 ns | 16.6 ns | 0.82 V | 1 |
+| SS -40 C | 101 ns | 21.1 ns | 0.78 V | 1 |
+| FF 85 C | 83 ns | 14.5 ns | 0.82 V | 1 |
 
-The request is over within 120 ns of the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
+With M3 at 0.42/0.15 the request lasted 12.9 ns, 17.2 ns and 13.7 ns, down to 0.85 V, 0.83 V and 0.84 V.
+
+The request is over within 125 ns of the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
 
 The spike bench checks the same reset state when RST falls and prints its window as the spike time when it fails. The power-off bench does so with reset_state.

@@ -19,7 +19,8 @@ W/L in um. Every device of the same role as in tfs_pixel has its size, as `test_
 | M22 | 0.42/0.15 | M18 |
 | M2 | 0.42/1, body VDD | M2 |
 | M19 | 0.42/2 | |
-| M3, M4 | 0.42/0.15 | M3, M4 |
+| M3 | 0.42/1 | M3 |
+| M4 | 0.42/0.15 | M4 |
 | M4B | 0.42/3 | keeper length |
 | M6 | 1/1, body VDD | M6 |
 | M7 | 0.42/1 | M7 |
@@ -45,8 +46,8 @@ The cell is drawn by the layout step of tfs_pixel with a different set of strips
 
 | Figure | Value | Run |
 |---|---|---|
-| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml`, figure tfs_pixel_gen1.area_um2 |
+| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, M3 at 0.42/1, figure tfs_pixel_gen1.area_um2 |
 | drc, lvs | pass | the same run |
-| wiring | 62.7 fF, 137 resistors, the smallest 0.333 ohm | pex of the same run, and `python -m aralia.wiring build/extracted/tfs_pixel_gen1.spice` |
+| wiring | 62.7 fF, 138 resistors, the smallest 0.333 ohm | pex of the same run, and `python -m aralia.wiring build/signoff/tfs_pixel/netlists/tfs_pixel_gen1.spice` after it |
 
 The standby figures of both pixels are in the tfs_pixel design note (Standby bench).
