@@ -26,7 +26,7 @@ Why does the spike spread read 12.92 % at FF 85 C where it reads 0.64 % at TT an
 
 ## Results
 
-All currents in pA, positive out of N. The "before" runs are `dark_current.py deck ff` and `report` on the extraction of commit def3825, against the spec folder of `signoff run signoff/tfs_pixel.toml` on that layout. The "after" runs are `make` here on the layout with M3 at 0.42/1.
+All currents in pA, positive out of N. The "before" runs are `dark_current.py deck ff` and `report` on the extraction of commit def3825, against the spec folder of `signoff run signoff/tfs_pixel.toml` on that layout. The "after" runs are `make dark-current` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1, against the samples of the same run.
 
 ### FF 85 C
 
@@ -58,12 +58,12 @@ M3's own sensitivity is -0.184 pA/mV before and -0.101 pA/mV after (average curr
 | model against bench | -2.7 % | -2.7 % |
 | linear spread | 6.11 % | 0.94 % |
 | predicted spread, drawn | 9.95 % | 0.96 % |
-| measured spread, 40 samples | 12.92 % | see below |
-| measured over predicted | 1.30 | see below |
+| measured spread, 40 samples | 12.92 % | 1.125 % |
+| measured over predicted | 1.30 | 1.18 |
 
 ### SS -40 C, after
 
-The photodiode carries 0.0002 pA and M3 0.0004 pA at 1.8 V. On average M3 carries 0.33 pA, all of it within millivolts of the threshold. The time slopes are -0.860 us/mV for M7 and 0.475 us/mV for M6, and their shares are 0.63 % and 0.21 %. M3's share is 0.008 %. The linear spread is 0.67 % and the drawn one 0.67 %. The model's spike time is 1303.2 us against the bench's 1336.66 us (-2.5 %).
+The photodiode carries 0.0002 pA and M3 0.0004 pA at 1.8 V. On average M3 carries 0.33 pA, all of it within millivolts of the threshold. The time slopes are -0.860 us/mV for M7 and 0.475 us/mV for M6, and their shares are 0.63 % and 0.21 %. M3's share is 0.008 %. The linear spread is 0.67 % and the drawn one 0.67 %, against a measured 0.654 % over 40 samples (measured over predicted 0.97). The model's spike time is 1303.2 us against the bench's 1336.66 us (-2.5 %).
 
 ## Findings
 
