@@ -1,6 +1,8 @@
+import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies/dark_current"))
@@ -135,7 +137,6 @@ def test_gate_noise_is_no_leakage_to_draw():
 
 def test_drawn_leakage_follows_its_exponential():
     # The leak doubles per 20 mV of threshold, so with a sigma of 1 mV the drawn spread is the linear one
-    import math
     rate = math.log(2) / 0.02
     nominal = sweep(LEVELS, 0.8, {"d1_cathode": 50e-12, "m3_drain": 50e-12})
     up = sweep(LEVELS, 0.8, {"d1_cathode": 50e-12, "m3_drain": 50e-12 * math.exp(-rate * SHIFT)})
@@ -151,9 +152,6 @@ def test_drawn_leakage_follows_its_exponential():
 def test_drawn_leakage_against_a_quadrature():
     # The leak doubles per 10 mV and its sigma is 20 mV, so a draw two sigma low leaks sixteen times
     # the nominal. The spread of C dV / (I + I_leak exp(-k dVth)) by Gauss-Hermite quadrature.
-    import math
-
-    import numpy
     rate = math.log(2) / 0.01
     paths = {"d1_cathode": 60e-12, "m3_drain": 10e-12}
     nominal = sweep(LEVELS, 0.8, paths)

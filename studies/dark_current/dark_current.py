@@ -6,12 +6,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent / "standby_contributors"))
 sys.path.insert(0, str(ROOT / "src"))
 
-from contributors import MappingError, map_devices, plain, read_subcircuit, sensed_netlist  # noqa: E402
+from contributors import MappingError, map_devices, read_subcircuit, sensed_netlist  # noqa: E402
 
 from aralia.kit import KitError  # noqa: E402
 from aralia.margins import MarginError, read_wrdata  # noqa: E402
@@ -104,10 +106,6 @@ class Sweep:
     pc: list[float]
     vp: list[float]
     currents: dict[str, list[float]]
-
-    @property
-    def total(self) -> list[float]:
-        return self.currents["total"]
 
 
 def read_part(path: Path) -> Sweep:
@@ -278,8 +276,6 @@ FLOOR = 1e-15
 def sampled_spread(nominal: Sweep, shifted: dict[str, tuple[Sweep, Sweep]], sigmas: dict[str, float],
                    slopes: dict[str, float], capacitance: list[tuple[float, float]], light: float = PHOTOCURRENT,
                    draws: int = DRAWS, seed: int = SEED) -> float:
-    import numpy
-
     levels, currents = profile(nominal)
     levels = numpy.array(levels)
     offsets = numpy.random.default_rng(seed).standard_normal((draws, len(shifted)))

@@ -26,7 +26,7 @@ Why does the spike spread read 12.92 % at FF 85 C where it reads 0.64 % at TT an
 
 ## Results
 
-All currents in pA, positive out of N. The "before" runs are `dark_current.py deck ff` and `report` on the extraction of commit def3825, against the spec folder of `signoff run signoff/tfs_pixel.toml` on that layout. The "after" runs are `make dark-current` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1, against the samples of the same run.
+All currents in pA, positive out of N. The "before" runs are `dark_current.py deck ff` and `report` on the extraction of commit def3825, against the 40 FF 85 C samples of a `signoff run signoff/tfs_pixel.toml` on that layout, which read 12.92 % as in the fresh-clone `.ci/run` of commit 79bf74e. The "after" runs are `make dark-current` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1, against the samples of the same run.
 
 ### FF 85 C
 
