@@ -218,7 +218,7 @@ Three things set the steps, and the sweep bench shares them.
 
 - The AER's flags latch on Newton iterates in long steps (see Handshake bench). With the AER open from the fall of RST and steps of 2 us, ROWACK rose with X at 0.18 V at TT, and at SS -40 C ROWREQB never crossed VDD/2. So the AER opens only after ROWREQB has fallen.
 - With steps of 1.5 % of the time, or of a thousandth of the window, across the firing, the solver at FF 85 C sometimes landed the firing in the standby state in one step (PC at 1.8 V, VP and X near 0 V, no request). At TT and 1 pA it did so once with corners every 1/3000 of the time. It is the solver's doing. A DC sweep of N with PC left free keeps PC below 0.2 mV and VP above 1.70 V through the whole swing at TT, and runs with finer steps fire. The first run therefore stops on N, which falls through the threshold in either case.
-- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took. In `signoff run signoff/tfs_pixel.toml` every spike run took one, and in the sweep 1 pA at FF 85 C and 5 pA at TT took two.
+- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took. In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 5e1b959 every spike run took one except one of the 40 samples at FF 85 C, which took two, and every point of the sweep took one. With M3 at 0.42/0.15 the sweep's 1 pA at FF 85 C and 5 pA at TT took two.
 
 We checked the accuracy at TT and 100 pA with single runs of fixed maximum step and the AER closed. They fired at 1.22319 ms (2 us steps), 1.22522 ms (1 us), 1.22641 ms (200 ns), 1.22652 ms (100 ns) and 1.22657 ms (20 ns). The bench reads 1.22636 ms, 0.02 % early against the 20 ns run, and the sweep bench at 100 pA agrees with it within 0.01 %.
 
