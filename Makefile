@@ -10,6 +10,8 @@ SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
 MC_SAMPLES ?= 300
 MC_JOBS ?= $(shell nproc)
 MC := build/mc
+MC_SEED ?=
+SEED := $(if $(MC_SEED),--seed $(MC_SEED))
 SRAM_SAMPLES ?= 40
 
 .PHONY: all layout netlists check-guard test signoff matching dark-current mc sram-mc venv clean
@@ -68,18 +70,18 @@ dark-current:
 # at tt as well, so its status is not taken. The report fails on any sample or figure it cannot read.
 mc: all
 	rm -rf $(MC)
-	-signoff sim signoff/tfs_pixel.toml spike --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/spike
-	-signoff sim signoff/tfs_pixel.toml standby --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/standby
+	-signoff sim signoff/tfs_pixel.toml spike --corner tt --samples $(MC_SAMPLES) $(SEED) -j $(MC_JOBS) --out $(MC)/spike
+	-signoff sim signoff/tfs_pixel.toml standby --corner tt --samples $(MC_SAMPLES) $(SEED) -j $(MC_JOBS) --out $(MC)/standby
 	-signoff sim signoff/tfs_pixel.toml sweep --corner tt --samples 0 -j $(MC_JOBS) --out $(MC)/sweep
-	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC) --samples $(MC_SAMPLES)
+	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC) --samples $(MC_SAMPLES) $(SEED)
 
 # Bitcell margins over mismatch at tt. signoff sim exits non-zero when a sample misses a stretch row,
 # so its status is not taken. The report fails on any sample or figure it cannot read.
 sram-mc: all
 	rm -rf build/mc_sram
-	-signoff sim signoff/ts_sram.toml butterfly --corner tt --samples $(SRAM_SAMPLES) -j $(MC_JOBS) --out build/mc_sram/butterfly
-	-signoff sim signoff/ts_sram.toml ncurve --corner tt --samples $(SRAM_SAMPLES) -j $(MC_JOBS) --out build/mc_sram/ncurve
-	PYTHONPATH=src $(PYTHON) -m aralia.mc build/mc_sram --samples $(SRAM_SAMPLES) --figures sram
+	-signoff sim signoff/ts_sram.toml butterfly --corner tt --samples $(SRAM_SAMPLES) $(SEED) -j $(MC_JOBS) --out build/mc_sram/butterfly
+	-signoff sim signoff/ts_sram.toml ncurve --corner tt --samples $(SRAM_SAMPLES) $(SEED) -j $(MC_JOBS) --out build/mc_sram/ncurve
+	PYTHONPATH=src $(PYTHON) -m aralia.mc build/mc_sram --samples $(SRAM_SAMPLES) $(SEED) --figures sram
 
 clean:
 	rm -rf build/tcl build/mag build/gds build/spice build/signoff build/mc build/mc_sram

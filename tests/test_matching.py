@@ -14,8 +14,8 @@ SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
 # Each run folder holds the deck's raw readings in run.log and the figures of the post script in
 # post.log, as signoff sim leaves them.
 
-def write_samples(spec: Path, values: list, bench: str = "spike", name: str = "t_spike_us") -> None:
-    for number, value in enumerate(values, 1):
+def write_samples(spec: Path, values: list, bench: str = "spike", name: str = "t_spike_us", first: int = 1) -> None:
+    for number, value in enumerate(values, first):
         folder = spec / bench / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("t_spike_100pa       =  1.221000e-03\n")
@@ -78,6 +78,37 @@ def test_missing_sample_folder_fails(tmp_path):
     (tmp_path / "spike" / "tt_sample_2").rmdir()
     with pytest.raises(ReadingError, match="tt_sample_2 missing"):
         samples(tmp_path, "spike", "t_spike_us")
+
+
+# signoff sim --seed 90417 named its samples tt_sample_904170001 onwards
+def test_samples_of_another_seed_are_read_with_that_seed(tmp_path):
+    write_samples(tmp_path, SPIKE_TIMES, first=904170001)
+    assert samples(tmp_path, "spike", "t_spike_us", seed=90417) == SPIKE_TIMES
+
+
+def test_samples_of_another_seed_fail_without_it(tmp_path):
+    write_samples(tmp_path, SPIKE_TIMES, first=904170001)
+    with pytest.raises(ReadingError, match="tt_sample_1 missing among 5 samples, which start at tt_sample_904170001"):
+        samples(tmp_path, "spike", "t_spike_us")
+
+
+@pytest.mark.parametrize("first, seed, missing", [(1, 90417, 904170001), (904170001, 90418, 904180001),
+                                                  (904170001, 9041, 90410001)])
+def test_samples_of_the_default_or_another_seed_fail_under_a_seed(tmp_path, first, seed, missing):
+    write_samples(tmp_path, SPIKE_TIMES, first=first)
+    with pytest.raises(ReadingError, match=f"tt_sample_{missing} missing among 5 samples, which start at tt_sample_{first}"):
+        samples(tmp_path, "spike", "t_spike_us", seed=seed)
+
+
+def test_gap_in_a_seeded_draw_fails(tmp_path):
+    write_samples(tmp_path, SPIKE_TIMES, first=904170001)
+    folder = tmp_path / "spike" / "tt_sample_904170005"
+    for log in folder.iterdir():
+        log.unlink()
+    folder.rmdir()
+    write_samples(tmp_path, [1230.0], first=904170006)
+    with pytest.raises(ReadingError, match="tt_sample_904170005 missing among 5 samples$"):
+        samples(tmp_path, "spike", "t_spike_us", seed=90417)
 
 
 def test_garbled_number_fails(tmp_path):

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -12,13 +13,13 @@ SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
 STANDBY = [(6.4, 0.070, 0.45), (6.9, 0.066, 0.46), (6.1, 0.074, 0.45), (6.6, 0.068, 0.45), (6.3, 0.072, 0.45)]
 
 
-def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.0) -> None:
-    for number, value in enumerate(spike, 1):
+def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.0, first: int = 1) -> None:
+    for number, value in enumerate(spike, first):
         folder = root / "spike" / "spec" / "spike" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("t_spike_100pa       =  1.221000e-03\n")
         (folder / "post.log").write_text(f"t_spike_us = {value}\n")
-    for number, (gen1_over_gen2, gen2, gen1) in enumerate(standby, 1):
+    for number, (gen1_over_gen2, gen2, gen1) in enumerate(standby, first):
         folder = root / "standby" / "spec" / "standby" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"op_gen2_pa = {gen2}\nop_gen1_pa = {gen1}\n")
@@ -75,6 +76,37 @@ def test_report_prints_each_figure_and_writes_its_plot(tmp_path, capsys):
     row = next(line for line in out.splitlines() if line.startswith("standby.ratio"))
     assert row.split()[-2:] == ["6.1", "6.9"]
     assert "ratio = 1" in out
+
+
+def test_report_reads_a_draw_of_another_seed_with_that_seed(tmp_path, capsys):
+    write_runs(tmp_path, first=904170001)
+    assert main([str(tmp_path), "--samples", "5", "--seed", "90417"]) == 0
+    printed = capsys.readouterr()
+    assert any(line.split()[:2] == ["spike.t_spike_us", "5"] for line in printed.out.splitlines())
+    assert "ratio = 1" in printed.out and printed.err == ""
+
+
+def test_report_of_a_draw_of_another_seed_fails_without_it(tmp_path, capsys):
+    write_runs(tmp_path, first=904170001)
+    assert main([str(tmp_path), "--samples", "5"]) == 1
+    err = capsys.readouterr().err
+    for figure in ("spike.t_spike_us", "standby.ratio", "Pelgrom estimate"):
+        assert f"{figure}: " in err
+    assert "tt_sample_1 missing among 5 samples, which start at tt_sample_904170001" in err
+
+
+def test_make_mc_passes_its_seed_to_each_draw_and_to_the_report():
+    root = Path(__file__).resolve().parent.parent
+    def commands(*settings: str) -> list[str]:
+        run = subprocess.run(["make", "-n", "-o", "all", "mc", *settings], cwd=root, capture_output=True, text=True,
+                             timeout=60, check=True)
+        return [line for line in run.stdout.splitlines() if "--samples" in line]
+    seeded = commands("MC_SEED=90417", "MC_SAMPLES=40")
+    assert len(seeded) == 4
+    for line in seeded:
+        assert ("--seed 90417" in line) == ("--samples 0" not in line), line
+    assert seeded[-1].split()[-4:] == ["--samples", "40", "--seed", "90417"]
+    assert not any("--seed" in line for line in commands())
 
 
 def test_missing_folder_fails(tmp_path, capsys):

@@ -43,20 +43,29 @@ def run_readings(run: Path, names: list[str]) -> dict[str, float]:
         raise ReadingError(f"{run}: {error}") from None
 
 
-def sample_runs(spec: Path, bench: str, corner: str = "tt") -> list[Path]:
+# signoff sim numbers the samples of its default draw from 1, and those of --seed S from S * 10000 + 1.
+def first_sample(seed: int | None) -> int:
+    return 1 if seed is None else seed * 10000 + 1
+
+
+def sample_runs(spec: Path, bench: str, corner: str = "tt", seed: int | None = None) -> list[Path]:
     folder = spec / bench
     if not folder.is_dir():
         raise ReadingError(f"{folder}: no such folder")
+    first = first_sample(seed)
     pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
     numbers = sorted(int(match.group(1)) for path in folder.iterdir() if (match := pattern.match(path.name)))
-    gaps = sorted(set(range(1, len(numbers) + 1)) - set(numbers))
+    gaps = sorted(set(range(first, first + len(numbers))) - set(numbers))
     if gaps:
-        raise ReadingError(f"{folder}: {corner}_sample_{gaps[0]} missing among {len(numbers)} samples")
+        message = f"{folder}: {corner}_sample_{gaps[0]} missing among {len(numbers)} samples"
+        if numbers[0] != first:
+            message += f", which start at {corner}_sample_{numbers[0]}"
+        raise ReadingError(message)
     return [folder / f"{corner}_sample_{number}" for number in numbers]
 
 
-def samples(spec: Path, bench: str, name: str, corner: str = "tt") -> list[float]:
-    values = [run_readings(run, [name])[name] for run in sample_runs(spec, bench, corner)]
+def samples(spec: Path, bench: str, name: str, corner: str = "tt", seed: int | None = None) -> list[float]:
+    values = [run_readings(run, [name])[name] for run in sample_runs(spec, bench, corner, seed)]
     if len(values) < 2:
         raise ReadingError(f"{spec / bench}: {len(values)} mismatch samples, at least two needed")
     return values
@@ -264,8 +273,8 @@ class Comparison:
 
 
 def compare(spike_spec: Path, sweep_spec: Path, sizes: PixelSizes = PixelSizes(), kit: str = DEFAULT_KIT,
-            pdk_root: str | os.PathLike | None = None) -> Comparison:
-    measured = spread(samples(spike_spec, "spike", SPIKE_FIGURE))
+            pdk_root: str | os.PathLike | None = None, seed: int | None = None) -> Comparison:
+    measured = spread(samples(spike_spec, "spike", SPIKE_FIGURE, seed=seed))
     sweep = run_readings(sweep_spec / "sweep" / "tt", SWEEP_READINGS)
     sigma_n = sigma_vth("nfet_01v8", *sizes.event_n, kit=kit, pdk_root=pdk_root)
     sigma_p = sigma_vth("pfet_01v8", *sizes.event_p, kit=kit, pdk_root=pdk_root)

@@ -81,7 +81,8 @@ def svg_histogram(values: list[float], figure: str) -> str:
 # Every figure is reported that can be, and any that cannot fails the report at the end. A plot
 # left from an earlier run is removed first, so that no figure that failed keeps an old histogram.
 
-def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figures: str = "pixel") -> list[str]:
+def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figures: str = "pixel",
+           seed: int | None = None) -> list[str]:
     failures = []
     print(HEADER)
     for bench, names in FIGURES[figures].items():
@@ -90,7 +91,7 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figu
             plot = root / f"{bench}_{name}.svg"
             plot.unlink(missing_ok=True)
             try:
-                values = samples(spec(root, bench), bench, name)
+                values = samples(spec(root, bench), bench, name, seed=seed)
                 if expected is not None and len(values) != expected:
                     raise ReadingError(f"{len(values)} samples, {expected} expected")
                 found = statistics(values)
@@ -105,7 +106,7 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figu
     print()
     print("Pelgrom estimate of spike.t_spike_us")
     try:
-        comparison = compare(spec(root, "spike"), spec(root, "sweep"), kit=kit)
+        comparison = compare(spec(root, "spike"), spec(root, "sweep"), kit=kit, seed=seed)
     except (ReadingError, KitError) as error:
         failures.append(f"Pelgrom estimate: {error}")
     else:
@@ -122,13 +123,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("root", type=Path, help="folder holding one folder per bench as signoff sim --out left them")
     parser.add_argument("--samples", type=int, help="samples each bench must hold")
     parser.add_argument("--kit", default=DEFAULT_KIT)
+    parser.add_argument("--seed", type=int, help="the seed that signoff sim drew the samples with, if not its default")
     parser.add_argument("--figures", choices=sorted(FIGURES), default="pixel",
                         help="pixel: spike, standby and the Pelgrom estimate; sram: butterfly and ncurve")
     args = parser.parse_args(argv)
     if not args.root.is_dir():
         print(f"aralia.mc: {args.root}: no such folder", file=sys.stderr)
         return 2
-    failures = report(args.root, args.samples, args.kit, args.figures)
+    failures = report(args.root, args.samples, args.kit, args.figures, args.seed)
     for what in failures:
         print(f"aralia.mc: {what}", file=sys.stderr)
     return 1 if failures else 0
