@@ -17,11 +17,12 @@ PATCH_undersized := $(ROOT)/tests/faults/undersized_event_pmos.patch
 BEFORE := def3825
 PATCH_before := $(PATCH_narrow)
 
-.PHONY: all mismatch before summary clean
+.PHONY: all mismatch before checks summary clean
+.SECONDARY:
 
 all: $(VARIANTS:%=build/%/sim/spec/table.md)
 
-mismatch: build/undersized/mismatch/spec/table.md
+mismatch: $(VARIANTS:%=build/%/mismatch/spec/table.md)
 
 before: build/before/sim/spec/table.md
 
@@ -41,15 +42,20 @@ build/%/sim/spec/table.md: build/%/copy/done
 		-j $(JOBS) --out $(abspath build/$*/sim)
 	test -s $@
 
-build/undersized/mismatch/spec/table.md: build/undersized/copy/done
-	-cd build/undersized/copy && signoff sim signoff/tfs_pixel.toml standby --corner tt --samples $(SAMPLES) \
-		-j $(JOBS) --out $(abspath build/undersized/mismatch)
+build/%/mismatch/spec/table.md: build/%/copy/done
+	-cd build/$*/copy && signoff sim signoff/tfs_pixel.toml standby --corner tt --samples $(SAMPLES) \
+		-j $(JOBS) --out $(abspath build/$*/mismatch)
 	test -s $@
 
 build/before/sim/spec/table.md: build/before/copy/done
 	-cd build/before/copy && signoff sim signoff/tfs_pixel.toml sweep --corner tt --samples 0 -j 1 \
 		--out $(abspath build/before/sim)
 	test -s $@
+
+# DRC and LVS of each patched layout
+checks: $(VARIANTS:%=build/%/copy/done)
+	for variant in $(VARIANTS); do (cd build/$$variant/copy && signoff run signoff/tfs_pixel.toml --only drc,lvs) \
+		> build/$$variant/checks.txt 2>&1; tail -n 1 build/$$variant/checks.txt; done
 
 summary:
 	@for table in build/*/*/spec/table.md; do echo "## $$table"; cat $$table; echo; done

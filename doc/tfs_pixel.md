@@ -244,11 +244,11 @@ From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit
 
 | Corner | t_spike_us | Row | Limits | M3 at 0.42/0.15 (commit 79bf74e) |
 |---|---|---|---|---|
-| TT 27 C | 1219.77 | spike_time_tt | 1097.8 to 1341.7 | 1225.26 |
-| SS -40 C | 1336.66 | spike_time_ss_cold | 1203.0 to 1470.3 | 1343.59 |
-| FF 85 C | 667.58 | spike_time_ff_hot | 600.9 to 734.3 | 652.22 |
+| TT 27 C | 1219.77 | spike_time_tt | 1158.8 to 1280.7 | 1225.26 |
+| SS -40 C | 1336.66 | spike_time_ss_cold | 1269.9 to 1403.4 | 1343.59 |
+| FF 85 C | 667.58 | spike_time_ff_hot | 634.3 to 700.9 | 652.22 |
 
-The three nominals are these figures, and the rows allow 10 % either way, rounded inward to 0.1 us (design review, R4). They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The nominals of `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on that layout are the same to the printed digit.
+The three nominals are these figures, and the rows allow 5 % either way, rounded inward to 0.1 us (design review, H4). The spike time at 100 pA sets the conversion gain that the imager's timestamp counter is sized for. 5 % is about six times the per-pixel sigma of the 300-sample run of `make mc` (0.80 %) and more than ten times the sweep's numerical tolerance, so a layout change that moves the conversion gain by more is seen. The bands were 10 % until the undersized event PMOS was found to move the TT spike time by 7.8 % only. They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The nominals of `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on that layout are the same to the printed digit.
 
 | Row, 40 samples | Corner | Mean (us) | sigma/mean | 95 % interval | Least, greatest (us) | M3 at 0.42/0.15 (commit 79bf74e) |
 |---|---|---|---|---|---|---|
@@ -296,15 +296,26 @@ The check fails beyond a factor of 1.5 either way. The architecture's figure of 
 
 ### Undersized event PMOS
 
-The fault `undersized_event_pmos` draws M6 of tfs_pixel at 0.42 um x 4.2 um, a tenth of its W/L. The architecture expected such a shrink to move the spike time by more than 10 %. It does not at TT.
+Three fault entries draw a wrong M6 in tfs_pixel, and the self-reset reference keeps its own M6 at 1/1. The patch `tests/faults/undersized_event_pmos.patch` draws M6 at 0.42 um x 4.2 um, a tenth of its W/L, and the entries `undersized_event_pmos_tt` and `undersized_event_pmos_ff_hot` must fail spike_time_tt and spike_time_ff_hot. The patch `tests/faults/minimum_event_pmos.patch` draws M6 at the kit's minimum of 0.42 um x 0.15 um, and the entry `undersized_event_pmos_minimum` must fail spike_time_tt. Each faulty layout is DRC and LVS clean.
 
-| Corner | Nominal | M6 at 0.42/4.2 | Move |
-|---|---|---|---|
-| TT 27 C | 1225.3 us | 1320.3 us | +7.8 % |
-| SS -40 C | 1343.6 us | 1408.5 us | +4.8 % |
-| FF 85 C | 652.2 us | 722.2 us | +10.7 % |
+| M6 W/L (um) | TT 27 C | SS -40 C | FF 85 C | v_trip at TT |
+|---|---|---|---|---|
+| 1/1, as drawn | 1219.77 us | 1336.66 us | 667.58 us | 0.6689 V |
+| 0.42/1 | 1213.44 us (-0.52 %) | 1323.38 us (-0.99 %) | 664.42 us (-0.47 %) | 0.6527 V |
+| 0.42/4.2, undersized | 1314.61 us (+7.77 %) | 1401.35 us (+4.84 %) | 737.23 us (+10.43 %) | 0.6118 V |
+| 0.42/0.15, minimum | 1105.21 us (-9.39 %) | 1220.96 us (-8.66 %) | 586.99 us (-12.07 %) | 0.7302 V |
 
-The table is for M3 at 0.42/0.15. With M3 at 0.42/1 the fault's TT run in the fresh-clone `.ci/run` of commit 5e1b959 reads 1314.6 us against 1219.8 us, still +7.8 %. The threshold falls from 0.665 V to 0.616 V at TT (sweep bench), and the swing grows by 4.3 %. The faulty layout is DRC and LVS clean. The runs are `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot` and `signoff sim ... sweep --corner tt` on a copy with the patch. The fault entry stays, and `signoff run` reports it as not caught. It stands in `signoff/pending` as `tfs_pixel:faults:undersized_event_pmos` with its figure. No gate was eased for it.
+The figures come from the study "Event PMOS sizes" (`make -C studies/event_pmos`), which runs `signoff sim signoff/tfs_pixel.toml` nominal at the three corners on a copy of commit d5c0d7c with each patch. The undersized M6 misses the 5 % of spike_time_tt and spike_time_ff_hot and stays inside that of spike_time_ss_cold. The minimum M6 misses all three.
+
+We check the moves by hand. N falls from VDD to v_trip at a nearly constant current, so the spike time scales with the swing VDD - v_trip of the spike bench and with the capacitance at N, which the sweep bench prints as c_n_ff at TT.
+
+| M6 W/L (um) | Swing | c_n_ff | Swing times capacitance | Simulated |
+|---|---|---|---|---|
+| 1/1 | 1.1311 V | 104.28 fF | | |
+| 0.42/4.2 | 1.1882 V (+5.05 %) | 107.10 fF (+2.71 %) | +7.90 % | +7.77 % |
+| 0.42/0.15 | 1.0698 V (-5.42 %) | 101.50 fF (-2.67 %) | -7.94 % | -9.39 % |
+
+The sweep bench takes the capacitance halfway through the swing only, and with the short M6 the estimate falls 1.5 points short of the simulation. Both agree in sign and within a fifth of the move. The threshold moves little because M7 sets most of it. So the undersized M6 stays inside the 10 % band that the first review's R4 set at TT, and the band is now 5 % (design review, H4).
 
 ## Sweep bench
 
