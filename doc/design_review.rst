@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, and H5 from mismatch runs of the extracted pixel outside the project. C1 to C8 come from a reading of the SRAM readers and the layout checks. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -33,8 +33,8 @@ First review
    * - R4
      - An event PMOS shrunk to a tenth cannot fail spike_spread or spike_monotonic.
      - high
-     - spike_time rows bound the mean spike time at each corner to 10 % of the first signed-off nominal.
-     - The rows spike_time_tt, _ss_cold and _ff_hot hold 1225.26, 1343.59 and 652.22 us to 10 % in ``signoff run signoff/tfs_pixel.toml``. spike_spread reads 0.638 % over 40 samples, close to the Pelgrom estimate of 0.646 % (``make matching``). The fault ``undersized_event_pmos`` (M6 at 0.42/4.2) moves the TT spike time by 7.8 % only and is not caught. It stays open as ``tfs_pixel:faults:undersized_event_pmos`` (tfs_pixel design note, Undersized event PMOS).
+     - Replaced by the fix of H4. spike_time rows bound the spike time at each corner to 5 % of the nominal of the signed-off layout.
+     - See H4. spike_spread reads 0.727 % over 40 samples, within a factor of 1.124 of the Pelgrom estimate of 0.646 % (``make matching``).
    * - R5
      - An implant spacing error drawn through the generator heals when Magic writes GDS.
      - high
@@ -108,11 +108,46 @@ Later findings
      - medium
      - The standby figure is a DC operating point in the state that the handshake transient reached, with the state checked in both (tfs_pixel design note, Standby figure).
      - The standby bench takes its figures from an operating point in the state that its transient reached, checked in both, and prints the transient's late current beside them. At SS -40 C that late current is 3.5 times the operating point for tfs_pixel (``signoff run signoff/tfs_pixel.toml``). Project row ``standby_tolerance`` holds the shift at ten times lower gmin and abstol under 5 %, and it reads 1.4 % or less at every corner. In one of 40 mismatch samples that check run leaves the standby state (tfs_pixel design note, Standby results).
+   * - H4
+     - The tenfold weaker event PMOS stays inside the 10 % spike-time band. Held: the fault patch with M6 at 0.42/4.2 moves the spike time at 100 pA on the R/C extraction by +7.77 % at TT, +4.84 % at SS -40 C and +10.43 % at FF 85 C, and M6 at the kit's minimum of 0.42/0.15 by -9.39 %, -8.66 % and -12.07 % (study "Event PMOS sizes" on commit d5c0d7c, M3 at 0.42/1). With M3 at 0.42/0.15 the probe read +7.76 %, +4.83 % and +10.73 %. M7 sets most of the threshold, which falls by 57 mV only, and the longer gate adds 2.7 % to the capacitance at N.
+     - high
+     - The spike_time rows bound each corner's nominal within 5 %, about six times the per-pixel sigma of the spike time (0.80 % over the 300 samples of ``make mc``). The patch has fault entries at TT and at FF 85 C, and the minimum-size M6 is a third fault at TT (tfs_pixel design note, Undersized event PMOS).
+     - Faults ``undersized_event_pmos_tt``, ``undersized_event_pmos_ff_hot`` and ``undersized_event_pmos_minimum`` in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 50c0412, where each is caught. Rows spike_time_tt, _ss_cold and _ff_hot hold the nominals 1219.77, 1336.66 and 667.58 us to 5 % in the same run.
    * - H5
      - The spike spread at FF 85 C is four times the limit. Held: spike bench at 100 pA on the R/C extraction over 40 mismatch samples, sigma/mean 12.92 % at FF 85 C against 0.50 % at SS -40 C and 0.64 % at TT (``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 79bf74e).
      - high
      - The specification's rows spike_spread_extremes and standby_ratio_mismatch_extremes judge 40 samples at SS -40 C and FF 85 C as well. The study "Dark current at N" traced the paths into N at FF 85 C and found M3, with a threshold sigma of 55 mV at 0.42/0.15, behind 6.07 % of a linear spread of 6.11 %. M3 is 0.42/1 in tfs_pixel and tfs_pixel_gen1, and M4 stays at 0.42/0.15 (tfs_pixel design note, Sizes). On this layout the sweep bench's rerun at abstol 1e-17 stopped at SS -40 C on the branch current of its VSS source, so VSS now ties to ground through 1 milliohm (tfs_pixel design note, Sweep bench).
      - Both rows in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 5e1b959. spike_spread_extremes reads 0.654 % at SS -40 C and 1.125 % at FF 85 C, and standby_ratio_mismatch_extremes 10.71 in the worst of 80 samples. ``make dark-current``, which CI runs, holds the measured spread within a factor of 1.5 of the study's prediction at both corners (0.97 and 1.18). With M3 at 0.42/0.15 the study's prediction was 9.95 % against the measured 12.92 %.
+
+Bench cases
+-----------
+
+Each case is a run of the study "Event PMOS sizes" on a copy of the project with M6 patched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - B1
+     - With M6 at 0.42/1 the sweep bench's 1 pA rerun at gmin and abstol 1e-17 stops at TT. Held: on the layout of commit def3825 with that commit's sweep bench the rerun stopped at 8.207 us with "Timestep too small", trouble at node vss#branch, and spike_monotonic, transfer_model and sweep_tolerance were not measured (``make before``).
+     - medium
+     - The cause is the one found under H5. The branch current of the ideal VSS source sums every return current of the R/C netlist and jitters by far more than its convergence test allows at abstol 1e-17. VSS ties to ground through 1 milliohm since commit 5e1b959.
+     - The same copy with the present sweep bench meets all three rows. On commit d5c0d7c with M6 at 0.42/1 every row of the spike, sweep, standby, power-off and handshake benches other than the spike_time rows is met at the three corners, and all 40 standby samples at TT run (``make all mismatch``).
+   * - B2
+     - With M6 at 0.42/4.2 the standby bench stops at the power-off edge. Held: 6 of 40 mismatch samples at TT stop between 2.495 us and 2.700 us with "Timestep too small", and the nominal standby and power-off runs at SS -40 C stop at 2.621 us (``make all mismatch`` on commit d5c0d7c). The probe saw the samples stall for over 9 minutes on the layout with M3 at 0.42/0.15, which we did not rerun.
+     - medium
+     - Not mended. The larger gate of M6 drives N to -0.101 V at the edge, against -0.031 V with M6 at 1/1, and the sample runs with gmin or abstol at 1e-12 but not with both at 1e-16 or 1e-15. No solver option ran all six samples, and a transient stopped and resumed with other tolerances stopped as well (study "Event PMOS sizes", Undersized M6 at the power-off edge).
+     - Open, with the six stopped samples as its figure. The spike bench, which the three M6 faults run, is not affected. M6 at 1/1, 0.42/1 and 0.42/0.15 runs every sample and corner.
+   * - B3
+     - ``make mc`` cannot read a draw of another seed. Held: ``signoff sim --seed 90417`` names the samples tt_sample_904170001 onwards, and the report stopped with "tt_sample_1 missing among 40 samples".
+     - low
+     - ``MC_SEED`` passes ``--seed`` to each draw of ``make mc`` and ``make sram-mc`` and to the report, which reads the samples from S x 10000 + 1. A report without the seed names where the samples it found start.
+     - ``make test``: ``test_samples_of_another_seed_are_read_with_that_seed``, ``test_samples_of_another_seed_fail_without_it``, ``test_samples_of_the_default_or_another_seed_fail_under_a_seed`` and ``test_gap_in_a_seeded_draw_fails`` in the matching tests, and ``test_report_reads_a_draw_of_another_seed_with_that_seed``, ``test_report_of_a_draw_of_another_seed_fails_without_it`` and ``test_make_mc_passes_its_seed_to_each_draw_and_to_the_report`` in the Monte Carlo report tests.
 
 Reader and check findings
 -------------------------

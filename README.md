@@ -58,6 +58,6 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
-| `studies/` | studies behind the sizes, the set-up, the standby figures and the spike spread |
+| `studies/` | studies behind the sizes, the set-up, the standby figures, the spike spread and the sizes of the event PMOS |
 
 The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.

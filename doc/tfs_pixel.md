@@ -197,6 +197,7 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 ### Hazards
 
 - M6 at 1/1 sits where four pfet_01v8 model bins meet. Its GIDL at SS -40 C reads 0.158 pA to 0.196 pA, depending on the bin ngspice takes, which depends only on how W and L are written. The extracted netlist takes 0.168 pA. Over that span the SS ratio would run from about 10.6 to 12.9. A size inside one bin would make the figure independent of number formatting, but M6 also sets the inverter threshold, which is settled with the spike_time nominal.
+- With M6 undersized to 0.42/4.2, the fault of the spike_time rows, the first transient stops at the power-off edge in 6 of 40 samples at TT and in the nominal run at SS -40 C ("Timestep too small"). M6's larger gate drives N to -0.1 V there, and Newton does not converge with gmin and abstol both at 1e-16. The power-off bench stops the same way at SS -40 C. We have not found a bench mend, and the case stays open (design review, B2). M6 at 0.42/1 and at 0.42/0.15 runs every sample (study "Event PMOS sizes").
 - The schematic study "Standby prototype" gave its photodiode `pj=40`, which the kit's diode does not take, so its perimeter stayed at 1 um. The drawn diode has its 40 um, and its dark current at FF 85 C is 58.2 pA, not the 42.6 pA of that study.
 
 ## Spike bench
@@ -296,7 +297,7 @@ The check fails beyond a factor of 1.5 either way. The architecture's figure of 
 
 ### Undersized event PMOS
 
-Three fault entries draw a wrong M6 in tfs_pixel, and the self-reset reference keeps its own M6 at 1/1. The patch `tests/faults/undersized_event_pmos.patch` draws M6 at 0.42 um x 4.2 um, a tenth of its W/L, and the entries `undersized_event_pmos_tt` and `undersized_event_pmos_ff_hot` must fail spike_time_tt and spike_time_ff_hot. The patch `tests/faults/minimum_event_pmos.patch` draws M6 at the kit's minimum of 0.42 um x 0.15 um, and the entry `undersized_event_pmos_minimum` must fail spike_time_tt. Each faulty layout is DRC and LVS clean.
+Three fault entries draw a wrong M6 in tfs_pixel, and the self-reset reference keeps its own M6 at 1/1. The patch `tests/faults/undersized_event_pmos.patch` draws M6 at 0.42 um x 4.2 um, a tenth of its W/L, and the entries `undersized_event_pmos_tt` and `undersized_event_pmos_ff_hot` must fail spike_time_tt and spike_time_ff_hot. The patch `tests/faults/minimum_event_pmos.patch` draws M6 at the kit's minimum of 0.42 um x 0.15 um, and the entry `undersized_event_pmos_minimum` must fail spike_time_tt. Each faulty layout is DRC and LVS clean. In `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 50c0412 all three are caught, at 1314.6 us and 1105.2 us against 1158.8 us to 1280.7 us at TT, and at 737.2 us against 634.3 us to 700.9 us at FF 85 C.
 
 | M6 W/L (um) | TT 27 C | SS -40 C | FF 85 C | v_trip at TT |
 |---|---|---|---|---|
@@ -328,7 +329,7 @@ The sweep bench takes the capacitance halfway through the swing only, and with t
 - An AC analysis at 1 MHz, with N held halfway between VDD and v_trip, gives c_n_ff as the imaginary part of the admittance at N.
 - Each current then runs as the spike bench does. The window holds 200 fC, enough for 1 pA at SS -40 C. The dark run has a window of 10 s.
 - The first run at 1 pA is repeated with gmin and abstol at 1e-17. The relative shift of its threshold crossing is tolerance_shift, which the project row sweep_tolerance holds under 0.05.
-- VSS is tied to ground through 1 milliohm, with no source in it, and a current source into that resistor raises VSS by 10 mV for sensitivity_n. An ideal VSS source carries the sum of every return current of the R/C netlist, and that sum jitters by femtoamperes from one Newton iteration to the next. In the rerun at abstol 1e-17 its branch current could not converge, and with M3 at 0.42/1 the run at SS -40 C stopped 43 us into the 1 pA transient ("Timestep too small", trouble with node vss#branch), which voided the whole sweep. The pixel's largest currents, tens of microamperes while it fires, lift VSS through the resistor by tens of nanovolts.
+- VSS is tied to ground through 1 milliohm, with no source in it, and a current source into that resistor raises VSS by 10 mV for sensitivity_n. An ideal VSS source carries the sum of every return current of the R/C netlist, and that sum jitters by femtoamperes from one Newton iteration to the next. In the rerun at abstol 1e-17 its branch current could not converge, and with M3 at 0.42/1 the run at SS -40 C stopped 43 us into the 1 pA transient ("Timestep too small", trouble with node vss#branch), which voided the whole sweep. With M3 at 0.42/0.15 and M6 at 0.42/1 the run at TT stopped the same way 8.2 us in, and the present bench runs that layout through (design review, B1). The pixel's largest currents, tens of microamperes while it fires, lift VSS through the resistor by tens of nanovolts.
 - `python -m aralia.spike sweep` prints the figures below. A point that fails any check of the spike bench prints its window, and monotonic is then 0 (design review, R6).
 
 | Figure | Meaning |
@@ -448,7 +449,7 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | standby_current (stretch), reference_standby | 0.0707, 0.0168 and 2.864 pA for tfs_pixel, 0.461, 0.184 and 63.44 pA for tfs_pixel_gen1 | the same run |
 | standby_tolerance | 0.0199 at SS -40 C, the largest | the same run |
 | faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
-| spike_time_tt, _ss_cold, _ff_hot | 1219.77, 1336.66 and 667.58 us, each its own nominal | the same run, bench spike |
+| spike_time_tt, _ss_cold, _ff_hot | 1219.77, 1336.66 and 667.58 us, each its own nominal, within bands of 5 % | the same run, bench spike, and the fresh-clone `.ci/run` of commit 50c0412 |
 | event_delay_ns | 12, 32 and 15.8 ns, resolved to tens of nanoseconds | the same run, bench spike |
 | spike_spread | 0.727 % over 40 samples at TT, 95 % interval 0.595 % to 0.933 % | the same run |
 | spike_spread_extremes | 0.654 % at SS -40 C, 1.125 % at FF 85 C | the same run |
@@ -457,7 +458,7 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | sweep_tolerance | 0.0015 at FF 85 C, the largest | the same run |
 | Pelgrom estimate of the spread | 0.646 %, measured over estimate 1.124 | `make matching` after the same run |
 | dark-current prediction of the spread | 0.67 % at SS -40 C and 0.96 % at FF 85 C, measured over predicted 0.97 and 1.18 | `make dark-current` after the same run |
-| fault undersized_event_pmos | not caught, spike time +7.8 % at TT | the same run, check faults, and the Undersized event PMOS section |
+| faults undersized_event_pmos_tt, _ff_hot, _minimum | each caught, with 1314.6 us at TT, 737.2 us at FF 85 C and 1105.2 us at TT against the 5 % bands | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 50c0412, check faults, and the Undersized event PMOS section |
 | fill_factor | 0.249781, with 99.9125 um2 of open junction; 0.249781 by hand | the same run, bench fill, and the Fill bench section |
 | guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in the same `.ci/run` |
 | faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml` in the same `.ci/run`, check faults |
