@@ -147,7 +147,7 @@ Each case is a run of the study "Event PMOS sizes" on a copy of the project with
      - ``make mc`` cannot read a draw of another seed. Held: ``signoff sim --seed 90417`` names the samples tt_sample_904170001 onwards, and the report stopped with "tt_sample_1 missing among 40 samples".
      - low
      - ``MC_SEED`` passes ``--seed`` to each draw of ``make mc`` and ``make sram-mc`` and to the report, which reads the samples from S x 10000 + 1. A report without the seed names where the samples it found start.
-     - ``make test``: ``test_samples_of_another_seed_are_read_with_that_seed``, ``test_samples_of_another_seed_fail_without_it``, ``test_samples_of_the_default_or_another_seed_fail_under_a_seed`` and ``test_gap_in_a_seeded_draw_fails`` in the matching tests, and ``test_report_reads_a_draw_of_another_seed_with_that_seed``, ``test_report_of_a_draw_of_another_seed_fails_without_it`` and ``test_make_mc_passes_its_seed_to_each_draw_and_to_the_report`` in the Monte Carlo report tests.
+     - ``make test``: ``test_samples_of_another_seed_are_read_with_that_seed``, ``test_samples_of_another_seed_fail_without_it``, ``test_samples_of_the_default_or_another_seed_fail_under_a_seed`` and ``test_gap_in_a_seeded_draw_fails`` in the matching tests, and ``test_report_reads_a_draw_of_another_seed_with_that_seed``, ``test_report_of_a_draw_of_another_seed_fails_without_it`` ``test_make_mc_passes_its_seed_to_each_draw_and_to_the_report`` and ``test_make_sram_mc_passes_its_seed_to_each_draw_and_to_the_report`` in the Monte Carlo report tests.
 
 Reader and check findings
 -------------------------

@@ -95,18 +95,25 @@ def test_report_of_a_draw_of_another_seed_fails_without_it(tmp_path, capsys):
     assert "tt_sample_1 missing among 5 samples, which start at tt_sample_904170001" in err
 
 
+def make_commands(target: str, *settings: str) -> list[str]:
+    run = subprocess.run(["make", "-n", "-o", "all", target, *settings], cwd=Path(__file__).resolve().parent.parent,
+                         capture_output=True, text=True, timeout=60, check=True)
+    return [line for line in run.stdout.splitlines() if "--samples" in line]
+
+
 def test_make_mc_passes_its_seed_to_each_draw_and_to_the_report():
-    root = Path(__file__).resolve().parent.parent
-    def commands(*settings: str) -> list[str]:
-        run = subprocess.run(["make", "-n", "-o", "all", "mc", *settings], cwd=root, capture_output=True, text=True,
-                             timeout=60, check=True)
-        return [line for line in run.stdout.splitlines() if "--samples" in line]
-    seeded = commands("MC_SEED=90417", "MC_SAMPLES=40")
+    seeded = make_commands("mc", "MC_SEED=90417", "MC_SAMPLES=40")
     assert len(seeded) == 4
     for line in seeded:
         assert ("--seed 90417" in line) == ("--samples 0" not in line), line
     assert seeded[-1].split()[-4:] == ["--samples", "40", "--seed", "90417"]
-    assert not any("--seed" in line for line in commands())
+    assert not any("--seed" in line for line in make_commands("mc"))
+
+
+def test_make_sram_mc_passes_its_seed_to_each_draw_and_to_the_report():
+    seeded = make_commands("sram-mc", "MC_SEED=90417")
+    assert len(seeded) == 3 and all("--seed 90417" in line for line in seeded)
+    assert not any("--seed" in line for line in make_commands("sram-mc"))
 
 
 def test_missing_folder_fails(tmp_path, capsys):

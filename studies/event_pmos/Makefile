@@ -54,8 +54,9 @@ build/before/sim/spec/table.md: build/before/copy/done
 
 # DRC and LVS of each patched layout
 checks: $(VARIANTS:%=build/%/copy/done)
-	for variant in $(VARIANTS); do (cd build/$$variant/copy && signoff run signoff/tfs_pixel.toml --only drc,lvs) \
-		> build/$$variant/checks.txt 2>&1; tail -n 1 build/$$variant/checks.txt; done
+	status=0; for variant in $(VARIANTS); do \
+		(cd build/$$variant/copy && signoff run signoff/tfs_pixel.toml --only drc,lvs) > build/$$variant/checks.txt 2>&1 \
+		|| status=1; echo "$$variant: $$(tail -n 1 build/$$variant/checks.txt)"; done; exit $$status
 
 summary:
 	@for table in build/*/*/spec/table.md; do echo "## $$table"; cat $$table; echo; done

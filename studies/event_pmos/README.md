@@ -20,7 +20,7 @@ We ran the pixel's benches on four sizes of M6, the event PMOS of tfs_pixel, to 
 
 ## Results
 
-From `make -j2 JOBS=2 all mismatch before checks` on commit d5c0d7c. Mismatch of the drawn variant was not run here, since the CI run covers it.
+From the targets all, mismatch, before and checks, run on copies of commit d5c0d7c.
 
 Spike time at 100 pA, and its move against the drawn M6. The bands are the 5 % of the project rows.
 
@@ -35,7 +35,7 @@ The other rows, each the worst of the three corners.
 
 | Variant | standby_ratio | ack_to_gate_off | power_off_state, reset_state | spike_monotonic | transfer_model | standby_ratio_mismatch, 40 samples at TT | DRC, LVS |
 |---|---|---|---|---|---|---|---|
-| drawn | 6.52 | 4.697 ns | 1, 1 | 1 | 0.049 | not run | clean, in CI |
+| drawn | 6.52 | 4.697 ns | 1, 1 | 1 | 0.049 | 5.79 (sample 32) | clean |
 | narrow | 6.51 | 4.703 ns | 1, 1 | 1 | 0.047 | 5.85 (sample 32) | clean |
 | minimum | 6.52 | 4.683 ns | 1, 1 | 1 | 0.039 | 5.93 (sample 32) | clean |
 | undersized | stopped at SS -40 C | 4.720 ns | stopped at SS -40 C | 1 | 0.060 | 6 of 40 samples stopped | clean |
