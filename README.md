@@ -28,7 +28,7 @@ make sram-mc      # bitcell margins over 40 mismatch samples at tt
 
 `make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. It also writes `build/spice/ts_sram_pattern.cir`, the periphery and sources of the pattern bench. `.ci/run` does all of this from a fresh clone and prints the open items.
 
-`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. `MC_SEED=S` draws another set of samples with `signoff sim --seed S`, which numbers them from S x 10000 + 1, and the report reads them under those numbers. `make sram-mc` takes the same setting. CI does not run it. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
+`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. `MC_SEED=S` draws another set of samples with `signoff sim --seed S`, which numbers them from S x 10000 + 1, and the report reads them under those numbers. `make sram-mc` takes the same setting. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
 
 | Figure | Bench |
 |---|---|

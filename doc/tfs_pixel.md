@@ -308,7 +308,7 @@ Three fault entries draw a wrong M6 in tfs_pixel, and the self-reset reference k
 
 The figures come from the study "Event PMOS sizes" (`make -C studies/event_pmos`), which runs `signoff sim signoff/tfs_pixel.toml` nominal at the three corners on a copy of commit d5c0d7c with each patch. The undersized M6 misses the 5 % of spike_time_tt and spike_time_ff_hot and stays inside that of spike_time_ss_cold. The minimum M6 misses all three.
 
-We check the moves by hand. N falls from VDD to v_trip at a nearly constant current, so the spike time scales with the swing VDD - v_trip of the spike bench and with the capacitance at N, which the sweep bench prints as c_n_ff at TT.
+We check the moves by hand. N falls from VDD to v_trip at a nearly constant current, so the spike time scales with the swing VDD - v_trip of the spike bench and with the capacitance at N, which the sweep bench prints as c_n_ff at TT. Both come from the study's runs on commit d5c0d7c.
 
 | M6 W/L (um) | Swing | c_n_ff | Swing times capacitance | Simulated |
 |---|---|---|---|---|
