@@ -42,6 +42,10 @@ Bforce xdut.n 0 I = v(force) * (v(xdut.n) - v(target))
 Bhold xdut.pc 0 I = v(force) * v(xdut.pc)
 Iprobe 0 xdut.n dc 0 ac 1
 
+* EVENT PACER
+* A repeat of the spike run puts its corners here, and ngspice lands on each.
+Vpace pace 0 pwl(0 0 1 0)
+
 * ROW AND COLUMN BUSES
 Crow rowreqb 0 50f
 Ccolumn colreqb 0 200f
@@ -129,7 +133,10 @@ foreach current 100p
   * at 1 V, the step control ignored the pixel's small nodes and the PC latch flipped inside one
   * step while X rose at FF 85 C. When the solver still lands the firing in the standby state, PC
   * rises before ROWACK, and the run is repeated with the fine corners shifted by a third of their
-  * spacing, at most twice.
+  * spacing.
+  * Its truncation error factor trtol is 1, not the default 7, so that the step control keeps the
+  * steps short while N snaps from the threshold to ground. At 7 the widest step between the two
+  * crossings of the event delay reached 50 ns and the delay read half its value at SS -40 C.
   let window_{$current}a = $window
   print window_{$current}a
   let t_opening_{$current}a = -1
@@ -137,15 +144,22 @@ foreach current 100p
   let t_spike_{$current}a = -1
   let t_acknowledge_{$current}a = -1
   let t_release_{$current}a = -1
+  let t_threshold_{$current}a = -1
+  let event_delay_{$current}a = -1
+  let event_step_{$current}a = -1
   let reset_pc_v = supply
   let reset_vp_v = 0
   let reset_n_v = 0
   let reset_rowreqb_v = 0
   let reset_colreqb_v = 0
   let tries = 0
+  let shift = 0
   let landed = 0
-  while (event gt 0) and (landed eq 0) and (tries lt 3)
-    let first = 0.97 * event + tries * event / 9000
+  let resolved = 0
+  let paced = 0
+  let stuck = 0
+  while (event gt 0) and ((landed eq 0) or (resolved eq 0)) and (stuck eq 0) and (tries lt 4)
+    let first = 0.97 * event + shift * event / 9000
     let opening = 1.03 * event
     let spacing = event / 3000
     let early_corners = floor(ln(0.97 * event / 1.2u) / ln(1.02)) + 1
@@ -175,15 +189,22 @@ foreach current 100p
     let finish = opening + 2u
     set finish = $&finish
     set tries = $&tries
-    option chgtol=1e-18
+    set shift = $&shift
+    set paced = $&paced
+    option chgtol=1e-18 trtol=1
     tran 1n $finish 0 $max_step
     let tries = $tries + 1
+    let shift = $shift
+    let paced = $paced
+    let stuck = 0
     let t_opening_{$current}a = -1
     let t_reset_end_{$current}a = -1
     let t_spike_{$current}a = -1
     let t_acknowledge_{$current}a = -1
     let t_release_{$current}a = -1
     let t_threshold_{$current}a = -1
+    let event_delay_{$current}a = -1
+    let event_step_{$current}a = -1
     let t_power_off = -1
     meas tran t_opening_{$current}a when v(frame)=$half rise=1
     meas tran t_reset_end_{$current}a when v(rst)=$half fall=1
@@ -191,6 +212,7 @@ foreach current 100p
     meas tran t_acknowledge_{$current}a when v(rowack)=$half rise=1
     meas tran t_release_{$current}a when v(rowack)=$half fall=1
     meas tran t_threshold_{$current}a when v(xdut.n)=$threshold fall=1 from=1.2u
+    meas tran event_delay_{$current}a trig v(xdut.n) val=$threshold fall=1 td=1.2u targ v(rowreqb) val=$half fall=1 td=1.2u
     let reset_pc_v = supply
     let reset_vp_v = 0
     let reset_n_v = 0
@@ -206,14 +228,54 @@ foreach current 100p
     let landed = 1
     if (acknowledged lt 0) or ((t_power_off gt 0) and (t_power_off lt acknowledged))
       let landed = 0
+      let shift = shift + 1
+    end
+
+    * EVENT DELAY
+    * A measure keeps seven digits, a nanosecond at 1 ms, so the delay is one interval from the
+    * threshold crossing to ROWREQB falling, and the widest step across it is printed beside it.
+    * The delay counts once it spans four steps. If it does not, the run is repeated with a corner
+    * every 0.5 ns from 0.2 us before the crossing to 0.6 us after ROWREQB fell, as the handshake
+    * bench does across its firing. Up to the first corner the repeat takes the same steps. A run
+    * that snapped early inside a long step fires later in the repeat, by up to one spacing of the
+    * fine corners, about 0.45 us, so the window reaches that far past the first firing. The first
+    * run cannot place such a window, because it finds the firing only to within one of its steps,
+    * about 2 us.
+    let resolved = 0
+    let crossed = t_threshold_{$current}a
+    let spiked = t_spike_{$current}a
+    if (crossed gt 0) and (spiked gt crossed)
+      let points = length(time)
+      let later = time[1,points - 1]
+      let earlier = time[0,points - 2]
+      let widest = vecmax((later - earlier) * (later gt crossed) * (earlier lt spiked))
+      let event_step_{$current}a = widest
+      let delay = event_delay_{$current}a
+      if (delay gt 0) and (widest le delay / 4)
+        let resolved = 1
+      end
+      if (resolved eq 0) and (landed eq 1) and (paced eq 1)
+        let stuck = 1
+      end
+      if (resolved eq 0) and (landed eq 1) and (paced eq 0)
+        let paced = 1
+        let pace_step = 0.5n
+        let pace_from = crossed - 0.2u
+        let pace_corners = floor((spiked + 0.6u - pace_from) / pace_step) + 1
+        let pacing = vector(2 * pace_corners) * 0
+        let corner = 0
+        while corner lt pace_corners
+          let pacing[2 * corner] = pace_from + corner * pace_step
+          let corner = corner + 1
+        end
+        alter @vpace[pwl] = pacing
+      end
     end
     let event = $event
   end
   let attempts_{$current}a = tries
   print t_opening_{$current}a t_reset_end_{$current}a t_spike_{$current}a t_acknowledge_{$current}a t_release_{$current}a attempts_{$current}a
-  * Printed as a difference, because the times alone carry seven digits, a nanosecond at 1 ms
-  let delay_{$current}a = t_spike_{$current}a - t_threshold_{$current}a
-  print t_threshold_{$current}a delay_{$current}a
+  print t_threshold_{$current}a event_delay_{$current}a event_step_{$current}a
   print reset_pc_v reset_vp_v reset_n_v reset_rowreqb_v reset_colreqb_v
 end
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks, and D1 to D5 from a second reading of the readers. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -203,3 +203,43 @@ Each case is a test that failed on the code before the fix, run against a copy o
      - low
      - The figure is named bitline_split_mv in the decoder, the ts_sram design note and the tests. Read timing is left to a later SRAM bench.
      - ``make test``, the pattern tests.
+
+Second reading of the readers
+-----------------------------
+
+A reading of the code that came with the mismatch rows at the extremes, the longer M3 and the 5 % spike-time bands found these. Each case is a test that fails on the code before the fix, run against a copy of the old files, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - D1
+     - The Monte Carlo report of ``make mc`` and ``make sram-mc`` printed "not defined" and exited 0 for any figure whose mean is 0 or below, and it read samples whose own check had failed. Three ncurve samples with write_check 0 and write_trip_mv 0 passed ``--figures sram``, and so did five standby samples that each failed their state check. Both targets ignore the status of ``signoff sim``, so the report is their only verdict.
+     - high
+     - Only the figures that are differences by nature (snm_method_difference_mv) may have a mean of 0 or below, and they are named in one list. Every reader of mismatch samples fails on a sample whose own check failed and names it: standby state_ok not 1, ncurve write_check not 1, a spike or sweep point printed as its window. The same holds for the sweep run of the Pelgrom estimate and for ``make matching`` and ``make dark-current``. This narrows the fix of C5.
+     - ``make test``: ``test_bitcell_samples_that_failed_their_write_check_fail``, ``test_standby_samples_that_failed_their_state_check_fail``, ``test_one_failed_sample_among_good_ones_fails_and_is_named`` (sample 1, 17 or 40 of 40), ``test_unfired_spike_sample_fails_and_is_named``, ``test_sweep_point_printed_as_its_window_fails_the_estimate`` and ``test_figure_that_is_no_difference_must_have_a_positive_mean`` in the Monte Carlo report tests, with ``test_bitcell_figure_of_no_positive_mean_has_its_spread_not_defined`` for the difference at a mean of exactly 0, which passes. In the matching tests ``test_unfired_sample_fails_and_is_named``, ``test_sample_whose_flag_failed_is_not_read``, ``test_sweep_point_printed_as_its_window_fails`` and their neighbours.
+   * - D2
+     - ``python -m aralia.matching`` and ``make dark-current`` accepted any count of samples from two upward. A spike folder with only tt_sample_1 and tt_sample_2 gave a ratio of 0.996 and exited 0, while its own 95 % interval ran from 0.18 % to 13 %.
+     - medium
+     - Both read the count from the configuration's sigma/mean row of spike.t_spike_us at the corner they judge (spike_spread at TT, spike_spread_extremes at SS -40 C and FF 85 C, 40 each) and fail on any other count, as ``aralia.mc --samples`` does.
+     - ``make test``: ``test_command_takes_the_count_of_the_project_configuration`` (39, 40 and 41 samples), ``test_two_samples_of_a_wide_interval_fail_the_command``, ``test_project_configuration_asks_forty_samples_at_each_corner`` and the configuration cases (two counts in either order, no row, a missing or garbled file, a missing include) in the matching tests, and ``test_measured_spread_takes_the_count_of_the_configuration`` (39, 40 and 41) in the dark-current tests.
+   * - D3
+     - The pattern decoder checked write enable, the write data and the sense enable at two or three instants of each cycle. Write enable high from 1.35 ns to 2.75 ns inside the word-line pulse of the first checkerboard read decoded with errors 0, and so did bit 1 of a write flipped over the same stretch.
+     - medium
+     - The decoder checks every point of the 0.05 ns grid. The word selects hold the scheduled word alone through the word-line window and no word outside it, in every cycle. Write enable is low through the whole of a read cycle, and low up to its rise and high through the word-line pulse of a write. The write data is the scheduled word at every point of a write's word-line pulse. The sense enable is low up to the split sample and high from then to the latch sample in a read, and low up to the latch sample in a write. Points on the word line's edges are left out.
+     - ``make test``: ``test_write_enable_pulse_inside_a_read_fails``, ``test_write_data_flipped_inside_the_word_line_fails``, ``test_write_enable_low_inside_a_write_fails``, ``test_sense_enable_pulse_before_the_split_sample_fails``, ``test_sense_enable_pulse_in_a_write_fails``, ``test_second_word_selected_inside_the_window_fails``, ``test_word_line_low_inside_its_window_fails`` and ``test_word_selected_in_the_precharge_fails`` in the pattern tests. The read-back of the schematic pattern run at TT (``signoff sim signoff/ts_sram.toml pattern --corner tt --schematic``) passes every point.
+   * - D4
+     - The spike bench's event delay was the difference of two times near 1.2 ms, each printed to seven digits, so it came in steps of 1 ns, and the spike run's steps across the event left it wrong by tens of nanoseconds. The pixel note gave 12, 32 and 15.8 ns, and its own rerun at SS -40 C with steps of at most 20 ns read 63 ns.
+     - high
+     - The deck takes the delay with one ``meas ... trig ... targ`` and prints the widest step across it. The spike run's truncation error factor is 1 instead of 7, which keeps the steps short while N snaps through the threshold. When the delay still spans fewer than four steps, the run is repeated with a corner every 0.5 ns across the event (tfs_pixel design note, Event delay). The reader fails the delay unless it is positive, equals ROWREQB falling less the threshold crossing to the digits of the measures, and spans at least four steps. Project row event_delay_resolved holds that at each corner.
+     - ``make test``: ``test_event_delay_must_equal_the_difference_of_its_crossings`` (0.99 ns and 1.01 ns off either way), ``test_event_delay_that_is_not_positive_fails``, ``test_event_delay_must_span_four_steps`` and ``test_spike_time_runs_from_rst_falling_to_rowreqb_falling`` in the spike tests. Row event_delay_resolved in ``signoff run signoff/tfs_pixel.toml``. The study "Event delay" reruns the spike run at each corner with its steps held to a tenth of the bench's widest step and holds the two delays within 10 %. This row's figures are in the tfs_pixel design note, Event delay.
+   * - D5
+     - A capacitance level printed twice in the log of the study "Dark current at N" ended the report in a ZeroDivisionError.
+     - low
+     - The reader fails with a study error that names the level.
+     - ``make test``: ``test_repeated_capacitance_level_fails`` (the first and the last level) in the dark-current tests.

@@ -9,9 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies/dark_curre
 
 import dark_current as study
 from dark_current import (SHIFT, Contribution, StudyError, Sweep, average_current, deck, linear_spread,
-                          model_error, read_capacitance, read_sweep, report, sampled_spread, spike_time,
-                          spread_error, sum_error, threshold)
+                          measured_spread, model_error, read_capacitance, read_sweep, report, sampled_spread,
+                          spike_time, spread_error, sum_error, threshold)
+from sample_runs import spike_run
 from spice_run import run_ngspice
+
+from aralia.state import ReadingError
+
+CONFIG = Path(__file__).resolve().parents[1] / "signoff/tfs_pixel.toml"
 
 FLAT = [(0.7, 100e-15), (1.8, 100e-15)]
 HEADER = "v-sweep v(xdut.x) v(xdut.pc) v(xdut.vp) total d1_cathode m3_drain"
@@ -276,6 +281,25 @@ def test_garbled_capacitance_fails():
 def test_negative_capacitance_fails():
     with pytest.raises(StudyError, match="not positive"):
         read_capacitance(capacitance_log(study.CAPACITANCE_LEVELS, "-8.4E-14"))
+
+
+@pytest.mark.parametrize("repeated", [0, 22])
+def test_repeated_capacitance_level_fails(repeated):
+    levels = list(study.CAPACITANCE_LEVELS)
+    levels[11] = levels[repeated]
+    with pytest.raises(StudyError, match=f"capacitance at {levels[repeated]:g} V is printed twice"):
+        read_capacitance(capacitance_log(levels))
+
+
+@pytest.mark.parametrize("count, passes", [(39, False), (40, True), (41, False)])
+def test_measured_spread_takes_the_count_of_the_configuration(tmp_path, count, passes):
+    for number in range(1, count + 1):
+        spike_run(tmp_path / "spike" / f"ff_hot_sample_{number}", 660.0 + number % 7)
+    if passes:
+        assert measured_spread(tmp_path, "ff", CONFIG).count == 40
+    else:
+        with pytest.raises(ReadingError, match=f"{count} mismatch samples at ff_hot, 40 expected"):
+            measured_spread(tmp_path, "ff", CONFIG)
 
 
 def test_report_without_its_log_fails(tmp_path):

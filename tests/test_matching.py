@@ -4,30 +4,43 @@ from pathlib import Path
 import pytest
 
 from aralia.kit import KitError
-from aralia.matching import (GLOBALS, MODELS, TOLERANCE, chi_square_quantile, main, pelgrom_spread, samples,
-                             sigma_vth, spread, statistics)
+from aralia.matching import (GLOBALS, MODELS, TOLERANCE, check_failures, chi_square_quantile, main, pelgrom_spread,
+                             samples, sigma_vth, spread, spread_samples, statistics)
 from aralia.state import ReadingError, readings
+from sample_runs import WINDOW_US, spike_run, sweep_run, write_run
 
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff/tfs_pixel.toml"
 SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
 
 
-# Each run folder holds the deck's raw readings in run.log and the figures of the post script in
-# post.log, as signoff sim leaves them.
-
-def write_samples(spec: Path, values: list, bench: str = "spike", name: str = "t_spike_us", first: int = 1) -> None:
+def write_samples(spec: Path, values: list, first: int = 1, corner: str = "tt") -> None:
     for number, value in enumerate(values, first):
-        folder = spec / bench / f"tt_sample_{number}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text("t_spike_100pa       =  1.221000e-03\n")
-        (folder / "post.log").write_text(f"{name} = {value}\n")
+        spike_run(spec / "spike" / f"{corner}_sample_{number}", value)
 
 
-def write_sweep(spec: Path, swing: float = 1.14, sensitivity_n: float = 0.8, sensitivity_p: float = 0.3) -> None:
-    folder = spec / "sweep" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("v_trip              =  6.600000e-01\n")
-    (folder / "post.log").write_text(f"v_trip_v = {1.8 - swing}\nswing_v = {swing}\n"
-                                     f"sensitivity_n = {sensitivity_n}\nsensitivity_p = {sensitivity_p}\n")
+def write_sweep(spec: Path, swing: float = 1.14, sensitivity_n: float = 0.8, sensitivity_p: float = 0.3,
+                failed: tuple[str, ...] = ()) -> None:
+    sweep_run(spec / "sweep" / "tt", swing, sensitivity_n, sensitivity_p, failed)
+
+
+def write_config(root: Path, rows: str) -> Path:
+    """A configuration in signoff/ under root whose limits file holds the rows."""
+    (root / "signoff").mkdir(parents=True, exist_ok=True)
+    (root / "signoff" / "pixel.limits.toml").write_text(rows)
+    config = root / "signoff" / "pixel.toml"
+    config.write_text('include = "signoff/pixel.limits.toml"\n')
+    return config
+
+
+def spread_row(name: str, count: int, corners: str = "") -> str:
+    return (f'[[spec]]\nname = "{name}"\nfigure = "spike.t_spike_us"\nmax = 0.03\nsamples = {count}\n'
+            f'statistic = "sigma/mean"\n{corners}\n')
+
+
+@pytest.fixture
+def five(tmp_path) -> Path:
+    return write_config(tmp_path / "project", spread_row("spike_spread", 5))
 
 
 def kit_sigmas() -> tuple[float, float]:
@@ -41,27 +54,75 @@ def test_samples_are_read_in_order_of_their_number(tmp_path):
     assert samples(tmp_path, "spike", "t_spike_us") == [float(value) for value in range(1, 12)]
 
 
-def test_unfired_sample_stays_in_the_statistics(tmp_path):
-    write_samples(tmp_path, [1221.0, 1226.0, 2001.2])
-    values = samples(tmp_path, "spike", "t_spike_us")
-    assert 2001.2 in values and spread(values).mean == pytest.approx((1221 + 1226 + 2001.2) / 3)
+def test_unfired_sample_fails_and_is_named(tmp_path):
+    write_samples(tmp_path, [1221.0, 1226.0, WINDOW_US])
+    with pytest.raises(ReadingError, match=r"tt_sample_3: the sample failed its own check: t_spike_us = 2001.2 is "
+                                           r"the window, so the point at 100pA failed"):
+        samples(tmp_path, "spike", "t_spike_us")
+
+
+def test_sample_just_short_of_the_window_is_read(tmp_path):
+    write_samples(tmp_path, [1221.0, WINDOW_US * (1 - 1e-8)])
+    assert samples(tmp_path, "spike", "t_spike_us")[1] == pytest.approx(WINDOW_US)
 
 
 def test_figure_of_the_deck_is_read_without_a_post_log(tmp_path):
-    write_samples(tmp_path, SPIKE_TIMES)
-    for post in (tmp_path / "spike").rglob("post.log"):
-        post.unlink()
-    assert samples(tmp_path, "spike", "t_spike_100pa") == [1.221e-3] * 5
+    for number in range(1, 4):
+        write_run(tmp_path / "butterfly" / f"tt_sample_{number}", "supply_v = 1.8\n", None)
+    assert samples(tmp_path, "butterfly", "supply_v") == [1.8] * 3
 
 
 @pytest.mark.parametrize("deck, post", [(1.0, 2.0), (2.0, 1.0)])
 def test_post_log_comes_after_the_deck(tmp_path, deck, post):
     for number in (1, 2):
-        folder = tmp_path / "spike" / f"tt_sample_{number}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"t_spike_us = {deck}\n")
-        (folder / "post.log").write_text(f"t_spike_us = {post}\n")
+        write_run(tmp_path / "spike" / f"tt_sample_{number}", f"t_spike_us = {deck}\nwindow_100pa = 2e-3\n",
+                  f"t_spike_us = {post}\n")
     assert samples(tmp_path, "spike", "t_spike_us") == [post, post]
+
+
+# OWN CHECKS
+
+@pytest.mark.parametrize("bench, flag", [("standby", "state_ok"), ("ncurve", "write_check")])
+@pytest.mark.parametrize("value, passes", [(1, True), (0, False), (2, False)])
+def test_sample_whose_flag_failed_is_not_read(tmp_path, bench, flag, value, passes):
+    write_run(tmp_path / bench / "tt_sample_1", "supply_v = 1.8\n", f"{flag} = {value}\nfigure = 3\n")
+    write_run(tmp_path / bench / "tt_sample_2", "supply_v = 1.8\n", f"{flag} = 1\nfigure = 4\n")
+    if passes:
+        assert samples(tmp_path, bench, "figure") == [3.0, 4.0]
+    else:
+        with pytest.raises(ReadingError, match=rf"tt_sample_1: the sample failed its own check: {flag} = {value}$"):
+            samples(tmp_path, bench, "figure")
+
+
+def test_sample_without_its_flag_fails(tmp_path):
+    write_run(tmp_path / "standby" / "tt_sample_1", "supply_v = 1.8\n", "ratio = 6.5\n")
+    with pytest.raises(ReadingError, match="tt_sample_1: not printed: state_ok"):
+        check_failures(tmp_path / "standby" / "tt_sample_1", "standby")
+
+
+def test_spike_sample_without_its_window_fails(tmp_path):
+    write_run(tmp_path / "spike" / "tt_sample_1", "t_spike_100pa = 1.2e-3\n", "t_spike_us = 1200\n")
+    with pytest.raises(ReadingError, match="not printed: window_100pa"):
+        check_failures(tmp_path / "spike" / "tt_sample_1", "spike")
+
+
+@pytest.mark.parametrize("failed", [("1p",), ("10n",), ("1p", "10n")])
+def test_sweep_point_printed_as_its_window_fails(tmp_path, failed):
+    write_sweep(tmp_path, failed=failed)
+    found = check_failures(tmp_path / "sweep" / "tt", "sweep")
+    assert [line.split(" at ")[1] for line in found] == [f"{current}A failed" for current in failed]
+
+
+def test_sweep_with_every_point_answered_passes(tmp_path):
+    write_sweep(tmp_path)
+    assert check_failures(tmp_path / "sweep" / "tt", "sweep") == []
+
+
+def test_sweep_point_printed_as_its_window_fails_the_command(tmp_path, capsys, five):
+    write_samples(tmp_path, SPIKE_TIMES)
+    write_sweep(tmp_path, swing=swing_for(1.0), failed=("5n",))
+    assert main([str(tmp_path), "--config", str(five)]) == 2
+    assert "sweep/tt: the sample failed its own check: t_5na_us" in capsys.readouterr().err
 
 
 def test_missing_run_log_fails(tmp_path):
@@ -118,7 +179,8 @@ def test_garbled_number_fails(tmp_path):
 
 
 def test_figure_not_printed_fails(tmp_path):
-    write_samples(tmp_path, SPIKE_TIMES, name="t_spike_100pa_us")
+    for number, value in enumerate(SPIKE_TIMES, 1):
+        write_run(tmp_path / "spike" / f"tt_sample_{number}", "window_100pa = 2e-3\n", f"t_spike_100pa_us = {value}\n")
     with pytest.raises(ReadingError, match="not printed: t_spike_us"):
         samples(tmp_path, "spike", "t_spike_us")
 
@@ -187,10 +249,10 @@ def test_spread_of_a_mean_just_over_zero():
     assert s.defined and s.spread == pytest.approx(math.sqrt(2.001**2 / 2) / 0.0005)
 
 
-def test_spike_times_of_zero_mean_fail_the_command(tmp_path, capsys):
+def test_spike_times_of_zero_mean_fail_the_command(tmp_path, capsys, five):
     write_samples(tmp_path, [0.0] * 5)
     write_sweep(tmp_path)
-    assert main([str(tmp_path)]) == 2
+    assert main([str(tmp_path), "--config", str(five)]) == 2
     printed = capsys.readouterr()
     assert printed.out == "" and "mean 0 is not positive" in printed.err
 
@@ -298,17 +360,17 @@ def test_zero_sensitivities_fail():
 
 # AGREEMENT
 
-def swing_for(ratio: float) -> float:
+def swing_for(ratio: float, values: list[float] = SPIKE_TIMES) -> float:
     sigma_n, sigma_p = kit_sigmas()
-    return ratio * math.hypot(0.8 * sigma_n, 0.3 * sigma_p) / spread(SPIKE_TIMES).spread
+    return ratio * math.hypot(0.8 * sigma_n, 0.3 * sigma_p) / spread(values).spread
 
 
 @pytest.mark.parametrize("ratio, code", [
     (TOLERANCE * 1.01, 1), (TOLERANCE * 0.99, 0), (1 / (TOLERANCE * 1.01), 1), (1 / (TOLERANCE * 0.99), 0)])
-def test_tolerance_on_each_side(tmp_path, capsys, ratio, code):
+def test_tolerance_on_each_side(tmp_path, capsys, five, ratio, code):
     write_samples(tmp_path, SPIKE_TIMES)
     write_sweep(tmp_path, swing=swing_for(ratio))
-    assert main([str(tmp_path)]) == code
+    assert main([str(tmp_path), "--config", str(five)]) == code
     printed = capsys.readouterr()
     figures = readings(printed.out, ["samples", "spread", "spread_low", "spread_high", "pelgrom_spread", "ratio"])
     assert figures["samples"] == 5
@@ -317,37 +379,100 @@ def test_tolerance_on_each_side(tmp_path, capsys, ratio, code):
     assert ("outside a factor of 1.5" in printed.err) == (code == 1)
 
 
-def test_factor_two_is_caught(tmp_path):
+def test_factor_two_is_caught(tmp_path, five):
     write_samples(tmp_path, SPIKE_TIMES)
     write_sweep(tmp_path, swing=swing_for(2.0))
-    assert main([str(tmp_path)]) == 1
+    assert main([str(tmp_path), "--config", str(five)]) == 1
 
 
-def test_sweep_from_another_folder(tmp_path, capsys):
+def test_sweep_from_another_folder(tmp_path, capsys, five):
     write_samples(tmp_path / "spike", SPIKE_TIMES)
     write_sweep(tmp_path / "sweep", swing=swing_for(1.0))
-    assert main([str(tmp_path / "spike"), "--sweep", str(tmp_path / "sweep")]) == 0
+    assert main([str(tmp_path / "spike"), "--sweep", str(tmp_path / "sweep"), "--config", str(five)]) == 0
     assert readings(capsys.readouterr().out, ["ratio"])["ratio"] == pytest.approx(1.0)
 
 
-def test_missing_sweep_log_fails(tmp_path, capsys):
+def test_missing_sweep_log_fails(tmp_path, capsys, five):
     write_samples(tmp_path, SPIKE_TIMES)
-    assert main([str(tmp_path)]) == 2
+    assert main([str(tmp_path), "--config", str(five)]) == 2
     assert "sweep/tt/run.log: not found" in capsys.readouterr().err
 
 
-def test_sweep_log_without_a_sensitivity_fails(tmp_path, capsys):
+def test_sweep_log_without_a_sensitivity_fails(tmp_path, capsys, five):
     write_samples(tmp_path, SPIKE_TIMES)
     write_sweep(tmp_path)
     log = tmp_path / "sweep" / "tt" / "post.log"
     log.write_text(log.read_text().replace("sensitivity_p", "sensitivity_q"))
-    assert main([str(tmp_path)]) == 2
+    assert main([str(tmp_path), "--config", str(five)]) == 2
     assert "not printed: sensitivity_p" in capsys.readouterr().err
 
 
-def test_unknown_kit_fails_the_command(tmp_path, capsys):
+def test_unknown_kit_fails_the_command(tmp_path, capsys, five):
     write_samples(tmp_path, SPIKE_TIMES)
     write_sweep(tmp_path)
-    assert main([str(tmp_path), "--kit", "nokit"]) == 2
+    assert main([str(tmp_path), "--kit", "nokit", "--config", str(five)]) == 2
     printed = capsys.readouterr()
     assert printed.out == "" and "unknown kit 'nokit'" in printed.err
+
+
+# SAMPLE COUNT OF THE CONFIGURATION
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_project_configuration_asks_forty_samples_at_each_corner(corner):
+    assert spread_samples(CONFIG, "spike.t_spike_us", corner) == 40
+
+
+@pytest.mark.parametrize("count, code", [(39, 2), (40, 0), (41, 2)])
+def test_command_takes_the_count_of_the_project_configuration(tmp_path, capsys, count, code):
+    values = [1200.0 + 5 * (index % 5) for index in range(count)]
+    write_samples(tmp_path, values)
+    write_sweep(tmp_path, swing=swing_for(1.0, values))
+    assert main([str(tmp_path), "--config", str(CONFIG)]) == code
+    printed = capsys.readouterr()
+    assert (f"{count} mismatch samples at tt, 40 expected" in printed.err) == (code == 2)
+
+
+def test_two_samples_of_a_wide_interval_fail_the_command(tmp_path, capsys):
+    write_samples(tmp_path, [1219.0, 1231.0])
+    write_sweep(tmp_path, swing=swing_for(1.0, [1219.0, 1231.0]))
+    assert main([str(tmp_path), "--config", str(CONFIG)]) == 2
+    assert "2 mismatch samples at tt, 40 expected" in capsys.readouterr().err
+
+
+def test_row_of_other_corners_sets_their_count(tmp_path):
+    config = write_config(tmp_path, spread_row("spike_spread", 40) + spread_row("extremes", 20, 'corners = ["ff_hot"]'))
+    assert spread_samples(config, "spike.t_spike_us", "tt") == 40
+    assert spread_samples(config, "spike.t_spike_us", "ff_hot") == 20
+
+
+@pytest.mark.parametrize("rows", [spread_row("a", 40) + spread_row("b", 30),
+                                  spread_row("b", 30) + spread_row("a", 40)])
+def test_two_counts_at_one_corner_fail_either_way_round(tmp_path, rows):
+    with pytest.raises(ReadingError, match="2 sample counts for the sigma/mean of spike.t_spike_us at tt"):
+        spread_samples(write_config(tmp_path, rows), "spike.t_spike_us", "tt")
+
+
+def test_configuration_without_the_row_fails(tmp_path):
+    config = write_config(tmp_path, spread_row("extremes", 40, 'corners = ["ss_cold"]'))
+    with pytest.raises(ReadingError, match="0 sample counts for the sigma/mean of spike.t_spike_us at tt"):
+        spread_samples(config, "spike.t_spike_us", "tt")
+
+
+def test_missing_configuration_fails(tmp_path, capsys):
+    write_samples(tmp_path, SPIKE_TIMES)
+    write_sweep(tmp_path)
+    assert main([str(tmp_path), "--config", str(tmp_path / "absent.toml")]) == 2
+    assert "absent.toml: not found" in capsys.readouterr().err
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = write_config(tmp_path, spread_row("spike_spread", 40).replace("samples = 40", "samples = 4 0"))
+    with pytest.raises(ReadingError, match="pixel.limits.toml: "):
+        spread_samples(config, "spike.t_spike_us", "tt")
+
+
+def test_missing_include_fails(tmp_path):
+    config = write_config(tmp_path, spread_row("spike_spread", 40))
+    (tmp_path / "signoff" / "pixel.limits.toml").unlink()
+    with pytest.raises(ReadingError, match="pixel.limits.toml: not found"):
+        spread_samples(config, "spike.t_spike_us", "tt")

@@ -7,31 +7,27 @@ import pytest
 
 from aralia.matching import sigma_vth, spread
 from aralia.mc import bin_count, histogram, main, svg_histogram
+from sample_runs import WINDOW_US, spike_run, sweep_run, write_run
 
 SVG = "{http://www.w3.org/2000/svg}"
 SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
 STANDBY = [(6.4, 0.070, 0.45), (6.9, 0.066, 0.46), (6.1, 0.074, 0.45), (6.6, 0.068, 0.45), (6.3, 0.072, 0.45)]
 
 
-def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.0, first: int = 1) -> None:
+def standby_run(folder: Path, ratio: float, gen2: float, gen1: float, state_ok: int = 1) -> None:
+    write_run(folder, f"op_gen2_pa = {gen2}\nop_gen1_pa = {gen1}\n",
+              f"i_gen2_pa = {gen2}\ni_gen1_pa = {gen1}\nstate_ok = {state_ok}\nratio = {ratio}\n")
+
+
+def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.0, first: int = 1,
+               failed: tuple[str, ...] = ()) -> None:
     for number, value in enumerate(spike, first):
-        folder = root / "spike" / "spec" / "spike" / f"tt_sample_{number}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text("t_spike_100pa       =  1.221000e-03\n")
-        (folder / "post.log").write_text(f"t_spike_us = {value}\n")
+        spike_run(root / "spike" / "spec" / "spike" / f"tt_sample_{number}", value)
     for number, (gen1_over_gen2, gen2, gen1) in enumerate(standby, first):
-        folder = root / "standby" / "spec" / "standby" / f"tt_sample_{number}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"op_gen2_pa = {gen2}\nop_gen1_pa = {gen1}\n")
-        (folder / "post.log").write_text(f"i_gen2_pa = {gen2}\ni_gen1_pa = {gen1}\nstate_ok = 1\n"
-                                         f"ratio = {gen1_over_gen2}\n")
+        standby_run(root / "standby" / "spec" / "standby" / f"tt_sample_{number}", gen1_over_gen2, gen2, gen1)
     sigma_trip = math.hypot(0.8 * sigma_vth("nfet_01v8", 0.42, 1.0), 0.3 * sigma_vth("pfet_01v8", 1.0, 1.0))
     swing = ratio * sigma_trip / spread(spike).spread
-    folder = root / "sweep" / "spec" / "sweep" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("v_trip              =  6.600000e-01\n")
-    (folder / "post.log").write_text(f"v_trip_v = {1.8 - swing}\nswing_v = {swing}\nsensitivity_n = 0.8\n"
-                                     f"sensitivity_p = 0.3\n")
+    sweep_run(root / "sweep" / "spec" / "sweep" / "tt", swing, 0.8, 0.3, failed)
 
 
 # HISTOGRAM
@@ -147,7 +143,7 @@ def test_spike_without_its_figure_fails(tmp_path, capsys):
 def test_fewer_samples_than_asked_fail(tmp_path, capsys):
     write_runs(tmp_path)
     assert main([str(tmp_path), "--samples", "6"]) == 1
-    assert "5 samples, 6 expected" in capsys.readouterr().err
+    assert "5 mismatch samples at tt, 6 expected" in capsys.readouterr().err
 
 
 def test_disagreement_with_the_estimate_fails(tmp_path, capsys):
@@ -169,11 +165,9 @@ def write_bitcell_runs(root: Path, drop: str | None = None, replace: dict | None
     replace = replace or {}
     for bench, figures in BITCELL.items():
         for number in range(1, 4):
-            folder = root / bench / "spec" / bench / f"tt_sample_{number}"
-            folder.mkdir(parents=True)
-            (folder / "run.log").write_text("supply_v = 1.8\n")
-            (folder / "post.log").write_text("".join(f"{name} = {replace.get(name, values)[number - 1]}\n"
-                                                     for name, values in figures if name != drop))
+            write_run(root / bench / "spec" / bench / f"tt_sample_{number}", "supply_v = 1.8\n",
+                      "".join(f"{name} = {replace.get(name, values)[number - 1]}\n"
+                              for name, values in figures if name != drop))
 
 
 def test_bitcell_report_gives_least_and_greatest_of_each_figure(tmp_path, capsys):
@@ -221,11 +215,66 @@ def test_bitcell_report_fails_on_a_garbled_figure(tmp_path, capsys, printed, mes
     assert "butterfly.snm_method_difference_mv" not in report.out
 
 
-def test_pelgrom_estimate_still_fails_on_spike_times_of_no_positive_mean(tmp_path, capsys):
+def test_spike_times_of_no_positive_mean_fail_the_row_and_the_estimate(tmp_path, capsys):
     write_runs(tmp_path, ratio=1.0)
     for post in (tmp_path / "spike").rglob("post.log"):
         post.write_text("t_spike_us = 0\n")
     assert main([str(tmp_path), "--samples", "5"]) == 1
     printed = capsys.readouterr()
     assert any(line.startswith("spike.t_spike_us") and "not defined" in line for line in printed.out.splitlines())
+    assert "spike.t_spike_us: mean 0 is not positive" in printed.err
     assert "Pelgrom estimate: mean 0 is not positive" in printed.err
+
+
+# FAILED SAMPLES
+
+def test_standby_samples_that_failed_their_state_check_fail(tmp_path, capsys):
+    write_runs(tmp_path)
+    for number in range(1, 6):
+        standby_run(tmp_path / "standby" / "spec" / "standby" / f"tt_sample_{number}", 0, 0.07, 0.45, state_ok=0)
+    assert main([str(tmp_path), "--samples", "5"]) == 1
+    err = capsys.readouterr().err
+    for figure in ("standby.ratio", "standby.i_gen2_pa", "standby.i_gen1_pa"):
+        assert f"{figure}: " in err
+    assert "tt_sample_1: the sample failed its own check: state_ok = 0" in err
+    assert not (tmp_path / "standby_ratio.svg").exists()
+
+
+@pytest.mark.parametrize("failed", [1, 17, 40])
+def test_one_failed_sample_among_good_ones_fails_and_is_named(tmp_path, capsys, failed):
+    standby = [(6.0 + 0.01 * k, 0.07, 0.42 + 0.0007 * k) for k in range(40)]
+    spike = [1200.0 + k for k in range(40)]
+    write_runs(tmp_path, spike=spike, standby=standby)
+    standby_run(tmp_path / "standby" / "spec" / "standby" / f"tt_sample_{failed}", 0, 0.07, 0.45, state_ok=0)
+    assert main([str(tmp_path), "--samples", "40"]) == 1
+    err = capsys.readouterr().err
+    assert f"tt_sample_{failed}: the sample failed its own check: state_ok = 0" in err
+    assert "spike.t_spike_us" not in err
+
+
+def test_unfired_spike_sample_fails_and_is_named(tmp_path, capsys):
+    write_runs(tmp_path, spike=[1200.0, 1205.0, WINDOW_US, 1215.0, 1220.0])
+    assert main([str(tmp_path), "--samples", "5"]) == 1
+    err = capsys.readouterr().err
+    assert "spike.t_spike_us: " in err and "tt_sample_3: the sample failed its own check: t_spike_us = 2001.2" in err
+
+
+def test_sweep_point_printed_as_its_window_fails_the_estimate(tmp_path, capsys):
+    write_runs(tmp_path, failed=("20p",))
+    assert main([str(tmp_path), "--samples", "5"]) == 1
+    assert "Pelgrom estimate: " in (err := capsys.readouterr().err) and "t_20pa_us" in err
+
+
+def test_bitcell_samples_that_failed_their_write_check_fail(tmp_path, capsys):
+    write_bitcell_runs(tmp_path, replace={"write_check": [0, 0, 0], "write_trip_mv": [0.0, 0.0, 0.0]})
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == 1
+    err = capsys.readouterr().err
+    assert "ncurve.write_trip_mv: " in err and "the sample failed its own check: write_check = 0" in err
+
+
+@pytest.mark.parametrize("values, passes", [([0.0, 0.0, 0.0], False), ([-1.0, 0.0, 1.0], False),
+                                            ([-1.0, 0.0, 1.03], True)])
+def test_figure_that_is_no_difference_must_have_a_positive_mean(tmp_path, capsys, values, passes):
+    write_bitcell_runs(tmp_path, replace={"svnm_mv": values})
+    assert main([str(tmp_path), "--samples", "3", "--figures", "sram"]) == (0 if passes else 1)
+    assert ("ncurve.svnm_mv: mean " in capsys.readouterr().err) != passes

@@ -134,7 +134,7 @@ def write_readback(path, latch=None, split=None, drop=(), stop=None, controls=No
     values = {}
     for op in schedule():
         begin = t.start + op.index * t.period
-        for k in range(round((begin + t.word_at) / step), round((begin + t.word_at + t.word) / step) + 1):
+        for k in range(round((begin + t.word_at) / step) + 1, round((begin + t.word_at + t.word) / step) + 1):
             values[f"word_select{op.row}", k] = VDD
         if op.kind == "write":
             for k in range(round((begin + t.write_at) / step) + 1, round((begin + t.write_at + t.write) / step) + 1):
@@ -229,14 +229,15 @@ def test_late_sense_enable_fails(tmp_path):
     read = reads_of("checkerboard")[0]
     t = Timing()
     late = {("sense_enable", k): 0.0 for k in range(index_at(read, t.sense_at), index_at(read, t.sample_at) + 1)}
-    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, .* sense enable reads \(False, False\)"):
+    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, the sense enable reads low at 1.95 ns into the "
+                                           r"cycle, where the schedule has it high$"):
         readback_of(write_readback(tmp_path / "p.txt", controls=late))
 
 
 def test_sense_enable_high_at_the_split_sample_fails(tmp_path):
     read = reads_of("zeros")[-1]
     early = {("sense_enable", index_at(read, Timing().sense_at)): VDD}
-    with pytest.raises(PatternError, match=r"sense enable reads \(True, True\)"):
+    with pytest.raises(PatternError, match=r"sense enable reads high at 1.9 ns into the cycle"):
         readback_of(write_readback(tmp_path / "p.txt", controls=early))
 
 
@@ -253,7 +254,7 @@ def test_write_enable_high_in_a_read_cycle_fails(tmp_path):
     read = reads_of("checkerboard")[0]
     t = Timing()
     stale = {("write_enable", k): VDD for k in range(index_at(read, t.write_at) + 1, index_at(read, t.write_at + t.write) + 1)}
-    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, the write enable reads \(False, True, True\)"):
+    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, the write enable reads high at 1.25 ns"):
         readback_of(write_readback(tmp_path / "p.txt", controls=stale))
 
 
@@ -268,14 +269,14 @@ def test_write_enable_must_hold_to_the_word_line_end(tmp_path, last, passes):
         assert figures(readback_of(path), VDD)["errors"] == 0
     else:
         with pytest.raises(PatternError, match=rf"in cycle {write.index}, a write of word 4, the write enable reads "
-                                               r"\(False, True, False\)"):
+                                               r"low at 2.8 ns into the cycle, where the schedule has it high"):
             readback_of(path)
 
 
 def test_write_enable_high_before_its_rise_fails(tmp_path):
     write = next(op for op in schedule() if op.kind == "write" and op.pattern == "zeros" and op.row == 0)
     early = {("write_enable", index_at(write.index, Timing().write_at)): VDD}
-    with pytest.raises(PatternError, match=r"a write of word 0, the write enable reads \(True, True, True\)"):
+    with pytest.raises(PatternError, match=r"a write of word 0, the write enable reads high at 1.2 ns"):
         readback_of(write_readback(tmp_path / "p.txt", controls=early))
 
 
@@ -290,6 +291,71 @@ def test_write_data_off_the_schedule_fails(tmp_path, moment):
                                            rf"\(1, 1, 1, 0, 0, 0, 0, 0\) at {when:g} ns into the cycle, where the "
                                            r"schedule writes \(1, 0, 1, 0, 0, 0, 0, 0\)"):
         readback_of(write_readback(tmp_path / "p.txt", controls=flipped))
+
+
+# A pulse in the middle of the word-line window, which the samples at its start and end would miss
+MIDDLE = range(round(1.35 / 0.05), round(2.75 / 0.05) + 1)
+
+
+def test_write_enable_pulse_inside_a_read_fails(tmp_path):
+    read = reads_of("checkerboard")[0]
+    pulse = {("write_enable", index_at(read, 0) + k): VDD for k in MIDDLE}
+    with pytest.raises(PatternError, match=r"in cycle 8, a read of word 0, the write enable reads high at 1.35 ns"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=pulse))
+
+
+def test_write_enable_low_inside_a_write_fails(tmp_path):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "ones" and op.row == 2)
+    gap = {("write_enable", index_at(write.index, 0) + k): 0.0 for k in range(round(2.0 / 0.05), round(2.1 / 0.05))}
+    with pytest.raises(PatternError, match=r"a write of word 2, the write enable reads low at 2 ns"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=gap))
+
+
+def test_write_data_flipped_inside_the_word_line_fails(tmp_path):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "checkerboard" and op.row == 0)
+    flipped = {("write_data1", index_at(write.index, 0) + k): VDD * (1 - write.bits[1]) for k in MIDDLE}
+    with pytest.raises(PatternError, match=r"a write of word 0, the write data read \(0, 0, 0, 1, 0, 1, 0, 1\) at "
+                                           r"1.35 ns into the cycle"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=flipped))
+
+
+def test_sense_enable_pulse_before_the_split_sample_fails(tmp_path):
+    read = reads_of("zeros")[3]
+    early = {("sense_enable", index_at(read, 0) + k): VDD for k in range(round(1.5 / 0.05), round(1.7 / 0.05))}
+    with pytest.raises(PatternError, match=r"a read of word 3, the sense enable reads high at 1.5 ns"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=early))
+
+
+def test_sense_enable_pulse_in_a_write_fails(tmp_path):
+    write = next(op for op in schedule() if op.kind == "write" and op.pattern == "address" and op.row == 7)
+    pulse = {("sense_enable", index_at(write.index, 0) + k): VDD for k in MIDDLE}
+    with pytest.raises(PatternError, match=r"a write of word 7, the sense enable reads high at 1.35 ns"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=pulse))
+
+
+@pytest.mark.parametrize("row", [0, 5])
+def test_second_word_selected_inside_the_window_fails(tmp_path, row):
+    read = reads_of("inverse_checkerboard")[row]
+    other = 7 - row
+    pulse = {(f"word_select{other}", index_at(read, 0) + k): VDD for k in MIDDLE}
+    with pytest.raises(PatternError, match=rf"a read of word {row}, the deck selects words \[{min(row, other)}, "
+                                           rf"{max(row, other)}\] at 1.35 ns into the cycle"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=pulse))
+
+
+def test_word_line_low_inside_its_window_fails(tmp_path):
+    read = reads_of("address")[4]
+    gap = {("word_select4", index_at(read, 0) + k): 0.0 for k in range(round(2.2 / 0.05), round(2.3 / 0.05))}
+    with pytest.raises(PatternError, match=r"a read of word 4, the deck selects words \[\] at 2.2 ns"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=gap))
+
+
+def test_word_selected_in_the_precharge_fails(tmp_path):
+    read = reads_of("ones")[1]
+    early = {("word_select1", index_at(read, 0.6)): VDD}
+    with pytest.raises(PatternError, match=r"a read of word 1, the deck selects words \[1\] at 0.6 ns into the cycle, "
+                                           r"where the schedule selects \[\]"):
+        readback_of(write_readback(tmp_path / "p.txt", controls=early))
 
 
 def test_missing_read_back_fails(tmp_path):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from aralia.spike import (SPIKE_READINGS, SWEEP_CURRENTS, SWEEP_READINGS, main, spike_figures, steps,
+from aralia.spike import (SPIKE_READINGS, SWEEP_CURRENTS, SWEEP_READINGS, main, rounding, spike_figures, steps,
                           sweep_figures, transfer_errors)
 from aralia.state import ReadingError, readings
 
@@ -15,7 +15,7 @@ def point(current: str, seconds: float, window: float = 0.2, **changed) -> dict[
     values = {"window_{}a": window, "t_crossing_{}a": spike * 0.999, "t_opening_{}a": spike * 1.03,
               "t_reset_end_{}a": RESET_END, "t_spike_{}a": spike, "t_acknowledge_{}a": spike * 1.03 + 1e-9,
               "t_release_{}a": spike * 1.03 + 2e-7, "attempts_{}a": 1, "t_threshold_{}a": spike - 2e-8,
-              "delay_{}a": 2e-8}
+              "event_delay_{}a": 2e-8, "event_step_{}a": 2e-9}
     values = {name.format(current): value for name, value in values.items()}
     return values | {name.format(current): value for name, value in changed.items()}
 
@@ -45,24 +45,67 @@ def test_spike_time_runs_from_rst_falling_to_rowreqb_falling():
     found = readings((CASES / "spike_tt_run.txt").read_text(), SPIKE_READINGS)
     figures, failures = spike_figures(found)
     assert failures == []
-    # 1.2208710 ms at ROWREQB less 1.1005250 us at RST, both as the deck prints them
-    assert figures["t_spike_us"] == pytest.approx(1220.8710 - 1.1005250, abs=1e-3)
-    # 1.2208710 ms at ROWREQB less 1.2208590 ms at the threshold
-    assert figures["event_delay_ns"] == pytest.approx(12.0, abs=1e-6)
+    # 1.2211220 ms at ROWREQB less 1.1005250 us at RST, both as the deck prints them
+    assert figures["t_spike_us"] == pytest.approx(1221.1220 - 1.1005250, abs=1e-3)
+    # One interval, within the 1 ns that the two crossings at 1.221122 ms and 1.221089 ms allow
+    assert figures["event_delay_ns"] == pytest.approx(32.95872, abs=1e-6)
+    assert abs(figures["event_delay_ns"] - (1221122 - 1221089)) < 1
+    assert figures["event_step_ns"] == pytest.approx(6.4112491516) and figures["event_ok"] == 1
 
 
-def test_event_delay_is_the_deck_difference():
-    values = RESET_STATE | point("100p", 1.2e-3, t_threshold_100pa=RESET_END + 1.2e-3 - 3.5e-8, delay_100pa=3.5e-8)
+def test_event_delay_is_the_deck_interval():
+    values = RESET_STATE | point("100p", 1.2e-3, t_threshold_100pa=RESET_END + 1.2e-3 - 3.5e-8,
+                                 event_delay_100pa=3.5e-8, event_step_100pa=4e-9)
     figures, failures = spike_figures(values)
     assert failures == []
     assert figures["event_delay_ns"] == pytest.approx(35.0)
+    assert figures["event_step_ns"] == pytest.approx(4.0)
+
+
+# The crossing times lie near 1.2 ms, where a measure keeps them to 1 ns, so the interval may differ
+# from their difference by half a nanosecond for each.
+@pytest.mark.parametrize("off, passes", [(0.99e-9, True), (1.01e-9, False), (-0.99e-9, True), (-1.01e-9, False)])
+def test_event_delay_must_equal_the_difference_of_its_crossings(off, passes):
+    values = RESET_STATE | point("100p", 1.2e-3, event_delay_100pa=2e-8 + off)
+    figures, failures = spike_figures(values)
+    assert figures["t_spike_us"] == pytest.approx(1.2e3)
+    if passes:
+        assert failures == [] and figures["event_delay_ns"] == pytest.approx(20 + off * 1e9)
+        assert figures["event_ok"] == 1
+    else:
+        assert failures == ["the event delay equals ROWREQB falling less the threshold crossing, to the digits of "
+                            "the measures at 100pA"]
+        assert figures["event_delay_ns"] == pytest.approx(0.2e9) and figures["event_ok"] == 0
+
+
+def test_rounding_of_a_measure():
+    assert rounding(1.338802e-3) == pytest.approx(0.5e-9)
+    assert rounding(9.99e-4) == pytest.approx(0.5e-10)
+    assert rounding(6.498425e-8) == pytest.approx(0.5e-14)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1.0, -2e-8])
+def test_event_delay_that_is_not_positive_fails(delay):
+    values = RESET_STATE | point("100p", 1.2e-3, event_delay_100pa=delay)
+    figures, failures = spike_figures(values)
+    assert "the event delay is positive at 100pA" in failures
+    assert figures["event_ok"] == 0 and figures["event_step_ns"] == pytest.approx(0.2e9)
+
+
+@pytest.mark.parametrize("step, passes", [(5.0e-9, True), (5.01e-9, False), (-1.0, False), (0.0, False)])
+def test_event_delay_must_span_four_steps(step, passes):
+    values = RESET_STATE | point("100p", 1.2e-3, event_step_100pa=step)
+    _, failures = spike_figures(values)
+    assert (failures == []) == passes
+    if not passes:
+        assert failures == ["the widest step across the event is positive and at most 1/4 of the event delay at 100pA"]
 
 
 def test_threshold_never_crossed_prints_the_window():
     values = RESET_STATE | point("100p", 1.2e-3, window=2.0012e-3, t_threshold_100pa=-1)
     figures, failures = spike_figures(values)
     assert figures["t_spike_us"] == pytest.approx(2001.2)
-    assert figures["event_delay_ns"] == pytest.approx(2.0012e6)
+    assert figures["event_delay_ns"] == pytest.approx(2.0012e6) and figures["event_ok"] == 0
     assert failures == ["N crossed the fine threshold after RST fell and before ROWREQB fell at 100pA"]
 
 
@@ -108,7 +151,7 @@ def test_spike_log_without_its_readings_fails(tmp_path):
 def test_spike_log_with_a_garbled_reading_fails(tmp_path):
     log = tmp_path / "run.log"
     text = (CASES / "spike_tt_run.txt").read_text()
-    log.write_text(text.replace("t_spike_100pa = 1.2208710000e-03", "t_spike_100pa = 1.22087lOe-03"))
+    log.write_text(text.replace("t_spike_100pa = 1.2211220000e-03", "t_spike_100pa = 1.22112ZOe-03"))
     assert main(["spike", str(log)]) == 2
 
 

@@ -5,12 +5,14 @@ import operator
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from statistics import NormalDist, fmean, stdev
 
 from .blocks.tfs_pixel import PixelSizes
 from .kit import KitError, load_kit
+from .spike import SPIKE_CURRENT, SWEEP_CURRENTS, figure_name
 from .state import ReadingError, readings
 
 SPIKE_FIGURE = "t_spike_us"
@@ -21,6 +23,7 @@ CONFIDENCE = 0.95
 TOLERANCE = 1.5
 
 DEFAULT_KIT = "sky130A"
+DEFAULT_CONFIG = Path("signoff/tfs_pixel.toml")
 MODELS = "libs.tech/combined/continuous/models_fet.spice"
 GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 
@@ -64,11 +67,76 @@ def sample_runs(spec: Path, bench: str, corner: str = "tt", seed: int | None = N
     return [folder / f"{corner}_sample_{number}" for number in numbers]
 
 
-def samples(spec: Path, bench: str, name: str, corner: str = "tt", seed: int | None = None) -> list[float]:
-    values = [run_readings(run, [name])[name] for run in sample_runs(spec, bench, corner, seed)]
+# OWN CHECKS
+# A bench whose own check fails prints a failing figure instead of stopping (design review, R6), so a
+# run is read only once that check is seen to have passed. A spike or sweep point that did not fire
+# and get answered prints the window as its time.
+
+FLAGS = {"standby": "state_ok", "ncurve": "write_check"}
+POINTS = {"spike": [(SPIKE_CURRENT, "t_spike_us")],
+          "sweep": [(current, figure_name(current)) for current in SWEEP_CURRENTS]}
+
+
+def check_failures(run: Path, bench: str) -> list[str]:
+    if bench in FLAGS:
+        flag = FLAGS[bench]
+        value = run_readings(run, [flag])[flag]
+        return [] if value == 1 else [f"{flag} = {value:g}"]
+    failures = []
+    for current, figure in POINTS.get(bench, []):
+        window = f"window_{current}a"
+        found = run_readings(run, [window, figure])
+        if math.isclose(found[figure], found[window] * 1e6, rel_tol=1e-9):
+            failures.append(f"{figure} = {found[figure]:.7g} is the window, so the point at {current}A failed")
+    return failures
+
+
+def checked_readings(run: Path, bench: str, names: list[str]) -> dict[str, float]:
+    failures = check_failures(run, bench)
+    if failures:
+        raise ReadingError(f"{run}: the sample failed its own check: {'; '.join(failures)}")
+    return run_readings(run, names)
+
+
+def samples(spec: Path, bench: str, name: str, corner: str = "tt", seed: int | None = None,
+            expected: int | None = None) -> list[float]:
+    values = [checked_readings(run, bench, [name])[name] for run in sample_runs(spec, bench, corner, seed)]
     if len(values) < 2:
         raise ReadingError(f"{spec / bench}: {len(values)} mismatch samples, at least two needed")
+    if expected is not None and len(values) != expected:
+        raise ReadingError(f"{spec / bench}: {len(values)} mismatch samples at {corner}, {expected} expected")
     return values
+
+
+# CONFIGURATION
+# A configuration lives in signoff/ under the project's root, and its includes are named from that
+# root. A row with samples and no corners is judged at the typical corner alone.
+
+def configuration_rows(config: Path) -> list[dict]:
+    rows: list[dict] = []
+    try:
+        text = config.read_text()
+    except OSError:
+        raise ReadingError(f"{config}: not found") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ReadingError(f"{config}: {error}") from None
+    includes = table.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += configuration_rows(config.resolve().parent.parent / include)
+    return rows + table.get("spec", [])
+
+
+def spread_samples(config: Path, figure: str, corner: str) -> int:
+    """The sample count of the configuration's sigma/mean row of a figure at a corner."""
+    counts = {row["samples"] for row in configuration_rows(config)
+              if row.get("figure") == figure and row.get("statistic") == "sigma/mean" and "samples" in row
+              and corner in row.get("corners", ["tt"])}
+    if len(counts) != 1:
+        raise ReadingError(f"{config}: {len(counts)} sample counts for the sigma/mean of {figure} at {corner}, "
+                           f"one expected")
+    return counts.pop()
 
 
 # STATISTICS
@@ -272,10 +340,10 @@ class Comparison:
                 "sigma_p_mv": self.sigma_p * 1e3, "pelgrom_spread": self.estimate, "ratio": self.ratio}
 
 
-def compare(spike_spec: Path, sweep_spec: Path, sizes: PixelSizes = PixelSizes(), kit: str = DEFAULT_KIT,
-            pdk_root: str | os.PathLike | None = None, seed: int | None = None) -> Comparison:
-    measured = spread(samples(spike_spec, "spike", SPIKE_FIGURE, seed=seed))
-    sweep = run_readings(sweep_spec / "sweep" / "tt", SWEEP_READINGS)
+def compare(spike_spec: Path, sweep_spec: Path, expected: int | None, sizes: PixelSizes = PixelSizes(),
+            kit: str = DEFAULT_KIT, pdk_root: str | os.PathLike | None = None, seed: int | None = None) -> Comparison:
+    measured = spread(samples(spike_spec, "spike", SPIKE_FIGURE, seed=seed, expected=expected))
+    sweep = checked_readings(sweep_spec / "sweep" / "tt", "sweep", SWEEP_READINGS)
     sigma_n = sigma_vth("nfet_01v8", *sizes.event_n, kit=kit, pdk_root=pdk_root)
     sigma_p = sigma_vth("pfet_01v8", *sizes.event_p, kit=kit, pdk_root=pdk_root)
     return Comparison(measured, sigma_n, sigma_p, pelgrom_spread(sweep, sigma_n, sigma_p))
@@ -293,9 +361,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("spec", type=Path, help="spec folder with the spike samples")
     parser.add_argument("--sweep", type=Path, help="spec folder with the sweep run at tt, if not the same")
     parser.add_argument("--kit", default=DEFAULT_KIT)
+    parser.add_argument("--config", type=Path, default=DEFAULT_CONFIG,
+                        help="sign-off configuration whose spike_spread row gives the sample count")
     args = parser.parse_args(argv)
     try:
-        comparison = compare(args.spec, args.sweep or args.spec, kit=args.kit)
+        expected = spread_samples(args.config, f"spike.{SPIKE_FIGURE}", "tt")
+        comparison = compare(args.spec, args.sweep or args.spec, expected, kit=args.kit)
     except (ReadingError, KitError) as error:
         print(f"aralia.matching: {error}", file=sys.stderr)
         return 2

@@ -14,6 +14,8 @@ FIGURES = {
     "sram": {"butterfly": ["hold_snm_mv", "read_snm_mv", "snm_method_difference_mv"],
              "ncurve": ["write_trip_mv", "write_check", "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"]},
 }
+# Only these figures are differences by nature, whose mean may be 0 or below
+DIFFERENCES = {"butterfly.snm_method_difference_mv"}
 
 
 def spec(root: Path, bench: str) -> Path:
@@ -26,8 +28,7 @@ HEADER = f"{'figure':<20} {'count':>5} {'mean':>11} {'sigma/mean':>11} {'95 % in
 UNDEFINED = "not defined"
 
 
-# A figure whose mean is 0 or below, such as one that is 0 in every sample, has no sigma/mean. Its
-# row says so and the report goes on.
+# A difference whose mean is 0 or below has no sigma/mean. Its row says so and the report goes on.
 def row(figure: str, s: Spread) -> str:
     if s.defined:
         relative = f"{100 * s.spread:>9.3f} %"
@@ -91,22 +92,22 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figu
             plot = root / f"{bench}_{name}.svg"
             plot.unlink(missing_ok=True)
             try:
-                values = samples(spec(root, bench), bench, name, seed=seed)
-                if expected is not None and len(values) != expected:
-                    raise ReadingError(f"{len(values)} samples, {expected} expected")
+                values = samples(spec(root, bench), bench, name, seed=seed, expected=expected)
                 found = statistics(values)
             except ReadingError as error:
                 failures.append(f"{figure}: {error}")
                 continue
             print(row(figure, found))
             plot.write_text(svg_histogram(values, figure))
+            if not found.defined and figure not in DIFFERENCES:
+                failures.append(f"{figure}: mean {found.mean:.6g} is not positive")
     if figures != "pixel":
         return failures
 
     print()
     print("Pelgrom estimate of spike.t_spike_us")
     try:
-        comparison = compare(spec(root, "spike"), spec(root, "sweep"), kit=kit, seed=seed)
+        comparison = compare(spec(root, "spike"), spec(root, "sweep"), expected, kit=kit, seed=seed)
     except (ReadingError, KitError) as error:
         failures.append(f"Pelgrom estimate: {error}")
     else:

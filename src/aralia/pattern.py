@@ -220,44 +220,59 @@ def readback(path: Path, vdd: float, rows: int = ROWS, columns: int = COLUMNS, t
     times = [row[0] for row in table]
     column_of = {name: [row[names.index(name)] for row in table] for name in wanted}
     step = timing.step * 1e-9
+    t = {name: picoseconds(getattr(timing, name)) for name in ("period", "edge", "step", "write_at", "word_at",
+                                                               "sense_at", "sample_at")}
+    word_end = picoseconds(timing.word_at + timing.word)
+    cycle = range(0, t["period"], t["step"])
 
-    def at(name: str, ns: float) -> float:
-        return value_at(times, column_of[name], ns * 1e-9, step, path, name)
+    def value(name: str, ps: int) -> float:
+        return value_at(times, column_of[name], ps * 1e-12, step, path, name)
 
-    def high(name: str, ns: float) -> bool:
-        return at(name, ns) > vdd / 2
+    def high(name: str, ps: int) -> bool:
+        return value(name, ps) > vdd / 2
+
+    def grid(first: int, last: int) -> range:
+        return range(first, last + 1, t["step"])
 
     out = []
     for op in schedule(rows, columns):
-        begin = timing.start + op.index * timing.period
-        word_start, word_end = begin + timing.word_at, begin + timing.word_at + timing.word
-        # The deck's sources must follow this schedule, or the samples below would be taken at the wrong moments
-        selected = [r for r in range(rows) if high(f"word_select{r}", begin + timing.word_at + timing.word / 2)]
-        sensing = (high("sense_enable", begin + timing.sense_at), high("sense_enable", begin + timing.sample_at))
-        if selected != [op.row] or sensing != (False, op.kind == "read"):
-            raise PatternError(f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}, the deck selects words "
-                               f"{selected} and its sense enable reads {sensing}; the sources do not follow the "
-                               f"read-back's schedule")
-        # A write enable left high in a read rewrites the word with the data on the drivers and hides a read fault
-        writing = tuple(high("write_enable", ns) for ns in (begin + timing.write_at, word_start, word_end))
-        expected = (False, op.kind == "write", op.kind == "write")
-        if writing != expected:
-            raise PatternError(f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}, the write enable reads "
-                               f"{writing} at its rise and at the word line's start and end, where the schedule "
-                               f"has {expected}")
-        if op.kind == "write":
-            for ns in (word_start, word_end):
-                data = tuple(int(high(f"write_data{c}", ns)) for c in range(columns))
-                if data != op.bits:
-                    raise PatternError(f"{path}: in cycle {op.index}, a write of word {op.row}, the write data read "
-                                       f"{data} at {ns - begin:.4g} ns into the cycle, where the schedule "
-                                       f"writes {op.bits}")
-        if op.kind != "read":
+        begin = picoseconds(timing.start + op.index * timing.period)
+        where = f"{path}: in cycle {op.index}, a {op.kind} of word {op.row}"
+
+        def hold(name: str, label: str, span: range, wanted: bool) -> None:
+            for ps in span:
+                if high(name, begin + ps) != wanted:
+                    raise PatternError(f"{where}, the {label} reads {'low' if wanted else 'high'} at {ps / 1000:g} ns "
+                                       f"into the cycle, where the schedule has it {'high' if wanted else 'low'}")
+
+        # The deck's sources must follow this schedule at every point of the grid, or the samples below
+        # would be taken at the wrong moments. Points on an edge of the word line are left out.
+        for ps in cycle:
+            if t["word_at"] < ps < t["word_at"] + t["edge"] or word_end < ps < word_end + t["edge"]:
+                continue
+            wanted = [op.row] if t["word_at"] + t["edge"] <= ps <= word_end else []
+            selected = [r for r in range(rows) if high(f"word_select{r}", begin + ps)]
+            if selected != wanted:
+                raise PatternError(f"{where}, the deck selects words {selected} at {ps / 1000:g} ns into the cycle, "
+                                   f"where the schedule selects {wanted}; the sources do not follow the read-back's "
+                                   f"schedule")
+        # A write enable high in a read rewrites the word with the data on the drivers and hides a read fault
+        if op.kind == "read":
+            hold("write_enable", "write enable", cycle, False)
+            hold("sense_enable", "sense enable", grid(0, t["sense_at"]), False)
+            hold("sense_enable", "sense enable", grid(t["sense_at"] + t["edge"], t["sample_at"]), True)
+            for c in range(columns):
+                latch, split = value(f"latch{c}", begin + t["sample_at"]), value(f"split{c}", begin + t["sense_at"])
+                out.append(Read(op, c, op.bits[c], latch, split))
             continue
-        for c in range(columns):
-            latch = at(f"latch{c}", begin + timing.sample_at)
-            split = at(f"split{c}", begin + timing.sense_at)
-            out.append(Read(op, c, op.bits[c], latch, split))
+        hold("write_enable", "write enable", grid(0, t["write_at"]), False)
+        hold("write_enable", "write enable", grid(t["word_at"], word_end), True)
+        hold("sense_enable", "sense enable", grid(0, t["sample_at"]), False)
+        for ps in grid(t["word_at"], word_end):
+            data = tuple(int(high(f"write_data{c}", begin + ps)) for c in range(columns))
+            if data != op.bits:
+                raise PatternError(f"{where}, the write data read {data} at {ps / 1000:g} ns into the cycle, "
+                                   f"where the schedule writes {op.bits}")
     return out
 
 

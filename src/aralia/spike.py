@@ -1,3 +1,4 @@
+import math
 import sys
 
 from aralia.state import RESET_READINGS, flag, main as state_main, reset_failures
@@ -49,21 +50,56 @@ def spike_time(r: dict[str, float], current: str) -> tuple[float, bool]:
 # The pixel starts in standby with N discharged and requests during reset (design review, H2), so the
 # bench also checks its reset state as RST falls.
 
-# The event delay runs from N crossing the threshold of the fine sweep to ROWREQB falling. It has no
-# row. When it cannot be taken it prints the window, as the spike time does.
+# The event delay runs from N crossing the threshold of the fine sweep to ROWREQB falling, measured
+# by the deck as one interval. It must equal the difference of the two crossing times to within the
+# seven digits that a measure keeps of each, and span at least four of the deck's steps, as the deck
+# asks before it stops repeating the run. event_ok says whether it did. A delay that fails prints the window and leaves the spike time
+# standing, but N must cross that threshold between the fall of RST and the fall of ROWREQB for
+# either to count.
 SPIKE_READINGS = (RESET_READINGS + point_names(SPIKE_CURRENT)
-                  + ["v_threshold", f"t_threshold_{SPIKE_CURRENT}a", f"delay_{SPIKE_CURRENT}a"])
+                  + ["v_threshold", f"t_threshold_{SPIKE_CURRENT}a", f"event_delay_{SPIKE_CURRENT}a",
+                     f"event_step_{SPIKE_CURRENT}a"])
+MEASURE_DIGITS = 7
+EVENT_STEPS = 4
+
+
+def rounding(seconds: float) -> float:
+    """The largest rounding error of a time that a measure keeps to seven digits."""
+    return 0.5 * 10 ** (math.floor(math.log10(abs(seconds))) - MEASURE_DIGITS + 1)
+
+
+def threshold_failures(r: dict[str, float]) -> list[str]:
+    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
+    if r["v_threshold"] > 0 and r[f"t_reset_end_{SPIKE_CURRENT}a"] < crossing < spike:
+        return []
+    return [f"N crossed the fine threshold after RST fell and before ROWREQB fell at {SPIKE_CURRENT}A"]
+
+
+def event_failures(r: dict[str, float]) -> list[str]:
+    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
+    delay, step = r[f"event_delay_{SPIKE_CURRENT}a"], r[f"event_step_{SPIKE_CURRENT}a"]
+    held = {
+        "the event delay is positive": delay > 0,
+        "the event delay equals ROWREQB falling less the threshold crossing, to the digits of the measures":
+            abs(delay - (spike - crossing)) <= rounding(spike) + rounding(crossing),
+        f"the widest step across the event is positive and at most 1/{EVENT_STEPS} of the event delay":
+            0 < step <= delay / EVENT_STEPS,
+    }
+    return [f"{what} at {SPIKE_CURRENT}A" for what, ok in held.items() if not ok]
 
 
 def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
-    failures = reset_failures(r) + point_failures(r, SPIKE_CURRENT)
-    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
-    if not (r["v_threshold"] > 0 and r[f"t_reset_end_{SPIKE_CURRENT}a"] < crossing < spike):
-        failures.append(f"N crossed the fine threshold after RST fell and before ROWREQB fell at {SPIKE_CURRENT}A")
+    failures = reset_failures(r) + point_failures(r, SPIKE_CURRENT) + threshold_failures(r)
     window = r[f"window_{SPIKE_CURRENT}a"]
+    failing = {"event_delay_ns": window * 1e9, "event_step_ns": window * 1e9, "event_ok": 0}
     if failures:
-        return {"t_spike_us": window * 1e6, "event_delay_ns": window * 1e9}, failures
-    return {"t_spike_us": spike_time(r, SPIKE_CURRENT)[0] * 1e6, "event_delay_ns": r[f"delay_{SPIKE_CURRENT}a"] * 1e9}, failures
+        return {"t_spike_us": window * 1e6} | failing, failures
+    figures = {"t_spike_us": spike_time(r, SPIKE_CURRENT)[0] * 1e6}
+    event = event_failures(r)
+    if event:
+        return figures | failing, event
+    return figures | {"event_delay_ns": r[f"event_delay_{SPIKE_CURRENT}a"] * 1e9,
+                      "event_step_ns": r[f"event_step_{SPIKE_CURRENT}a"] * 1e9, "event_ok": 1}, event
 
 
 # SWEEP BENCH

@@ -7,6 +7,7 @@ SHELL := bash
 EXTRACTED ?= $(abspath ../../build/extracted/tfs_pixel.spice)
 SCHEMATIC ?= $(abspath ../../build/spice/tfs_pixel.spice)
 SPEC ?= $(abspath ../../build/signoff/tfs_pixel/spec)
+CONFIG ?= $(abspath ../../signoff/tfs_pixel.toml)
 
 .PHONY: all clean
 .PRECIOUS: build/%/deck.sp build/%/deck.log
@@ -21,8 +22,8 @@ build/%/deck.sp: dark_current.py integration.cir $(EXTRACTED) $(SCHEMATIC)
 build/%/deck.log: build/%/deck.sp .spiceinit
 	ngspice -b $< > $@ 2> build/$*/deck.err
 
-build/%/report.txt: build/%/deck.log
-	$(PYTHON) dark_current.py report $* build/$* --spec $(SPEC) | tee $@
+build/%/report.txt: build/%/deck.log $(CONFIG)
+	$(PYTHON) dark_current.py report $* build/$* --spec $(SPEC) --config $(CONFIG) | tee $@
 
 clean:
 	rm -rf build

@@ -17,7 +17,8 @@ from contributors import MappingError, map_devices, read_subcircuit, sensed_netl
 
 from aralia.kit import KitError  # noqa: E402
 from aralia.margins import MarginError, read_wrdata  # noqa: E402
-from aralia.matching import TOLERANCE, agrees, run_readings, samples, sigma_vth, spread  # noqa: E402
+from aralia.matching import (TOLERANCE, Spread, agrees, checked_readings, samples, sigma_vth,  # noqa: E402
+                            spread, spread_samples)
 from aralia.state import ReadingError  # noqa: E402
 
 CELL = "tfs_pixel"
@@ -147,6 +148,8 @@ def read_capacitance(log: str) -> list[tuple[float, float]]:
                 raise StudyError(f"cannot read '{line.strip()}'") from None
             if not (math.isfinite(value) and value > 0):
                 raise StudyError(f"capacitance {value:g} F at {level:g} V is not positive")
+            if any(abs(level - other) < 1e-9 for other, _ in points):
+                raise StudyError(f"capacitance at {level:g} V is printed twice")
             points.append((level, value))
     if len(points) != len(CAPACITANCE_LEVELS):
         raise StudyError(f"{len(points)} capacitance points in the log, {len(CAPACITANCE_LEVELS)} expected")
@@ -366,7 +369,15 @@ def spread_error(measured: float, predicted: float) -> str | None:
 
 # REPORT
 
-def report(folder: Path, spec: Path | None, corner: str) -> tuple[list[str], list[str]]:
+def measured_spread(spec: Path, corner: str, config: Path) -> Spread:
+    """The spike spread of a signoff run at a corner, over as many samples as the configuration's row asks."""
+    name = CORNERS[corner][2]
+    count = spread_samples(config, "spike.t_spike_us", name)
+    return spread(samples(spec, "spike", "t_spike_us", name, expected=count))
+
+
+def report(folder: Path, spec: Path | None, corner: str, config: Path = ROOT / "signoff/tfs_pixel.toml"
+           ) -> tuple[list[str], list[str]]:
     log = folder / "deck.log"
     try:
         text = log.read_text()
@@ -409,9 +420,9 @@ def report(folder: Path, spec: Path | None, corner: str) -> tuple[list[str], lis
                               {c.device: c.slope for c in contributions}, capacitance)
     lines.append(f"predicted_spread = {estimate:.6g}")
     if spec is not None:
-        bench = run_readings(spec / "spike" / CORNERS[corner][2], ["t_spike_us"])["t_spike_us"] * 1e-6
+        bench = checked_readings(spec / "spike" / CORNERS[corner][2], "spike", ["t_spike_us"])["t_spike_us"] * 1e-6
         lines += [f"bench_t_spike_us = {bench * 1e6:.6g}", f"model_error = {time / bench - 1:.6g}"]
-        measured = spread(samples(spec, "spike", "t_spike_us", CORNERS[corner][2]))
+        measured = measured_spread(spec, corner, config)
         lines += [f"measured_samples = {measured.count}", f"measured_spread = {measured.spread:.6g}",
                   f"measured_spread_low = {measured.low:.6g}", f"measured_spread_high = {measured.high:.6g}",
                   f"measured_over_predicted = {measured.spread / estimate:.6g}"]
@@ -431,6 +442,8 @@ def main(argv: list[str] | None = None) -> int:
     read.add_argument("corner", choices=sorted(CORNERS))
     read.add_argument("folder", type=Path)
     read.add_argument("--spec", type=Path, help="spec folder of a signoff run with the corner's spike samples")
+    read.add_argument("--config", type=Path, default=ROOT / "signoff/tfs_pixel.toml",
+                      help="sign-off configuration whose spike spread row gives the sample count")
     args = parser.parse_args(argv)
     try:
         if args.command == "deck":
@@ -440,7 +453,7 @@ def main(argv: list[str] | None = None) -> int:
             (folder / "deck.sp").write_text(text)
             print(f"{len(senses)} terminals on N sensed: {', '.join(senses)}")
             return 0
-        lines, errors = report(args.folder, args.spec, args.corner)
+        lines, errors = report(args.folder, args.spec, args.corner, args.config)
     except (MappingError, StudyError, ReadingError, KitError, MarginError) as error:
         print(f"dark_current.py: {error}", file=sys.stderr)
         return 2

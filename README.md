@@ -35,7 +35,9 @@ make sram-mc      # bitcell margins over 40 mismatch samples at tt
 | `t_spike_us` | spike |
 | `ratio`, `i_gen2_pa`, `i_gen1_pa` | standby |
 
-It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read. A handful of samples scatters too much for that comparison. With MC_SAMPLES=4 the spread read 0.42 % and the comparison failed.
+It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from the kit's matching constants. `python -m aralia.matching SPEC` makes the same comparison on the spec folder of `signoff run`, over the count of samples that the spike_spread row of `signoff/tfs_pixel.toml` asks for (40), and `--config` names another configuration. Each fails when the two differ by more than a factor of 1.5 either way, or when a sample, a figure or the kit's model cannot be read. A handful of samples scatters too much for that comparison. With MC_SAMPLES=4 the spread read 0.42 % and the comparison failed.
+
+The reports read no sample whose own check failed. They fail, naming the sample, on a standby sample with state_ok 0, an ncurve sample with write_check 0, or a spike or sweep point printed as its window. A figure whose mean is 0 or below fails the report too, except the SNM method difference, which is a difference by nature.
 
 `make sram-mc` runs the butterfly and ncurve benches at tt with `SRAM_SAMPLES` mismatch samples (40 unless set) and prints the same table for the bitcell's margins, with histograms in `build/mc_sram/` and no Pelgrom estimate. With MC_JOBS=6 it took about two minutes on this machine.
 
@@ -58,6 +60,6 @@ It ends with the measured spread of `t_spike_us` against a Pelgrom estimate from
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/` | design notes and the design review table |
-| `studies/` | studies behind the sizes, the set-up, the standby figures, the spike spread and the sizes of the event PMOS |
+| `studies/` | studies behind the sizes, the set-up, the standby figures, the spike spread, the sizes of the event PMOS and the event delay |
 
 The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
