@@ -136,7 +136,7 @@ foreach current 100p
   * spacing.
   * Its truncation error factor trtol is 1, not the default 7, so that the step control keeps the
   * steps short while N snaps from the threshold to ground. At 7 the widest step between the two
-  * crossings of the event delay reached 50 ns and the delay read half its value at SS -40 C.
+  * crossings of the event delay reached 46 ns and the delay read half its value at SS -40 C.
   let window_{$current}a = $window
   print window_{$current}a
   let t_opening_{$current}a = -1

@@ -60,7 +60,8 @@ def test_every_word_written_before_it_is_read():
     ({"write_at": 1.23}, "write_at = 1.23 ns is off"),
     ({"word_at": 1.32, "word": 1.46}, "word_at = 1.32 ns is off"),
     ({"period": 4.01}, "period = 4.01 ns is off"),
-    ({"word": 1.45}, "the word line's middle = 2.025 ns is off"),
+    ({"edge": 0.07}, "edge = 0.07 ns is off"),
+    ({"word": 1.47}, "the word line's end = 2.77 ns is off"),
 ])
 def test_overlapping_phases_fail(change, message):
     with pytest.raises(PatternError, match=message):

@@ -28,7 +28,8 @@ HEADER = f"{'figure':<20} {'count':>5} {'mean':>11} {'sigma/mean':>11} {'95 % in
 UNDEFINED = "not defined"
 
 
-# A difference whose mean is 0 or below has no sigma/mean. Its row says so and the report goes on.
+# A figure whose mean is 0 or below has no sigma/mean, and its row says so. The report fails on it
+# unless the figure is a difference.
 def row(figure: str, s: Spread) -> str:
     if s.defined:
         relative = f"{100 * s.spread:>9.3f} %"

@@ -55,9 +55,9 @@ class Timing:
 
     def __post_init__(self):
         # The read-back takes its samples from the output grid, so every time has to lie on it
-        samples = {"period": self.period, "start": self.start, "write_at": self.write_at, "word_at": self.word_at,
-                   "sense_at": self.sense_at, "sample_at": self.sample_at,
-                   "the word line's middle": self.word_at + self.word / 2}
+        samples = {"period": self.period, "start": self.start, "edge": self.edge, "write_at": self.write_at,
+                   "word_at": self.word_at, "sense_at": self.sense_at, "sample_at": self.sample_at,
+                   "the word line's end": self.word_at + self.word}
         for name, value in samples.items():
             steps = value / self.step
             if abs(steps - round(steps)) > 1e-6:
