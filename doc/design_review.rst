@@ -232,12 +232,12 @@ A reading of the code that came with the mismatch rows at the extremes, the long
      - The pattern decoder checked write enable, the write data and the sense enable at two or three instants of each cycle. Write enable high from 1.35 ns to 2.75 ns inside the word-line pulse of the first checkerboard read decoded with errors 0, and so did bit 1 of a write flipped over the same stretch.
      - medium
      - The decoder checks every point of the 0.05 ns grid. The word selects hold the scheduled word alone through the word-line window and no word outside it, in every cycle. Write enable is low through the whole of a read cycle, and low up to its rise and high through the word-line pulse of a write. The write data is the scheduled word at every point of a write's word-line pulse. The sense enable is low up to the split sample and high from then to the latch sample in a read, and low up to the latch sample in a write. Points on the word line's edges are left out.
-     - ``make test``: ``test_write_enable_pulse_inside_a_read_fails``, ``test_write_data_flipped_inside_the_word_line_fails``, ``test_write_enable_low_inside_a_write_fails``, ``test_sense_enable_pulse_before_the_split_sample_fails``, ``test_sense_enable_pulse_in_a_write_fails``, ``test_second_word_selected_inside_the_window_fails``, ``test_word_line_low_inside_its_window_fails`` and ``test_word_selected_in_the_precharge_fails`` in the pattern tests. The read-back of the schematic pattern run at TT (``signoff sim signoff/ts_sram.toml pattern --corner tt --schematic``) passes every point.
+     - ``make test``: ``test_write_enable_pulse_inside_a_read_fails``, ``test_write_data_flipped_inside_the_word_line_fails``, ``test_write_enable_low_inside_a_write_fails``, ``test_sense_enable_pulse_before_the_split_sample_fails``, ``test_sense_enable_pulse_in_a_write_fails``, ``test_second_word_selected_inside_the_window_fails``, ``test_word_line_low_inside_its_window_fails`` and ``test_word_selected_in_the_precharge_fails`` in the pattern tests. The read-back of the schematic pattern run at TT (``signoff sim signoff/ts_sram.toml pattern --corner tt --schematic``) passes every point, and so do the three pattern runs of ``signoff run signoff/ts_sram.toml`` in the fresh-clone ``.ci/run`` of commit 2d16ee1.
    * - D4
      - The spike bench's event delay was the difference of two times near 1.2 ms, each printed to seven digits, so it came in steps of 1 ns, and the spike run's steps across the event left it wrong by tens of nanoseconds. The pixel note gave 12, 32 and 15.8 ns, and its own rerun at SS -40 C with steps of at most 20 ns read 63 ns.
      - high
      - The deck takes the delay with one ``meas ... trig ... targ`` and prints the widest step across it. The spike run's truncation error factor is 1 instead of 7, which keeps the steps short while N snaps through the threshold. When the delay still spans fewer than four steps, the run is repeated with a corner every 0.5 ns across the event (tfs_pixel design note, Event delay). The reader fails the delay unless it is positive, equals ROWREQB falling less the threshold crossing to the digits of the measures, and spans at least four steps. Project row event_delay_resolved holds that at each corner.
-     - ``make test``: ``test_event_delay_must_equal_the_difference_of_its_crossings`` (0.99 ns and 1.01 ns off either way), ``test_event_delay_that_is_not_positive_fails``, ``test_event_delay_must_span_four_steps`` and ``test_spike_time_runs_from_rst_falling_to_rowreqb_falling`` in the spike tests. Row event_delay_resolved in ``signoff run signoff/tfs_pixel.toml``. The study "Event delay" reruns the spike run at each corner with its steps held to a tenth of the bench's widest step and holds the two delays within 10 %. This row's figures are in the tfs_pixel design note, Event delay.
+     - ``make test``: ``test_event_delay_must_equal_the_difference_of_its_crossings`` (0.99 ns and 1.01 ns off either way), ``test_event_delay_that_is_not_positive_fails``, ``test_event_delay_must_span_four_steps`` and ``test_spike_time_runs_from_rst_falling_to_rowreqb_falling`` in the spike tests. Row event_delay_resolved, met at each corner in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 2d16ee1, where every one of the 123 spike runs counted its delay. The study "Event delay" reruns the spike run at each corner with its steps held to a tenth of the bench's widest step and holds the two delays within 10 %. This row's figures are in the tfs_pixel design note, Event delay.
    * - D5
      - A capacitance level printed twice in the log of the study "Dark current at N" ended the report in a ZeroDivisionError.
      - low

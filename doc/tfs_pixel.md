@@ -209,9 +209,9 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 - A DC sweep of N in 20 mV steps, with N and PC forced (see Sweep bench), finds where the event inverter switches. The bench uses it only to place its time steps.
 - The pixel starts in standby with N discharged, and RST is high from 100 ns to 1.1 us. The bench checks the reset state as RST falls (design review, H2) with the limits of reset_state.
 - The first run keeps the AER closed and stops once N is 30 mV below the threshold. It gives the time at which N crosses the threshold.
-- The second run repeats the first with fine steps around that time and opens the AER 3 % of the spike time later. The AER acknowledges, the column buffer restores COLREQB and ROWACK falls.
+- The second run repeats the first with fine steps around that time and opens the AER 3 % of the spike time later. The AER acknowledges, the column buffer restores COLREQB and ROWACK falls. When the event delay spans fewer than four of its steps, the run is repeated with 0.5 ns steps across the event.
 - `python -m aralia.spike spike` prints t_spike_us. It prints the window, 2001.2 us, when the reset state fails, when N never crosses the threshold, when ROWREQB falls only after the AER opened, or when ROWACK does not rise and fall after it (design review, R6).
-- It also prints event_delay_ns (see Event delay), which has no row.
+- It also prints event_delay_ns, event_step_ns and event_ok (see Event delay). Project row event_delay_resolved holds event_ok.
 
 ### Time steps
 
@@ -219,25 +219,32 @@ Three things set the steps, and the sweep bench shares them.
 
 - The AER's flags latch on Newton iterates in long steps (see Handshake bench). With the AER open from the fall of RST and steps of 2 us, ROWACK rose with X at 0.18 V at TT, and at SS -40 C ROWREQB never crossed VDD/2. So the AER opens only after ROWREQB has fallen.
 - With steps of 1.5 % of the time, or of a thousandth of the window, across the firing, the solver at FF 85 C sometimes landed the firing in the standby state in one step (PC at 1.8 V, VP and X near 0 V, no request). At TT and 1 pA it did so once with corners every 1/3000 of the time. It is the solver's doing. A DC sweep of N with PC left free keeps PC below 0.2 mV and VP above 1.70 V through the whole swing at TT, and runs with finer steps fire. The first run therefore stops on N, which falls through the threshold in either case.
-- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing, at most twice. attempts_100pa prints how many runs it took. In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 5e1b959 every spike run took one except one of the 40 samples at FF 85 C, which took two, and every point of the sweep took one. With M3 at 0.42/0.15 the sweep's 1 pA at FF 85 C and 5 pA at TT took two.
+- The second run has a frame corner every 2 % of the time up to 3 % before the crossing, then one every 1/3000 of the crossing time up to 3 % after it. Its charge tolerance is 1e-18 C. The default of 1e-14 C is ten times the charge of a 1 fF node at 1 V, and with it the step control ignores the pixel's small nodes. When PC still rises before ROWACK, the run is repeated with the fine corners shifted by a third of their spacing. With the repeat for the event delay (see Event delay) a spike run takes at most four runs, and attempts_100pa prints how many it took. In the `signoff run signoff/tfs_pixel.toml` of the fresh-clone `.ci/run` of commit 2d16ee1, 104 spike runs took one and 19 mismatch samples took two, each for the event delay. Their widest steps across the event were 0.26 ns to 0.27 ns, so none of them was a firing landed in standby. The sweep bench has neither this repeat nor trtol 1. In that of commit 5e1b959, before the event delay's repeat, every spike run took one except one of the 40 samples at FF 85 C, which took two. Every point of the sweep took one in both runs. With M3 at 0.42/0.15 the sweep's 1 pA at FF 85 C and 5 pA at TT took two.
 
 We checked the accuracy at TT and 100 pA with single runs of fixed maximum step and the AER closed. They fired at 1.22319 ms (2 us steps), 1.22522 ms (1 us), 1.22641 ms (200 ns), 1.22652 ms (100 ns) and 1.22657 ms (20 ns). The bench reads 1.22636 ms, 0.02 % early against the 20 ns run, and the sweep bench at 100 pA agrees with it within 0.01 %.
 
-One spike run takes about 4 s against the 3 s of the architecture (`ngspice -b run.sp` in the run folder, one thread, two repeats of 4.3 s and 3.7 s).
+One spike run takes about 7 s against the 3 s of the architecture, and about 12 s with the repeat of the event delay. These are `ngspice -b run.sp` in copies of the nominal TT folder (6.8 s and 7.1 s) and of sample 29 at FF 85 C (11.8 s), with signoff's `.spiceinit` and one thread, while other runs used the machine's other cores. The spike deck of commit 5e1b959 ran in 6.3 s the same way.
 
 ### Event delay
 
-event_delay_ns runs from N falling through the event inverter's threshold to ROWREQB falling, at 100 pA. A second DC sweep, in 0.2 mV steps from 5 mV below the first sweep's crossing to 15 mV above, gives the threshold. At 100 pA N falls about 1 mV per microsecond, so the 4 mV error of the 20 mV sweep would be 4 us of delay. The deck prints the delay as a difference, because each time alone carries seven digits, a nanosecond at 1 ms. The bench prints the window when N does not cross that threshold between the fall of RST and the fall of ROWREQB.
+event_delay_ns runs from N falling through the event inverter's threshold to ROWREQB falling, at 100 pA. A second DC sweep, in 0.2 mV steps from 5 mV below the first sweep's crossing to 15 mV above, gives the threshold. At 100 pA N falls about 1 mV per microsecond, so the 4 mV error of the 20 mV sweep would be 4 us of delay.
 
-| Corner | M3 at 0.42/0.15 | M3 at 0.42/1 |
-|---|---|---|
-| TT 27 C | 9 ns | 12 ns |
-| SS -40 C | 59 ns | 32 ns |
-| FF 85 C | 7.8 ns | 15.8 ns |
+N does not fall slowly through that threshold. Once X has risen far enough for M3 to carry more than the photocurrent, N snaps toward ground and crosses the threshold inside the snap. So the delay depends on the steps that the solver takes across the snap (design review, D4).
 
-The 0.42/1 column is the `signoff run` in the fresh-clone `.ci/run` of commit 5e1b959. The 0.42/0.15 column is `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on the layout of commit def3825 with the spike bench and post script of commit 5e1b959. The delay is below 0.005 % of the spike time at every corner, before and after.
+- The deck takes the delay as one interval, `meas tran ... trig v(xdut.n) ... targ v(rowreqb) ...`, because a measure keeps seven digits of each time, a nanosecond at 1 ms. It prints the widest step between the two crossings as event_step_ns.
+- The spike run's truncation error factor trtol is 1, not ngspice's 7. With 7 the widest step across the event was 16.3, 45.7 and 22.9 ns at TT, SS -40 C and FF 85 C, wider than the delay it spanned (study "Event delay").
+- The delay counts once it spans four steps. When it does not, the run is repeated with a corner every 0.5 ns from 0.2 us before the crossing to 0.6 us after ROWREQB fell, as the handshake bench does across its firing. Up to the first corner the repeat takes the same steps as the run before it. The first run cannot place such a window, because it finds the firing only to within one of its steps, about 2 us.
+- `python -m aralia.spike spike` prints event_ok 1 when the delay is positive, equals ROWREQB falling less the threshold crossing to the digits of the two measures, and spans at least four steps. Otherwise event_delay_ns and event_step_ns print the window, and the spike time stands. Project row event_delay_resolved holds event_ok at 1 at each corner.
 
-The figure resolves the delay to a few tens of nanoseconds only. Near the threshold N moves a microvolt per nanosecond, so a threshold off by 10 uV, or a time step that lands the crossing 10 uV late, moves the delay by 10 ns. The SS -40 C deck rerun with steps of at most 20 ns read 24 ns before and 63 ns after, where the bench reads 59 ns and 32 ns. So the change of M3 leaves the event delay within tens of nanoseconds, and the bench cannot say more.
+| Corner | event_delay_ns | Widest step | 40 samples, least to greatest | Before, commit 5e1b959 |
+|---|---|---|---|---|
+| TT 27 C | 32.96 | 6.41 ns | 30.31 to 35.68 | 12 |
+| SS -40 C | 64.01 | 7.39 ns | 54.78 to 74.37 | 32 |
+| FF 85 C | 22.78 | 2.80 ns | 21.21 to 23.94 | 15.8 |
+
+The figures are from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 2d16ee1. Each nominal run counted its delay in its first spike run. Of all 123 spike runs, 19 mismatch samples needed the repeat (9 at TT, 6 at SS -40 C and 4 at FF 85 C), and every run counted its delay. The before column took the delay as the difference of two printed times, and the spike deck of that commit spans the event with steps wider than the delay (study "Event delay").
+
+The study "Event delay" reruns each nominal run with its steps held to a tenth of the bench's widest step, and reads 33.38, 64.52 and 22.91 ns. The bench reads 1.26 %, 0.78 % and 0.61 % short of it (`make -C studies/event_delay REVISION=2d16ee1`), where the study's check allows 10 %. The delay is below 0.005 % of the spike time at every corner.
 
 ### Spike results
 
@@ -250,6 +257,8 @@ From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit
 | FF 85 C | 667.58 | spike_time_ff_hot | 634.3 to 700.9 | 652.22 |
 
 The three nominals are these figures, and the rows allow 5 % either way, rounded inward to 0.1 us (design review, H4). The spike time at 100 pA sets the conversion gain that the imager's timestamp counter is sized for. 5 % is about six times the per-pixel sigma of the 300-sample run of `make mc` (0.80 %) and more than ten times the sweep's numerical tolerance, so a layout change that moves the conversion gain by more is seen. The bands were 10 % until the undersized event PMOS was found to move the TT spike time by 7.8 % only. They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The nominals of `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on that layout are the same to the printed digit.
+
+The spike run of commit 2d16ee1, with trtol 1 and the repeat for the event delay, reads 1220.02, 1337.02 and 667.70 us, 0.021 %, 0.027 % and 0.017 % above the nominals, and spreads of 0.727 %, 0.653 % and 1.128 % over the same samples (`signoff run` in the fresh-clone `.ci/run` of commit 2d16ee1). The nominals stay, because the layout has not changed and a nominal changes only with a new layout.
 
 | Row, 40 samples | Corner | Mean (us) | sigma/mean | 95 % interval | Least, greatest (us) | M3 at 0.42/0.15 (commit 79bf74e) |
 |---|---|---|---|---|---|---|
@@ -450,7 +459,6 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | standby_tolerance | 0.0199 at SS -40 C, the largest | the same run |
 | faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
 | spike_time_tt, _ss_cold, _ff_hot | 1219.77, 1336.66 and 667.58 us, each its own nominal, within bands of 5 % | the same run, bench spike, and the fresh-clone `.ci/run` of commit 50c0412 |
-| event_delay_ns | 12, 32 and 15.8 ns, resolved to tens of nanoseconds | the same run, bench spike |
 | spike_spread | 0.727 % over 40 samples at TT, 95 % interval 0.595 % to 0.933 % | the same run |
 | spike_spread_extremes | 0.654 % at SS -40 C, 1.125 % at FF 85 C | the same run |
 | spike_monotonic | 1 at each corner | the same run, bench sweep |
@@ -462,6 +470,8 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | fill_factor | 0.249781, with 99.9125 um2 of open junction; 0.249781 by hand | the same run, bench fill, and the Fill bench section |
 | guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in the same `.ci/run` |
 | faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml` in the same `.ci/run`, check faults |
+| event_delay_ns | 32.96, 64.01 and 22.78 ns, each spanning at least four steps, within 1.3 % of a rerun at a tenth of the step | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 2d16ee1, bench spike, and the study "Event delay" |
+| event_delay_resolved | 1 at each corner | the same run of commit 2d16ee1 |
 
 The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
 

@@ -214,6 +214,8 @@ The specification judges hold_snm, read_snm and write_trip in every one of 40 fi
 
 The three stretch rows are met in every sample. The N-curve crossed zero three times in every sample, or the reader would have failed the run.
 
+Until commit 2d16ee1 the report of `make sram-mc` could not fail on a sample whose write_check was 0, and it read a figure whose mean was 0 as not defined and passed (design review, D1). Since then it fails on any such sample and names it. We reran `make sram-mc MC_JOBS=5` with the report of that commit on the same layout, and it passed with the means and worst values of the table, write_check 1 in all 40 samples.
+
 The benches of commit d29d6b5 used a separate cell for each curve and for the transient write. Under mismatch each instance draws its own sample, and write_check then failed in 30 of 40 samples, because the transient wrote a different sample from the one whose trip was swept, and the trip spreads with a sigma of 49 mV.
 
 ## Open items
