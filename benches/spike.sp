@@ -154,11 +154,9 @@ foreach current 100p
   let reset_colreqb_v = 0
   let tries = 0
   let shift = 0
-  let landed = 0
-  let resolved = 0
   let paced = 0
-  let stuck = 0
-  while (event gt 0) and ((landed eq 0) or (resolved eq 0)) and (stuck eq 0) and (tries lt 4)
+  let retry = 1
+  while (event gt 0) and (retry eq 1) and (tries lt 4)
     let first = 0.97 * event + shift * event / 9000
     let opening = 1.03 * event
     let spacing = event / 3000
@@ -196,7 +194,7 @@ foreach current 100p
     let tries = $tries + 1
     let shift = $shift
     let paced = $paced
-    let stuck = 0
+    let retry = 0
     let t_opening_{$current}a = -1
     let t_reset_end_{$current}a = -1
     let t_spike_{$current}a = -1
@@ -229,6 +227,7 @@ foreach current 100p
     if (acknowledged lt 0) or ((t_power_off gt 0) and (t_power_off lt acknowledged))
       let landed = 0
       let shift = shift + 1
+      let retry = 1
     end
 
     * EVENT DELAY
@@ -254,11 +253,9 @@ foreach current 100p
       if (delay gt 0) and (widest le delay / 4)
         let resolved = 1
       end
-      if (resolved eq 0) and (landed eq 1) and (paced eq 1)
-        let stuck = 1
-      end
       if (resolved eq 0) and (landed eq 1) and (paced eq 0)
         let paced = 1
+        let retry = 1
         let pace_step = 0.5n
         let pace_from = crossed - 0.2u
         let pace_corners = floor((spiked + 0.6u - pace_from) / pace_step) + 1

@@ -12,11 +12,12 @@ from aralia.state import ReadingError
 
 
 def write_corner(spec: Path, corner: str, bench_ns: float = 65.0, fine_ns: float = 65.5, step_ns: float = 8.0,
-                 fine_step_ns: float = 0.43, t_spike_us: float = 1337.7) -> Path:
+                 fine_step_ns: float = 0.43, t_spike_us: float = 1337.7, event_ok: int = 1) -> Path:
     run = spec / "spike" / corner
     write_run(run, f"window_100pa = {WINDOW_S:e}\nfine_delay_100pa = {fine_ns * 1e-9:e}\n"
                    f"fine_step_100pa = {fine_step_ns * 1e-9:e}\n",
-              f"t_spike_us = {t_spike_us}\nevent_delay_ns = {bench_ns}\nevent_step_ns = {step_ns}\n")
+              f"t_spike_us = {t_spike_us}\nevent_delay_ns = {bench_ns}\nevent_step_ns = {step_ns}\n"
+              f"event_ok = {event_ok}\n")
     return run
 
 
@@ -42,6 +43,12 @@ def test_rerun_must_step_at_a_tenth_inside_its_corners(tmp_path, fine_step, pass
 def test_rerun_without_an_event_fails(tmp_path):
     _, failures = compare(write_corner(tmp_path, "tt", fine_ns=-1e9))
     assert failures == ["the rerun's event lies inside its corners, with steps of at most a tenth of the bench's"]
+
+
+def test_bench_delay_that_did_not_count_fails(tmp_path):
+    _, failures = compare(write_corner(tmp_path, "ss_cold", bench_ns=WINDOW_S * 1e9, step_ns=WINDOW_S * 1e9,
+                                       event_ok=0))
+    assert failures == ["the bench counted its event delay"]
 
 
 def test_bench_run_that_failed_its_own_check_fails(tmp_path):

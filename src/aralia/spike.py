@@ -53,9 +53,9 @@ def spike_time(r: dict[str, float], current: str) -> tuple[float, bool]:
 # The event delay runs from N crossing the threshold of the fine sweep to ROWREQB falling, measured
 # by the deck as one interval. It must equal the difference of the two crossing times to within the
 # seven digits that a measure keeps of each, and span at least four of the deck's steps, as the deck
-# asks before it stops repeating the run. event_ok says whether it did. A delay that fails prints the window and leaves the spike time
-# standing, but N must cross that threshold between the fall of RST and the fall of ROWREQB for
-# either to count.
+# asks before it stops repeating the run. event_ok says whether it did. A delay that fails prints
+# the window and leaves the spike time standing, but N must cross that threshold between the fall of
+# RST and the fall of ROWREQB for either to count.
 SPIKE_READINGS = (RESET_READINGS + point_names(SPIKE_CURRENT)
                   + ["v_threshold", f"t_threshold_{SPIKE_CURRENT}a", f"event_delay_{SPIKE_CURRENT}a",
                      f"event_step_{SPIKE_CURRENT}a"])

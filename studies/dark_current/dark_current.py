@@ -22,6 +22,7 @@ from aralia.matching import (TOLERANCE, Spread, agrees, checked_readings, sample
 from aralia.state import ReadingError  # noqa: E402
 
 CELL = "tfs_pixel"
+CONFIG = ROOT / "signoff/tfs_pixel.toml"
 SUPPLY = 1.8
 PHOTOCURRENT = 100e-12
 GMIN, ABSTOL = 1e-16, 1e-16
@@ -376,8 +377,7 @@ def measured_spread(spec: Path, corner: str, config: Path) -> Spread:
     return spread(samples(spec, "spike", "t_spike_us", name, expected=count))
 
 
-def report(folder: Path, spec: Path | None, corner: str, config: Path = ROOT / "signoff/tfs_pixel.toml"
-           ) -> tuple[list[str], list[str]]:
+def report(folder: Path, spec: Path | None, corner: str, config: Path = CONFIG) -> tuple[list[str], list[str]]:
     log = folder / "deck.log"
     try:
         text = log.read_text()
@@ -442,7 +442,7 @@ def main(argv: list[str] | None = None) -> int:
     read.add_argument("corner", choices=sorted(CORNERS))
     read.add_argument("folder", type=Path)
     read.add_argument("--spec", type=Path, help="spec folder of a signoff run with the corner's spike samples")
-    read.add_argument("--config", type=Path, default=ROOT / "signoff/tfs_pixel.toml",
+    read.add_argument("--config", type=Path, default=CONFIG,
                       help="sign-off configuration whose spike spread row gives the sample count")
     args = parser.parse_args(argv)
     try:

@@ -10,7 +10,7 @@ The event delay runs from N falling through the event inverter's threshold to RO
 
 - `make` takes a copy of the project at `REVISION` (HEAD unless set) with `git archive`, applies `fine.patch`, builds the copy with `make all` and runs `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` there. The copy shares the project's `build/venv`.
 - `fine.patch` is a study variant of the spike bench, not a fault. After the bench's own runs it reruns the last spike run with a pacer corner every tenth of the widest step across the event, from 1 us before the threshold crossing to 0.6 us after ROWREQB fell. Up to the first corner the rerun takes the same steps as the bench's first spike run, so the event falls among the corners. It prints the rerun's delay and widest step beside the bench's.
-- `event_delay.py` reads each corner's run and fails (exit 1) unless the rerun's event lies among its corners with steps of at most a tenth of the bench's widest step, and the bench's event_delay_ns lies within 10 % of the rerun's. A factor of 2 either way fails. It stops (exit 2) on a missing or garbled reading, or on a bench run that failed its own check.
+- `event_delay.py` reads each corner's run and fails (exit 1) unless the bench counted its event delay (event_ok 1), the rerun's event lies among its corners with steps of at most a tenth of the bench's widest step, and the bench's event_delay_ns lies within 10 % of the rerun's. A factor of 2 either way fails. It stops (exit 2) on a missing or garbled reading, or on a bench run that failed its own check.
 - signoff's verdict of the copy is not taken, because `signoff sim` judges each per-corner spike_time row at every corner it runs. A run that leaves no table fails.
 
 ## Results
