@@ -207,7 +207,7 @@ Each case is a test that failed on the code before the fix, run against a copy o
 Second reading of the readers
 -----------------------------
 
-A reading of the code that came with the mismatch rows at the extremes, the longer M3 and the 5 % spike-time bands found these. Each case is a test that fails on the code before the fix, run against a copy of the old files, unless the row says otherwise.
+A reading of the code that came with the mismatch rows at the extremes, the longer M3 and the 5 % spike-time bands found these. Each case is a test. The Monte Carlo report tests of D1 and the pattern tests of D3 were run against a copy of the code of commit 2fdba8d, and each fails there. The tests of D2, D4 and D5 call functions that the fix adds, so they cannot run on that code. On it, ``python -m aralia.matching`` exited 0 on a folder of two spike samples, where it now exits 2.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ A reading of the code that came with the mismatch rows at the extremes, the long
      - The deck takes the delay with one ``meas ... trig ... targ`` and prints the widest step across it. The spike run's truncation error factor is 1 instead of 7, which keeps the steps short while N snaps through the threshold. When the delay still spans fewer than four steps, the run is repeated with a corner every 0.5 ns across the event (tfs_pixel design note, Event delay). The reader fails the delay unless it is positive, equals ROWREQB falling less the threshold crossing to the digits of the measures, and spans at least four steps. Project row event_delay_resolved holds that at each corner.
      - ``make test``: ``test_event_delay_must_equal_the_difference_of_its_crossings`` (0.99 ns and 1.01 ns off either way), ``test_event_delay_that_is_not_positive_fails``, ``test_event_delay_must_span_four_steps`` and ``test_spike_time_runs_from_rst_falling_to_rowreqb_falling`` in the spike tests. Row event_delay_resolved, met at each corner in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit 2d16ee1, where every one of the 123 spike runs counted its delay. The study "Event delay" reruns the spike run at each corner with its steps held to a tenth of the bench's widest step and holds the two delays within 10 %. This row's figures are in the tfs_pixel design note, Event delay.
    * - D5
-     - A capacitance level printed twice in the log of the study "Dark current at N" ended the report in a ZeroDivisionError.
+     - A capacitance level printed twice in the log of the study "Dark current at N", in place of another level, passed the reader's count of 23 points and left a hole in the capacitance curve. The reading reported that this ended the report in a ZeroDivisionError. We did not reproduce that error: with every replacement of one level by another, the old reader returned 23 points and its interpolation ran without one from 0.7 V to 1.8 V in 1 mV steps.
      - low
      - The reader fails with a study error that names the level.
      - ``make test``: ``test_repeated_capacitance_level_fails`` (the first and the last level) in the dark-current tests.
