@@ -224,7 +224,7 @@ A reading of the code that came with the mismatch rows at the extremes, the long
      - Only the figures that are differences by nature (snm_method_difference_mv) may have a mean of 0 or below, and they are named in one list. Every reader of mismatch samples fails on a sample whose own check failed and names it: standby state_ok not 1, ncurve write_check not 1, a spike or sweep point printed as its window. The same holds for the sweep run of the Pelgrom estimate and for ``make matching`` and ``make dark-current``. This narrows the fix of C5.
      - ``make test``: ``test_bitcell_samples_that_failed_their_write_check_fail``, ``test_standby_samples_that_failed_their_state_check_fail``, ``test_one_failed_sample_among_good_ones_fails_and_is_named`` (sample 1, 17 or 40 of 40), ``test_unfired_spike_sample_fails_and_is_named``, ``test_sweep_point_printed_as_its_window_fails_the_estimate`` and ``test_figure_that_is_no_difference_must_have_a_positive_mean`` in the Monte Carlo report tests, with ``test_bitcell_figure_of_no_positive_mean_has_its_spread_not_defined`` for the difference at a mean of exactly 0, which passes. In the matching tests ``test_unfired_sample_fails_and_is_named``, ``test_sample_whose_flag_failed_is_not_read``, ``test_sweep_point_printed_as_its_window_fails`` and their neighbours.
    * - D2
-     - ``python -m aralia.matching`` and ``make dark-current`` accepted any count of samples from two upward. A spike folder with only tt_sample_1 and tt_sample_2 gave a ratio of 0.996 and exited 0, while its own 95 % interval ran from 0.18 % to 13 %.
+     - ``python -m aralia.matching`` and ``make dark-current`` accepted any count of samples from two upward. In the reading's case, a spike folder with only tt_sample_1 and tt_sample_2 gave a ratio of 0.996 and exited 0, while its own 95 % interval ran from 0.18 % to 13 %.
      - medium
      - Both read the count from the configuration's sigma/mean row of spike.t_spike_us at the corner they judge (spike_spread at TT, spike_spread_extremes at SS -40 C and FF 85 C, 40 each) and fail on any other count, as ``aralia.mc --samples`` does.
      - ``make test``: ``test_command_takes_the_count_of_the_project_configuration`` (39, 40 and 41 samples), ``test_two_samples_of_a_wide_interval_fail_the_command``, ``test_project_configuration_asks_forty_samples_at_each_corner`` and the configuration cases (two counts in either order, no row, a missing or garbled file, a missing include) in the matching tests, and ``test_measured_spread_takes_the_count_of_the_configuration`` (39, 40 and 41) in the dark-current tests.

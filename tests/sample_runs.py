@@ -6,6 +6,7 @@ from aralia.spike import SWEEP_CURRENTS, figure_name
 # post script in post.log. A point that failed prints the window as its time.
 WINDOW_S = 2.0012e-3
 WINDOW_US = WINDOW_S * 1e6
+PROJECT_CONFIG = Path(__file__).resolve().parents[1] / "signoff/tfs_pixel.toml"
 
 
 def write_run(folder: Path, deck: str, post: str | None) -> None:

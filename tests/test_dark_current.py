@@ -11,12 +11,11 @@ import dark_current as study
 from dark_current import (SHIFT, Contribution, StudyError, Sweep, average_current, deck, linear_spread,
                           measured_spread, model_error, read_capacitance, read_sweep, report, sampled_spread,
                           spike_time, spread_error, sum_error, threshold)
+from sample_runs import PROJECT_CONFIG as CONFIG
 from sample_runs import spike_run
 from spice_run import run_ngspice
 
 from aralia.state import ReadingError
-
-CONFIG = Path(__file__).resolve().parents[1] / "signoff/tfs_pixel.toml"
 
 FLAT = [(0.7, 100e-15), (1.8, 100e-15)]
 HEADER = "v-sweep v(xdut.x) v(xdut.pc) v(xdut.vp) total d1_cathode m3_drain"

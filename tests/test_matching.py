@@ -7,10 +7,9 @@ from aralia.kit import KitError
 from aralia.matching import (GLOBALS, MODELS, TOLERANCE, check_failures, chi_square_quantile, main, pelgrom_spread,
                              samples, sigma_vth, spread, spread_samples, statistics)
 from aralia.state import ReadingError, readings
+from sample_runs import PROJECT_CONFIG as CONFIG
 from sample_runs import WINDOW_US, spike_run, sweep_run, write_run
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff/tfs_pixel.toml"
 SPIKE_TIMES = [1200.0, 1205.0, 1210.0, 1215.0, 1220.0]
 
 

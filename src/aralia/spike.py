@@ -99,7 +99,7 @@ def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
     if event:
         return figures | failing, event
     return figures | {"event_delay_ns": r[f"event_delay_{SPIKE_CURRENT}a"] * 1e9,
-                      "event_step_ns": r[f"event_step_{SPIKE_CURRENT}a"] * 1e9, "event_ok": 1}, event
+                      "event_step_ns": r[f"event_step_{SPIKE_CURRENT}a"] * 1e9, "event_ok": flag(event)}, event
 
 
 # SWEEP BENCH

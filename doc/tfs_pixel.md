@@ -229,7 +229,7 @@ One spike run takes about 7 s against the 3 s of the architecture, and about 12 
 
 event_delay_ns runs from N falling through the event inverter's threshold to ROWREQB falling, at 100 pA. A second DC sweep, in 0.2 mV steps from 5 mV below the first sweep's crossing to 15 mV above, gives the threshold. At 100 pA N falls about 1 mV per microsecond, so the 4 mV error of the 20 mV sweep would be 4 us of delay.
 
-N does not fall slowly through that threshold. Once X has risen far enough for M3 to carry more than the photocurrent, N snaps toward ground and crosses the threshold inside the snap. So the delay depends on the steps that the solver takes across the snap (design review, D4).
+N does not fall slowly through that threshold. As X rises, the current feedback through M3 and M4 pulls N down, so N crosses the threshold in a fast fall, and the delay depends on the steps that the solver takes across it (design review, D4).
 
 - The deck takes the delay as one interval, `meas tran ... trig v(xdut.n) ... targ v(rowreqb) ...`, because a measure keeps seven digits of each time, a nanosecond at 1 ms. It prints the widest step between the two crossings as event_step_ns.
 - The spike run's truncation error factor trtol is 1, not ngspice's 7. With 7 the widest step across the event was 16.3, 45.7 and 22.9 ns at TT, SS -40 C and FF 85 C, wider than the delay it spanned (study "Event delay").
