@@ -48,6 +48,10 @@ Bforce xdut.n 0 I = v(force) * (v(xdut.n) - v(target))
 Bhold xdut.pc 0 I = v(force) * v(xdut.pc)
 Iprobe 0 xdut.n dc 0 ac 1
 
+* EVENT PACER
+* A repeat of a point puts its corners here, and ngspice lands on each.
+Vpace pace 0 pwl(0 0 1 0)
+
 * ROW AND COLUMN BUSES
 Crow rowreqb 0 50f
 Ccolumn colreqb 0 200f
@@ -124,7 +128,9 @@ set below = $&below
 * for 1 pA at SS -40 C, and the dark window is 10 s.
 foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
   alter @iphoto[pwl] = [ 0 0 1.1u 0 1.101u $current ]
+  alter @vpace[pwl] = [ 0 0 1 0 ]
   let light = $current
+  set light = $&light
   let window = 10
   if light gt 0
     let window = 1.2u + 200f / light
@@ -163,12 +169,20 @@ foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
 
   * SPIKE AND HANDSHAKE
   * The second run repeats the corners of the first up to 3 % before that time, then puts one every
-  * 1/3000 of it up to 3 % after it, where the AER opens with a corner every nanosecond for 50 ns.
-  * Its charge tolerance is 1e-18 C. At the default of 1e-14 C, ten times the charge of a 1 fF node
-  * at 1 V, the step control ignored the pixel's small nodes and the PC latch flipped inside one
-  * step while X rose at FF 85 C. When the solver still lands the firing in the standby state, PC
-  * rises before ROWACK, and the run is repeated with the fine corners shifted by a third of their
-  * spacing, at most twice.
+  * 1/3000 of it up to the opening of the AER, with a corner every nanosecond for 50 ns after it.
+  * The AER opens 3 % after the crossing, and no sooner than 2 us after it. With the opening at 3 %
+  * alone, ROWREQB fell after it at SS 1.62 V -40 C and 10 nA, 432 ns after the crossing, and the
+  * point was lost (study "Corner crossings"). The run takes a charge tolerance of 1e-18 C, as the
+  * spike bench does. When the solver still lands the firing in the standby state, PC rises before
+  * ROWACK, and the run is repeated with the fine corners shifted by a third of their spacing. When
+  * the event delay spans fewer than four steps, the run is repeated, at most twice, with 4000
+  * pacing corners, 2 ns apart or wider, from one fine spacing and 0.2 us before the crossing to one
+  * fine spacing and 0.6 us after ROWREQB fell. At low currents the crossing of the repeat moved by
+  * microseconds from that of the first run, so the window reaches a fine spacing either way. The
+  * dark point prints no delay and is not repeated for it.
+  * With the spike bench's truncation error factor of 1, handshakes from 1 pA to 20 pA stopped with
+  * "Timestep too small" at the AER's and the column buffer's flags, so the factor stays at
+  * ngspice's 7 and the pacing bounds the step.
   let window_{$current}a = $window
   print window_{$current}a
   let t_opening_{$current}a = -1
@@ -176,11 +190,19 @@ foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
   let t_spike_{$current}a = -1
   let t_acknowledge_{$current}a = -1
   let t_release_{$current}a = -1
+  let event_delay_{$current}a = -1
+  let event_step_{$current}a = -1
+  let t_threshold_{$current}a = -1
   let tries = 0
-  let landed = 0
-  while (event gt 0) and (landed eq 0) and (tries lt 3)
-    let first = 0.97 * event + tries * event / 9000
+  let shift = 0
+  let paced = 0
+  let retry = 1
+  while (event gt 0) and (retry eq 1) and (tries lt 4)
+    let first = 0.97 * event + shift * event / 9000
     let opening = 1.03 * event
+    if opening lt event + 2u
+      let opening = event + 2u
+    end
     let spacing = event / 3000
     let early_corners = floor(ln(0.97 * event / 1.2u) / ln(1.02)) + 1
     let fine_corners = floor((opening - first) / spacing)
@@ -208,36 +230,83 @@ foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
     alter @vframe[pwl] = waveform
     let finish = opening + 2u
     set finish = $&finish
+    set spacing = $&spacing
     set tries = $&tries
-    option chgtol=1e-18
+    set shift = $&shift
+    set paced = $&paced
+    option chgtol=1e-18 trtol=7
     tran 1n $finish 0 $max_step
     let tries = $tries + 1
+    let shift = $shift
+    let paced = $paced
+    let retry = 0
     let t_opening_{$current}a = -1
     let t_reset_end_{$current}a = -1
     let t_spike_{$current}a = -1
     let t_acknowledge_{$current}a = -1
     let t_release_{$current}a = -1
+    let event_delay_{$current}a = -1
+    let event_step_{$current}a = -1
     let t_power_off = -1
     meas tran t_opening_{$current}a when v(frame)=$half rise=1
     meas tran t_reset_end_{$current}a when v(rst)=$half fall=1
     meas tran t_spike_{$current}a when v(rowreqb)=$half fall=1 from=1.2u
     meas tran t_acknowledge_{$current}a when v(rowack)=$half rise=1
     meas tran t_release_{$current}a when v(rowack)=$half fall=1
+    meas tran event_delay_{$current}a trig v(xdut.n) val=$trip fall=1 td=1.2u targ v(rowreqb) val=$half fall=1 td=1.2u
     meas tran t_power_off when v(xdut.pc)=$half rise=1 from=1.2u
     let acknowledged = t_acknowledge_{$current}a
     let landed = 1
     if (acknowledged lt 0) or ((t_power_off gt 0) and (t_power_off lt acknowledged))
       let landed = 0
+      let shift = shift + 1
+      let retry = 1
+    end
+
+    * EVENT DELAY
+    * From the threshold crossing to ROWREQB falling, with the widest step across it, as in the
+    * spike bench.
+    let t_threshold_{$current}a = -1
+    meas tran t_threshold_{$current}a when v(xdut.n)=$trip fall=1 from=1.2u
+    let crossed = t_threshold_{$current}a
+    let spiked = t_spike_{$current}a
+    if (crossed gt 0) and (spiked gt crossed)
+      let points = length(time)
+      let later = time[1,points - 1]
+      let earlier = time[0,points - 2]
+      let widest = vecmax((later - earlier) * (later gt crossed) * (earlier lt spiked))
+      let event_step_{$current}a = widest
+      let delay = event_delay_{$current}a
+      if ($light gt 0) and (landed eq 1) and (paced lt 2) and ((delay le 0) or (widest gt delay / 4))
+        let paced = paced + 1
+        let retry = 1
+        let pace_from = crossed - 0.2u - $spacing
+        let pace_span = spiked + 0.6u + $spacing - pace_from
+        let pace_step = pace_span / 4000
+        if pace_step lt 2n
+          let pace_step = 2n
+        end
+        let pace_corners = floor(pace_span / pace_step) + 1
+        let pacing = vector(2 * pace_corners) * 0
+        let corner = 0
+        while corner lt pace_corners
+          let pacing[2 * corner] = pace_from + corner * pace_step
+          let corner = corner + 1
+        end
+        alter @vpace[pwl] = pacing
+      end
     end
     let event = $event
   end
   let attempts_{$current}a = tries
   print t_opening_{$current}a t_reset_end_{$current}a t_spike_{$current}a t_acknowledge_{$current}a t_release_{$current}a attempts_{$current}a
+  print t_threshold_{$current}a event_delay_{$current}a event_step_{$current}a
 end
 
 * TOLERANCE
 * The first run at 1 pA again, with gmin and abstol ten times lower.
-option gmin=1e-17 abstol=1e-17
+option gmin=1e-17 abstol=1e-17 chgtol=1e-14
+alter @vpace[pwl] = [ 0 0 1 0 ]
 alter @iphoto[pwl] = [ 0 0 1.1u 0 1.101u 1p ]
 let window = 200m
 let corners = floor(ln(window / 1.2u) / ln(1.02)) + 1

@@ -166,11 +166,13 @@ def test_sweep_log_of_the_tt_run():
     figures, failures = sweep_figures(found)
     assert failures == []
     assert figures["monotonic"] == 1
-    assert figures["t_1pa_us"] == pytest.approx(98520.14, abs=0.01)
-    assert figures["t_10na_us"] == pytest.approx(12.401, abs=1e-3)
+    assert figures["t_1pa_us"] == pytest.approx(92025.54, abs=0.01)
+    assert figures["t_10na_us"] == pytest.approx(12.378, abs=1e-3)
     assert figures["sensitivity_p"] == pytest.approx(0.29096, abs=1e-5)
-    assert figures["sensitivity_n"] == pytest.approx(0.74457, abs=1e-5)
+    assert figures["sensitivity_n"] == pytest.approx(0.74458, abs=1e-5)
     assert figures["dark_fired"] == 1
+    assert figures["event_delay_1pa_ns"] == pytest.approx(31.90, abs=0.01)
+    assert figures["event_delay_10na_ns"] == pytest.approx(39.98, abs=0.01)
 
 
 def test_transfer_error_against_a_hand_figure():
@@ -228,6 +230,29 @@ def test_a_point_that_never_fires_fails_monotonic_and_the_transfer_check():
     assert figures["t_20pa_us"] == pytest.approx(0.2e6)
     assert figures["transfer_error"] == 1.0
     assert figures["worst_step"] == 1.0
+
+
+def test_sweep_prints_the_event_delay_of_each_point():
+    figures, failures = sweep_figures(sweep_readings(event_delay_2na=2.5e-8, t_threshold_2na=0))
+    assert failures == ["event delay: N crossed the fine threshold after RST fell and before ROWREQB fell at 2nA"]
+    assert figures["event_delay_1pa_ns"] == pytest.approx(20.0)
+    assert figures["event_delay_2na_ns"] == pytest.approx(0.2e9)
+
+
+@pytest.mark.parametrize("current", ["1p", "10n"])
+@pytest.mark.parametrize("step, counted", [(5e-9, True), (5.01e-9, False)])
+def test_sweep_event_delay_must_span_four_steps_and_leaves_the_time_standing(current, step, counted):
+    figures, failures = sweep_figures(sweep_readings(**{f"event_step_{current}a": step}))
+    assert figures["monotonic"] == 1
+    assert figures[f"event_delay_{current}a_ns"] == pytest.approx(20.0 if counted else 0.2e9)
+    assert (failures == []) == counted
+
+
+def test_sweep_point_that_never_fired_prints_the_window_as_its_delay():
+    values = sweep_readings(**{"t_spike_20pa": -1, "t_acknowledge_20pa": -1, "t_release_20pa": -1})
+    figures, failures = sweep_figures(values)
+    assert figures["event_delay_20pa_ns"] == pytest.approx(0.2e9)
+    assert not any(what.startswith("event delay") for what in failures)
 
 
 def test_equal_neighbours_are_not_monotonic():

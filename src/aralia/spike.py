@@ -68,16 +68,16 @@ def rounding(seconds: float) -> float:
     return 0.5 * 10 ** (math.floor(math.log10(abs(seconds))) - MEASURE_DIGITS + 1)
 
 
-def threshold_failures(r: dict[str, float]) -> list[str]:
-    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
-    if r["v_threshold"] > 0 and r[f"t_reset_end_{SPIKE_CURRENT}a"] < crossing < spike:
+def threshold_failures(r: dict[str, float], current: str = SPIKE_CURRENT, threshold: str = "v_threshold") -> list[str]:
+    crossing, spike = r[f"t_threshold_{current}a"], r[f"t_spike_{current}a"]
+    if r[threshold] > 0 and r[f"t_reset_end_{current}a"] < crossing < spike:
         return []
-    return [f"N crossed the fine threshold after RST fell and before ROWREQB fell at {SPIKE_CURRENT}A"]
+    return [f"N crossed the fine threshold after RST fell and before ROWREQB fell at {current}A"]
 
 
-def event_failures(r: dict[str, float]) -> list[str]:
-    crossing, spike = r[f"t_threshold_{SPIKE_CURRENT}a"], r[f"t_spike_{SPIKE_CURRENT}a"]
-    delay, step = r[f"event_delay_{SPIKE_CURRENT}a"], r[f"event_step_{SPIKE_CURRENT}a"]
+def event_failures(r: dict[str, float], current: str = SPIKE_CURRENT) -> list[str]:
+    crossing, spike = r[f"t_threshold_{current}a"], r[f"t_spike_{current}a"]
+    delay, step = r[f"event_delay_{current}a"], r[f"event_step_{current}a"]
     held = {
         "the event delay is positive": delay > 0,
         "the event delay equals ROWREQB falling less the threshold crossing, to the digits of the measures":
@@ -85,7 +85,7 @@ def event_failures(r: dict[str, float]) -> list[str]:
         f"the widest step across the event is positive and at most 1/{EVENT_STEPS} of the event delay":
             0 < step <= delay / EVENT_STEPS,
     }
-    return [f"{what} at {SPIKE_CURRENT}A" for what, ok in held.items() if not ok]
+    return [f"{what} at {current}A" for what, ok in held.items() if not ok]
 
 
 def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
@@ -104,8 +104,10 @@ def spike_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
 
 # SWEEP BENCH
 
+EVENT_READINGS = ("t_threshold_{}a", "event_delay_{}a", "event_step_{}a")
 SWEEP_READINGS = (["supply_v", "v_trip", "shift_v", "v_trip_vdd", "v_trip_vss", "c_n_ff", "t_crossing_low_1pa"]
-                  + [name for current in SWEEP_CURRENTS + (DARK,) for name in point_names(current)])
+                  + [name for current in SWEEP_CURRENTS + (DARK,) for name in point_names(current)]
+                  + [name.format(current) for current in SWEEP_CURRENTS for name in EVENT_READINGS])
 
 
 def figure_name(current: str) -> str:
@@ -139,15 +141,25 @@ def transfer_errors(times: dict[str, float], charge: float, dark: tuple[float, f
     return errors
 
 
+def event_delay_name(current: str) -> str:
+    return f"event_delay_{current}a_ns"
+
+
 def sweep_figures(r: dict[str, float]) -> tuple[dict[str, float], list[str]]:
     failures: list[str] = []
     times: dict[str, float] = {}
+    delays: dict[str, float] = {}
     fired_all = True
     for current in SWEEP_CURRENTS:
         times[current], fired = spike_time(r, current)
         fired_all &= fired
         failures += point_failures(r, current)
+        # As in the spike bench, a delay that fails prints the window and leaves the spike time standing
+        event = (threshold_failures(r, current, "v_trip") or event_failures(r, current)) if fired else ["no event"]
+        failures += [f"event delay: {what}" for what in event if fired]
+        delays[current] = r[f"window_{current}a"] if event else r[f"event_delay_{current}a"]
     figures: dict[str, float] = {figure_name(current): seconds * 1e6 for current, seconds in times.items()}
+    figures |= {event_delay_name(current): seconds * 1e9 for current, seconds in delays.items()}
     ratios = steps(list(times.values()))
     falling = fired_all and all(ratio < 1 for ratio in ratios)
     if fired_all and not falling:
