@@ -1,13 +1,8 @@
 * SUPPLIES
 * Each pixel has its own supply and the bus pull-ups hang on a third, so each pixel's
-* figure is the current of its own VDD pin. Each supply feeds its pin through 1 kohm. A node near
-* 1.8 V is resolved to 2.2e-16 V, so the 0.32 ohm VDD wire of the extraction passes current in steps
-* of 0.7 fA, a sixth of the 4.4 fA that tfs_pixel draws at SS 1.62 V -40 C. Across 1 kohm the steps
-* are 2e-19 A, and the pin sits 4.4 fV to 2.9 nV below the supply (study "Corner crossings").
-Vgen2 supply_gen2 0 {vdd}
-Vgen1 supply_gen1 0 {vdd}
-Rsense_gen2 supply_gen2 vdd_gen2 1k
-Rsense_gen1 supply_gen1 vdd_gen1 1k
+* figure is the current of its own VDD pin.
+Vgen2 vdd_gen2 0 {vdd}
+Vgen1 vdd_gen1 0 {vdd}
 Vperiphery periphery 0 {vdd}
 
 * PIXELS

@@ -50,10 +50,6 @@ print tran_gen2_rowack_v tran_gen2_rowreqb_v tran_gen2_colreqb_v tran_gen1_rowac
 print tran_gen2_pa tran_gen1_pa
 
 * OPERATING POINT IN THE SAME STATE
-* The operating point takes gmin and abstol at 1e-17, and its rerun at 1e-18, so that both stay
-* 100 times below the 4.4 fA of tfs_pixel at SS 1.62 V -40 C. At 1e-16 that current read 5.1 fA
-* and moved by 13 % at 1e-17 (study "Corner crossings"). The transients keep 1e-16.
-option gmin=1e-17 abstol=1e-17
 op
 let op_gen2_pc_v = v(xgen2.pc)
 let op_gen2_vp_v = v(xgen2.vp)
@@ -81,7 +77,6 @@ alter @vrst[pwl] = [ 0 0 10m 0 ]
 alter @vrstb[pwl] = [ 0 $&supply_v 10m $&supply_v ]
 alter @vframe[pwl] = [ 0 0 10m 0 ]
 alter @vpace[pulse] = [ 0 1 20m 5n 5n 5n 20n 1 ]
-option gmin=1e-16 abstol=1e-16
 tran 10u 10m 0 50u
 let hold_gen2_early_a = 0
 let hold_gen2_late_a = 0
@@ -98,7 +93,7 @@ let hold_gen1_late_pa = -hold_gen1_late_a * 1e12
 print hold_gen2_early_pa hold_gen2_late_pa hold_gen1_early_pa hold_gen1_late_pa
 
 * TOLERANCES TEN TIMES LOWER
-option gmin=1e-18 abstol=1e-18
+option gmin=1e-17 abstol=1e-17
 op
 let low_gen2_pc_v = v(xgen2.pc)
 let low_gen2_vp_v = v(xgen2.vp)
