@@ -265,12 +265,13 @@ foreach current 1p 2p 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 0
 
     * EVENT DELAY
     * From the threshold crossing to ROWREQB falling, with the widest step across it, as in the
-    * spike bench.
+    * spike bench. A measure keeps seven digits, 100 ns at 0.13 s, so at 1 pA both crossings may
+    * print as one time.
     let t_threshold_{$current}a = -1
     meas tran t_threshold_{$current}a when v(xdut.n)=$trip fall=1 from=1.2u
     let crossed = t_threshold_{$current}a
     let spiked = t_spike_{$current}a
-    if (crossed gt 0) and (spiked gt crossed)
+    if (crossed gt 0) and (spiked ge crossed)
       let points = length(time)
       let later = time[1,points - 1]
       let earlier = time[0,points - 2]

@@ -31,6 +31,11 @@ def test_every_capacitor_of_the_subcircuit_is_scaled_and_nothing_else():
     assert lines[5] == "Rw0 VDD n1 0.32"
 
 
+def test_factor_one_leaves_the_netlist_as_written():
+    text, count = scaled(NETLIST, 1)
+    assert count == 2 and text == NETLIST
+
+
 @pytest.mark.parametrize("word, value", [("1.5e-15", 1.5e-15), ("2f", 2e-15), ("0.1p", 1e-13), ("3", 3.0)])
 def test_capacitance_words(word, value):
     assert farads(word) == pytest.approx(value)

@@ -232,6 +232,13 @@ def test_a_point_that_never_fires_fails_monotonic_and_the_transfer_check():
     assert figures["worst_step"] == 1.0
 
 
+def test_sweep_event_whose_crossings_print_as_one_time_counts():
+    values = sweep_readings({"1p": 0.1014627 - RESET_END})
+    values |= {"t_threshold_1pa": values["t_spike_1pa"], "event_delay_1pa": 4.287e-8}
+    figures, failures = sweep_figures(values)
+    assert failures == [] and figures["event_delay_1pa_ns"] == pytest.approx(42.87)
+
+
 def test_sweep_prints_the_event_delay_of_each_point():
     figures, failures = sweep_figures(sweep_readings(event_delay_2na=2.5e-8, t_threshold_2na=0))
     assert failures == ["event delay: N crossed the fine threshold after RST fell and before ROWREQB fell at 2nA"]

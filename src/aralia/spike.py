@@ -69,8 +69,10 @@ def rounding(seconds: float) -> float:
 
 
 def threshold_failures(r: dict[str, float], current: str = SPIKE_CURRENT, threshold: str = "v_threshold") -> list[str]:
+    """Near 0.1 s a measure's seven digits are 100 ns, so the two crossings of a shorter event delay
+    may print as one time. The delay itself is one interval, checked in event_failures."""
     crossing, spike = r[f"t_threshold_{current}a"], r[f"t_spike_{current}a"]
-    if r[threshold] > 0 and r[f"t_reset_end_{current}a"] < crossing < spike:
+    if r[threshold] > 0 and r[f"t_reset_end_{current}a"] < crossing <= spike:
         return []
     return [f"N crossed the fine threshold after RST fell and before ROWREQB fell at {current}A"]
 

@@ -37,7 +37,11 @@ def scaled(netlist: str, factor: float) -> tuple[str, int]:
             match = CAPACITOR.match(line)
             if not match:
                 raise NetlistError(f"capacitor line not of the form 'C node node value': {line}")
-            line = f"{match[1]}{farads(match[2]) * factor:.6e}{match[3]}"
+            # ngspice reads its own numbers, and the same value written with other digits can differ in
+            # its last bit and move the spike bench's steps, so the factor 1 leaves the text as it is
+            value = farads(match[2]) * factor
+            if factor != 1:
+                line = f"{match[1]}{value:.6e}{match[3]}"
             count += 1
         lines.append(line)
     if count == 0:
