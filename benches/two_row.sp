@@ -90,7 +90,7 @@ print supply_v
 * RELEASE DELAYS
 * The second review's study ran the AER with 2 ns and 5 ns from its decision to release to the fall
 * of ROWACK. With 5 ns an AER that grants the next row without waiting for the columns powered off
-* row 2's pixel b at every corner, and with 2 ns at none (design review, S1).
+* row 2's pixel b at every corner, and with 2 ns at none (study "Two-row rule", design review E4).
 foreach delay 2n 5n
   alterparam release_delay = $delay
   reset

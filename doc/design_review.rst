@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks, and D1 to D5 from a second reading of the readers. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks, D1 to D5 from a second reading of the readers, and E1 to E4 from the pixel's benches at the corner crossings and the two-row bench. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -74,7 +74,7 @@ Each case was run as the shortest schematic simulation that could show it.
      - A pixel that fires as ROWACK falls leaves its column low, and an unfired pixel of the next acknowledged row in that column powers off. Held: in the study "Two-row handshake" the unfired pixel powered off whenever the late pixel's X rose 2.4 ns to 4 ns before ROWACK fell (2 ns AER release), and 2.9 ns to 5 ns before (5 ns release).
      - high
      - The row AER rule of the tfs_pixel design note: the next ROWACK rises only after the last has fallen below 0.1 VDD and every COLREQB is above 0.9 VDD. With it the unfired pixel stayed on in every run of the same study. The late pixel may still send its event twice, which the periphery drops.
-     - Project row ``unfired_pixel_kept`` in ``signoff/tfs_pixel.toml``, open as ``tfs_pixel:spec:unfired_pixel_kept`` until the two-row bench exists.
+     - Project row ``unfired_pixel_kept`` in ``signoff/tfs_pixel.toml`` (two-row bench, tfs_pixel design note). It is met at TT, SS -40 C and FF 85 C in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit b9a2d30, over nine steps of the late pixel from -20 ns to +20 ns around the fall of ROWACK at a 2 ns release delay and six at 5 ns, with the unfired pixel's PC at most 36.6 mV. The late pixel's event arrived twice in two 5 ns steps at SS -40 C (duplicate_events). ``make test``: the two-row tests, with a step just past each limit of PC, VP and the aim, a failure in the first and in the last step, a duplicate in either, and missing or garbled readings and waveforms, which fail.
    * - S2
      - A short event PMOS in the reference leaks 0.3 nA at TT and flatters the standby ratio. Held: with M6 at 1/1 in both pixels and the plan's 0.84/0.5 power gate, the study "Standby prototype" gives a ratio of 1.75 at TT and 1.41 at SS -40 C.
      - high
@@ -243,3 +243,39 @@ A reading of the code that came with the mismatch rows at the extremes, the long
      - low
      - The reader fails with a study error that names the level.
      - ``make test``: ``test_repeated_capacitance_level_fails`` (the first and the last level) in the dark-current tests.
+
+Corner crossings and the two-row bench
+--------------------------------------
+
+A run of the pixel's benches outside the project found the pixel working at every corner crossing, but the sweep bench lost a point at two crossings and the standby bench missed standby_tolerance at one. We ran the same benches at the same crossings (study "Corner crossings") and found E1 and E2. E3 and E4 came with the two-row bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - E1
+     - The sweep bench opened the AER 3 % of the crossing time after N crossed the threshold. At SS 1.62 V -40 C and 10 nA that is 402 ns, and ROWREQB fell 432 ns after the crossing, so the point printed its window and monotonic read 0 (``signoff sim`` of the sweep at the crossings on commit 69796ba with the ``crossings.toml`` of the study "Corner crossings"). We found it at this one crossing. The outside run lost a point at two.
+     - medium
+     - The AER opens 3 % after the crossing and no sooner than 2 us after it, more than twice the longest delay of any crossing. The bench is at fault, not the pixel.
+     - Row spike_monotonic reads 1 at every crossing in ``make -C studies/crossings REVISION=b9a2d30``, where ROWREQB at 10 nA and SS 1.62 V -40 C falls 432 ns after the crossing, and at the three corners in ``signoff run signoff/tfs_pixel.toml`` in the fresh-clone ``.ci/run`` of commit b9a2d30.
+   * - E2
+     - The standby bench's tolerance_shift read 0.114 at SS 1.62 V -40 C, where tfs_pixel draws about 4 fA and the operating point's gmin and abstol of 1e-16 are only about 40 times below it. Its 0.32 ohm VDD wire also passes current in steps of 0.6 fA, a sixth of it.
+     - low
+     - Not fixed. An operating point at 1e-17 converges at this crossing, but in the project's run of commit 5e1b959 the rerun at 1e-17 did not converge in samples 28 and 32 at SS -40 C, so the bench keeps 1e-16. The attempts are in the study "Corner crossings" (Standby tolerance). standby_tolerance is judged at the three corners of the specification, where it holds.
+     - Open at this crossing. ``make -C studies/crossings REVISION=b9a2d30`` (Standby tolerance) records the bench's 0.114 and four reruns with other tolerances, the best 0.0038 with abstol alone ten times lower. Row standby_tolerance holds at the three corners in the fresh-clone ``.ci/run`` of commit b9a2d30, with 0.0078, 0.020 and 0.00002.
+   * - E3
+     - The sweep bench printed no event delay, and its second run crossed the event in steps of 1/3000 of the crossing time, 31 us at 1 pA at TT, against a delay of about 33 ns.
+     - medium
+     - Each current prints event_delay_<current>_ns. A delay counts on the spike bench's terms, and when it spans fewer than four steps the run is repeated with pacing corners across the event (tfs_pixel design note, Opening and event delay). In a trial of the sweep, the spike bench's truncation error factor of 1 stopped its handshakes from 1 pA to 20 pA, so the sweep keeps 7.
+     - ``make test``: ``test_sweep_prints_the_event_delay_of_each_point``, ``test_sweep_event_delay_must_span_four_steps_and_leaves_the_time_standing`` (1 pA and 10 nA, just either side of four steps), ``test_sweep_point_that_never_fired_prints_the_window_as_its_delay``, ``test_sweep_event_whose_crossings_print_as_one_time_counts`` and ``test_sweep_log_of_the_tt_run`` in the spike tests. Every delay counts at the three corners in the fresh-clone ``.ci/run`` of commit b9a2d30 (tfs_pixel design note, Opening and event delay) and at every crossing in ``make -C studies/crossings REVISION=b9a2d30``.
+   * - E4
+     - With the AER release delay of 2 ns, the second review's first case, a bench cannot tell the rule from a naive AER. On the R/C extraction a late pixel that fired before the AER decided was served with its row, and one that fired after sagged its column only to 1.26 V or more before the next ROWACK rose, so the unfired pixel stayed on with either AER at every step.
+     - medium
+     - The two-row bench runs both release delays of the second review, 2 ns and 5 ns. At 5 ns the naive AER powers the unfired pixel off.
+     - Project row ``unfired_pixel_kept`` over both release delays in the fresh-clone ``.ci/run`` of commit b9a2d30. The study "Two-row rule" (``make -C studies/two_row_rule REVISION=84e919a``, the same bench) reads unfired_on 0 at each corner with the naive AER, from the 5 ns steps alone, and the lowest COLREQB_B as ROWACK2 rose in its 2 ns steps is 1.26 V, 1.42 V and 1.46 V at TT, SS -40 C and FF 85 C.
+

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from aralia.state import ReadingError, readings
 
+# TWO-ROW BENCH
 # Two rows and two columns of tfs_pixel under the row AER rule (tfs_pixel design note, Row AER rule).
 # For each release delay of the AER, pixel 1b fires at stepped offsets from the fall of ROWACK1 in a
 # reference run. Row 2's pixel b is dark and must keep PC low and VP high from the rise of ROWACK2

@@ -12,7 +12,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: build/table.md
+all: build/table.md build/tolerance/done
 
 # The copy at REVISION shares the project's build/venv
 build/copy/done:
@@ -48,3 +48,10 @@ build/table.md: build/sim/spec/table.md build/passives/done table.py
 
 clean:
 	rm -rf build
+
+# The standby bench at SS 1.62 V -40 C with other tolerances, on copies of the crossing run's folder:
+# both operating points ten times lower, 1 kohm sense resistors in the supplies, and the two together
+# with gmin left at 1e-17 in the rerun
+build/tolerance/done: build/sim/spec/table.md tolerance.sh
+	bash tolerance.sh build/sim/spec/standby/ss_low_cold build/sim/spice build/tolerance build/copy
+	touch $@

@@ -198,6 +198,7 @@ At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 
 
 - M6 at 1/1 sits where four pfet_01v8 model bins meet. Its GIDL at SS -40 C reads 0.158 pA to 0.196 pA, depending on the bin ngspice takes, which depends only on how W and L are written. The extracted netlist takes 0.168 pA. Over that span the SS ratio would run from about 10.6 to 12.9. A size inside one bin would make the figure independent of number formatting, but M6 also sets the inverter threshold, which is settled with the spike_time nominal.
 - With M6 undersized to 0.42/4.2, the fault of the spike_time rows, the first transient stops at the power-off edge in 6 of 40 samples at TT and in the nominal run at SS -40 C ("Timestep too small"). M6's larger gate drives N to -0.1 V there, and Newton does not converge with gmin and abstol both at 1e-16. The power-off bench stops the same way at SS -40 C. We have not found a bench mend, and the case stays open (design review, B2). M6 at 0.42/1 and at 0.42/0.15 runs every sample (study "Event PMOS sizes").
+- At SS 1.62 V -40 C, a corner crossing outside the specification's corners, tfs_pixel draws about 4 fA. The operating point at 1e-16 then moves by 11 % in its rerun at 1e-17, and standby_tolerance is missed there. The 0.32 ohm VDD wire also passes current only in steps of about 0.6 fA. An operating point at 1e-17 read through a 1 kohm sense resistor moves by 0.38 % at abstol 1e-18, but its rerun at gmin 1e-18 lands in the fired state, and at SS -40 C the rerun at 1e-17 already failed in samples 28 and 32 (study "Corner crossings", Standby tolerance, design review E2). The bench keeps 1e-16.
 - The schematic study "Standby prototype" gave its photodiode `pj=40`, which the kit's diode does not take, so its perimeter stayed at 1 um. The drawn diode has its 40 um, and its dark current at FF 85 C is 58.2 pA, not the 42.6 pA of that study.
 
 ## Spike bench
@@ -336,7 +337,7 @@ The sweep bench takes the capacitance halfway through the swing only, and with t
 - N is forced through 1 S to a swept source and PC is held at 0 V, so the pixel sits in its integrating state whatever the nodesets. N is swept in 20 mV steps and then in 0.2 mV steps around the crossing. v_trip is N where X crosses VDD/2. Through 1 mS the loop through M3 pulled N off its source, and the thresholds read 2 mV to 12 mV apart with the direction and step of the sweep.
 - The sweep is repeated with VDD raised by 10 mV, which raises the source and body of M6 together and so lowers its threshold voltage by 10 mV, and with VSS raised by 10 mV, which does the same for M7. The shifts of v_trip over 10 mV are sensitivity_p and sensitivity_n.
 - An AC analysis at 1 MHz, with N held halfway between VDD and v_trip, gives c_n_ff as the imaginary part of the admittance at N.
-- Each current then runs as the spike bench does. The window holds 200 fC, enough for 1 pA at SS -40 C. The dark run has a window of 10 s.
+- Each current then runs as the spike bench does. The window holds 200 fC, enough for 1 pA at SS -40 C. The dark run has a window of 10 s. The AER opening and the steps across the event differ from the spike bench (see Opening and event delay).
 - The first run at 1 pA is repeated with gmin and abstol at 1e-17. The relative shift of its threshold crossing is tolerance_shift, which the project row sweep_tolerance holds under 0.05.
 - VSS is tied to ground through 1 milliohm, with no source in it, and a current source into that resistor raises VSS by 10 mV for sensitivity_n. An ideal VSS source carries the sum of every return current of the R/C netlist, and that sum jitters by femtoamperes from one Newton iteration to the next. In the rerun at abstol 1e-17 its branch current could not converge, and with M3 at 0.42/1 the run at SS -40 C stopped 43 us into the 1 pA transient ("Timestep too small", trouble with node vss#branch), which voided the whole sweep. With M3 at 0.42/0.15 and M6 at 0.42/1 the run at TT stopped the same way 8.2 us in, and the present bench runs that layout through (design review, B1). The pixel's largest currents, tens of microamperes while it fires, lift VSS through the resistor by tens of nanovolts.
 - `python -m aralia.spike sweep` prints the figures below. A point that fails any check of the spike bench prints its window, and monotonic is then 0 (design review, R6).
@@ -352,6 +353,16 @@ The sweep bench takes the capacitance halfway through the swing only, and with t
 | i_dark_pa, dark_fired | dark current, or its upper bound when the dark run did not fire |
 | transfer_error, transfer_worst_pa | largest relative error against C*dV/(I + I_dark), and the current where it falls |
 | tolerance_shift | relative shift of the 1 pA crossing at ten times lower gmin and abstol |
+| event_delay_1pa_ns ... event_delay_10na_ns | from N crossing v_trip to ROWREQB falling at each current, or the window when the delay did not count |
+
+### Opening and event delay
+
+The runs of the pixel's benches at the corner crossings (study "Corner crossings") found two faults of this bench, and neither of the pixel (design review, E1 and E2).
+
+- The AER opened at 3 % of the crossing time after the crossing. At SS 1.62 V -40 C and 10 nA that is 402 ns, and ROWREQB fell 432 ns after the crossing, so the point was printed as its window and monotonic read 0. The AER now opens 3 % after the crossing and no sooner than 2 us after it, more than twice the longest delay of any crossing (693 ns, SS 1.62 V -40 C at 2 nA).
+- The second run has a corner every 1/3000 of the crossing time near the event, 31 us at 1 pA at TT, against an event delay of about 33 ns. Each current now prints event_delay_<current>_ns with the widest step across it, and the reader counts a delay only on the spike bench's terms (Event delay). When the delay spans fewer than four steps, the run is repeated, at most twice, with 4000 pacing corners, 2 ns apart or wider, from one fine spacing and 0.2 us before the crossing to one fine spacing and 0.6 us after ROWREQB fell. At low currents the crossing of the repeat can move by microseconds from that of the first run, so the window reaches one spacing of the fine corners either way. In `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, 10, 10 and 9 of the 13 currents at TT, SS -40 C and FF 85 C took a second run, TT 1 pA a third, and every delay counted.
+- The spike bench's truncation error factor of 1 stopped handshakes from 1 pA to 20 pA in a trial of this bench ("Timestep too small" at the flags of the AER and the column buffer), so the factor stays at ngspice's 7 and the pacing bounds the step.
+- A delay that does not count prints the window and leaves the spike time standing, as in the spike bench. It does not change monotonic.
 
 ### Transfer cross-check
 
@@ -393,6 +404,75 @@ From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit
 At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.6 %. At SS -40 C both 1 pA crossings print as 132.7873 ms, so tolerance_shift reads 0 to the seven digits that the deck prints. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA.
 
 A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim), against the 60 s of the architecture. Most of it goes to the fine corners of the second runs.
+
+The spike times of the bench with the later opening and the paced repeats, in `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, differ from the table above by at most 0.03 %, and monotonic, transfer_error and tolerance_shift hold as before (0.046, 0.049 and 0.041, and at most 0.0019). Its event delays are below, in ns, with the attempts and the widest step across the event in ns. A sweep run took 80 s at FF 85 C to 185 s at TT in that run, one thread each and two at once, most of it in the paced repeats.
+
+| Current | TT 27 C | SS -40 C | FF 85 C |
+|---|---|---|---|
+| 1 pA | 31.9 (3, 5.98) | 62.1 (2, 10.13) | 22.7 (2, 1.05) |
+| 2 pA | 32.4 (2, 4.60) | 63.1 (2, 5.63) | 22.8 (2, 1.02) |
+| 5 pA | 32.9 (2, 2.02) | 64.0 (2, 2.38) | 22.7 (2, 1.02) |
+| 10 pA | 33.2 (2, 1.08) | 64.2 (2, 1.32) | 22.8 (2, 1.01) |
+| 20 pA | 33.2 (2, 1.02) | 64.3 (2, 1.06) | 22.8 (2, 1.01) |
+| 50 pA | 33.2 (2, 1.02) | 64.3 (2, 1.03) | 22.8 (2, 1.02) |
+| 100 pA | 33.2 (2, 1.07) | 64.4 (2, 1.03) | 22.8 (2, 1.02) |
+| 200 pA | 33.3 (2, 1.02) | 64.6 (2, 1.02) | 22.8 (2, 1.02) |
+| 500 pA | 32.3 (1, 6.60) | 65.3 (2, 1.06) | 22.9 (2, 1.00) |
+| 1 nA | 33.7 (2, 1.02) | 66.5 (2, 1.02) | 22.1 (1, 4.25) |
+| 2 nA | 34.1 (2, 1.02) | 67.7 (1, 10.80) | 22.5 (1, 4.56) |
+| 5 nA | 34.9 (1, 4.32) | 90.9 (1, 4.77) | 23.0 (1, 3.88) |
+| 10 nA | 40.0 (1, 2.37) | 149.5 (1, 2.48) | 24.5 (1, 2.06) |
+
+- At 100 pA the sweep reads 33.2, 64.4 and 22.8 ns, against 32.96, 64.01 and 22.78 ns of the spike bench in the same run and 33.38, 64.52 and 22.91 ns of the study "Event delay". The two benches step differently across the event, and agree within 0.8 %.
+- The delay is flat up to 1 nA and grows at 5 nA and 10 nA, most at SS -40 C. We have not traced that rise.
+
+## Two-row bench
+
+`benches/two_row.sp` measures the project row unfired_pixel_kept, the second review's case S1. Four R/C-extracted pixels sit in two rows and two columns under the row AER rule (Row AER rule). The AER is `two_row_aer` and each column has a `two_row_column_buffer`, both in `benches/aer.cir`.
+
+| Pixel | Row | Column | Role |
+|---|---|---|---|
+| 1a | 1 | A | fires about 0.1 us after RST falls, and row 1 is served for it |
+| 2a | 2 | A | fires 50 ns later and waits for row 1 |
+| 1b | 1 | B | fires at a stepped time around the fall of ROWACK1 |
+| 2b | 2 | B | stays dark, and must stay powered on |
+
+### Normal operation
+
+- All four pixels start in standby with N discharged, and RST is high from 100 ns to 1.1 us. Pixels 1a and 2a take 1 uA until their X rises, pixel 1b takes 20 uA from the time that the control block sets.
+- The AER grants a row only while both ROWACK are below 0.1 VDD and both columns are above 0.9 VDD. ROWACK rises 1 ns after the grant and stays high at least 200 ns. Once both columns are above 0.9 VDD the AER decides to release, and ROWACK falls one release delay later. When both rows request, the row not served last goes first, so a pixel that requests its row again waits behind row 2.
+- The column buffer restores a bus 7 ns after it falls below VDD/2, as in the single-row benches, and also about 20 ns after it sags below 0.9 VDD. The single-row benches keep the plain buffer, because with one pixel a column cannot sag alone.
+- The deck runs at two release delays, 2 ns and 5 ns, those of the second review's study "Two-row handshake". For each it first runs a reference with pixel 1b lit only at 2.2 us, which gives the fall of ROWACK1 and the time from 1b's light to its X rising. It then aims 1b's X at that fall plus each offset, from -20 ns to +20 ns in nine steps at 2 ns (-20, -4, -3, -2.5, -2, -1, 0, 5 and 20 ns) and in six steps from -6 ns to -3 ns at 5 ns, where the case lies.
+- Each step writes its waveforms, and `python -m aralia.two_row` reads them.
+
+| Figure | Meaning |
+|---|---|
+| unfired_on | 1 when in every step pixel 1b fired within 1 ns of its aim, 1a was recorded once, ROWACK2 rose and fell after ROWACK1 fell, and from the rise of ROWACK2 to the end of the run, at least 0.5 us after ROWACK2 fell, pixel 2b kept PC below 0.1 VDD and VP above 0.9 VDD. 0 on any failed check, with the step named |
+| duplicate_events, duplicate_events_2ns, duplicate_events_5ns | events recorded more than once. An event is a column buffer seeing its bus below VDD/2, recorded for the row whose ROWACK rose last |
+| offset_<delay>_<step>_ns | the offset that pixel 1b reached |
+| pc_dark_max_v, vp_dark_min_v | the highest PC and the lowest VP of pixel 2b after ROWACK2 rose, over all steps |
+
+The bench reads only voltages and times, so it takes abstol 1e-14. With four pixels on one supply at 1e-16, the first 20 ns at SS -40 C took 5,588 time points in a trial of the deck, against 59 at 1e-14. The steps are at most 1 ns, as in the set-up.
+
+### Duplicate events
+
+The rule leaves the late pixel fired and not powered off, and it requests row 1 again after row 2 (Row AER rule). The AER serves it, and where its column had already fallen below VDD/2 as ROWACK1 fell, the same pixel is recorded twice. duplicate_events counts these. No row holds it yet, and the 4x4 tile's AER encoders must drop the second event.
+
+### Two-row results
+
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, bench two_row.
+
+| Corner | unfired_on | duplicate_events, 2 ns | duplicate_events, 5 ns | Highest PC of 2b | Lowest VP of 2b | Largest miss of an aim |
+|---|---|---|---|---|---|---|
+| TT 27 C | 1 | 0 | 0 | 33.7 mV | 1.762 V | 0.20 ns |
+| SS -40 C | 1 | 0 | 2 | 32.4 mV | 1.763 V | 0.07 ns |
+| FF 85 C | 1 | 0 | 0 | 36.6 mV | 1.764 V | 0.15 ns |
+
+- unfired_pixel_kept is met at each corner. Pixel 2b's PC rises by at most 37 mV, as ROWACK2 falls, and its VP dips to 1.76 V, as pixel 1b powers off on the same supply.
+- duplicate_events reads 2 at SS -40 C, in the 5 ns steps aimed at -5.5 ns and -4.5 ns. Pixel 1b's column fell below VDD/2 while ROWACK1 fell, and 1b was served again after row 2. At 2 ns no step left a duplicate at any corner.
+- A two-row run took 99 s to 125 s per corner in the same run, one thread each and two at once. The architecture's table of benches sets no budget for it. Each of the 17 transients of the deck, a reference and the steps at each release delay, repeats the same reset and the same first handshake.
+
+The study "Two-row rule" runs the same bench with an AER that grants row 2 as soon as row 1's grant clears, without waiting for the columns. In `make -C studies/two_row_rule REVISION=84e919a`, whose bench is the same, unfired_on reads 0 at each corner from the 5 ns steps, where pixel 2b's PC rose to 1.87 V, 1.85 V and 1.89 V at TT, SS -40 C and FF 85 C, and no 2 ns step powered it off (design review, E4).
 
 ## Fill bench
 
@@ -472,20 +552,24 @@ It prints a line for each photodiode and the narrowest ring of all. It exits wit
 | faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml` in the same `.ci/run`, check faults |
 | event_delay_ns | 32.96, 64.01 and 22.78 ns, each spanning at least four steps, within 1.3 % of a rerun at a tenth of the step | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 2d16ee1, bench spike, and the study "Event delay" |
 | event_delay_resolved | 1 at each corner | the same run of commit 2d16ee1 |
+| unfired_pixel_kept | 1 at TT, SS -40 C and FF 85 C over nine steps at a 2 ns release delay and six at 5 ns, with pixel 2b's PC at most 36.6 mV | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, bench two_row |
+| duplicate_events, no row | 0 at TT and FF 85 C, 2 at SS -40 C, both at the 5 ns release delay | the same run |
+| event delay at each current of the sweep | every current counts at each corner, 31.9 ns to 40.0 ns at TT, 62.1 ns to 149.5 ns at SS -40 C and 22.1 ns to 24.5 ns at FF 85 C | the same run, bench sweep |
+| corner crossings | the pixel holds its state, resets, powers off and is monotonic at each of nine crossings, and standby_tolerance reads 0.114 at SS 1.62 V -40 C | `make -C studies/crossings REVISION=b9a2d30`, study "Corner crossings" |
 
-The benches of the other rows of the specification are not built yet, and their rows stand in `signoff/pending`.
+Every row of the specification has its bench. The hand-over views and the datasheet are not written yet, and stand in `signoff/pending`.
 
 ## Row AER rule
 
-The second review found that a pixel firing as ROWACK falls can pull its column low after its row is released, and an unfired pixel of the next acknowledged row in that column then sets its PC and powers off. The schematic study "Two-row handshake" (Results) reproduced it at TT with a naive row AER.
+The second review found that a pixel firing as ROWACK falls can pull its column low after its row is released, and an unfired pixel of the next acknowledged row in that column then sets its PC and powers off. The schematic study "Two-row handshake" (Results) reproduced it at TT with a naive row AER, and the study "Two-row rule" on the R/C extraction (Two-row bench).
 
-The row AER therefore keeps these rules, and every bench that models it follows them:
+The row AER therefore keeps these rules, and every bench that models it follows them. The single-row benches hold one pixel, whose column never sags alone, so their plain column buffer meets the second rule.
 
 - The next ROWACK rises only after the last ROWACK has fallen below 0.1 VDD and every COLREQB is above 0.9 VDD again.
 - The column buffer restores any column below 0.9 VDD, not only one it has latched, so that a column that only sagged does not hold the next acknowledge.
 - Every ROWACK stays low while RST is high, and a row request made before RST falls is dropped.
 
-The rule leaves the late pixel fired and requesting its row again. Where its column was latched, the same event arrives twice, which the periphery must drop. A pixel-level cure (a series device in the set path gated by an inverted X) was noted in the study and not simulated.
+The rule leaves the late pixel fired and requesting its row again. Where its column was latched, the same event arrives twice, which the periphery must drop (Two-row bench, Duplicate events). A pixel-level cure (a series device in the set path gated by an inverted X) was noted in the study and not simulated.
 
 ### Requests during reset
 
