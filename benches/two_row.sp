@@ -22,7 +22,7 @@ X2b vdd 0 rst rstb rowack2 rowackb2 rowreqb2 colreqb_b tfs_pixel
 .nodeset v(x2a.pc)={vdd} v(x2a.vp)=0 v(x2a.n)=0 v(x2a.x)=0
 .nodeset v(x2b.pc)={vdd} v(x2b.vp)=0 v(x2b.n)=0 v(x2b.x)=0
 .nodeset v(xaer.grant1)=0 v(xaer.release1)=0 v(xaer.grant2)=0 v(xaer.release2)=0 v(xaer.last)={vdd}
-.nodeset v(xcolumn_a.seen)=0 v(xcolumn_b.seen)=0 v(xcolumn_a.sag)=0 v(xcolumn_b.sag)=0 v(fired_1a)=0 v(fired_1b)=0 v(fired_2a)=0
+.nodeset v(xcolumn_a.xbuffer.seen)=0 v(xcolumn_b.xbuffer.seen)=0 v(xcolumn_a.sag)=0 v(xcolumn_b.sag)=0 v(fired_1a)=0 v(fired_1b)=0 v(fired_2a)=0
 
 * GLOBAL RESET FROM 100 NS TO 1.1 US
 Vrst rst_drive 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
@@ -109,7 +109,7 @@ foreach delay 2n 5n
   let fired_reference_{$delay} = -1
   meas tran release_reference_{$delay} when v(rowack1)=$half fall=1
   meas tran fired_reference_{$delay} when v(x1b.x)=$half rise=1 td=2.2u
-  wrdata two_row_{$delay}_reference.txt v(rst) v(rowack1) v(rowack2) v(colreqb_a) v(colreqb_b) v(xcolumn_a.seen) v(xcolumn_b.seen) v(x1b.x) v(x2b.pc) v(x2b.vp)
+  wrdata two_row_{$delay}_reference.txt v(rst) v(rowack1) v(rowack2) v(colreqb_a) v(colreqb_b) v(xcolumn_a.xbuffer.seen) v(xcolumn_b.xbuffer.seen) v(x1b.x) v(x2b.pc) v(x2b.vp)
   let latency_{$delay} = fired_reference_{$delay} - 2.2u
   print release_reference_{$delay} fired_reference_{$delay} latency_{$delay}
   let release = release_reference_{$delay}
@@ -134,7 +134,7 @@ foreach delay 2n 5n
       tran 1n $finish
       let aim_{$delay}_{$index}_ns = $offset * 1e9
       print aim_{$delay}_{$index}_ns
-      wrdata two_row_{$delay}_{$index}.txt v(rst) v(rowack1) v(rowack2) v(colreqb_a) v(colreqb_b) v(xcolumn_a.seen) v(xcolumn_b.seen) v(x1b.x) v(x2b.pc) v(x2b.vp)
+      wrdata two_row_{$delay}_{$index}.txt v(rst) v(rowack1) v(rowack2) v(colreqb_a) v(colreqb_b) v(xcolumn_a.xbuffer.seen) v(xcolumn_b.xbuffer.seen) v(x1b.x) v(x2b.pc) v(x2b.vp)
       let next = $index + 1
       set index = $&next
     end

@@ -14,7 +14,7 @@ from aralia.state import ReadingError, readings
 
 CASES = {"2n": 9, "5n": 6}
 COLUMNS = ("time", "v(rst)", "v(rowack1)", "v(rowack2)", "v(colreqb_a)", "v(colreqb_b)",
-           "v(xcolumn_a.seen)", "v(xcolumn_b.seen)", "v(x1b.x)", "v(x2b.pc)", "v(x2b.vp)")
+           "v(xcolumn_a.xbuffer.seen)", "v(xcolumn_b.xbuffer.seen)", "v(x1b.x)", "v(x2b.pc)", "v(x2b.vp)")
 PC_LOW = 0.1
 VP_HIGH = 0.9
 AIM_TOLERANCE_NS = 1.0
@@ -74,7 +74,7 @@ def events(w: Waveforms, vdd: float) -> dict[tuple[int, str], int]:
     rises = sorted((time, row) for row in (1, 2) for time in crossings(w, f"v(rowack{row})", vdd / 2, True))
     counted: dict[tuple[int, str], int] = {}
     for column in ("a", "b"):
-        for seen in crossings(w, f"v(xcolumn_{column}.seen)", vdd / 2, True):
+        for seen in crossings(w, f"v(xcolumn_{column}.xbuffer.seen)", vdd / 2, True):
             granted = [row for time, row in rises if time < seen]
             if granted:
                 counted[(granted[-1], column)] = counted.get((granted[-1], column), 0) + 1
