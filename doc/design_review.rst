@@ -277,5 +277,5 @@ A run of the pixel's benches outside the project found the pixel working at ever
      - With the AER release delay of 2 ns, the second review's first case, a bench cannot tell the rule from a naive AER. On the R/C extraction a late pixel that fired before the AER decided was served with its row, and one that fired after sagged its column only to 1.26 V or more before the next ROWACK rose, so the unfired pixel stayed on with either AER at every step.
      - medium
      - The two-row bench runs both release delays of the second review, 2 ns and 5 ns. At 5 ns the naive AER powers the unfired pixel off.
-     - Project row ``unfired_pixel_kept`` over both release delays in the fresh-clone ``.ci/run`` of commit b9a2d30. The study "Two-row rule" (``make -C studies/two_row_rule REVISION=84e919a``, the same bench) reads unfired_on 0 at each corner with the naive AER, from the 5 ns steps alone, and the lowest COLREQB_B as ROWACK2 rose in its 2 ns steps is 1.26 V, 1.42 V and 1.46 V at TT, SS -40 C and FF 85 C.
+     - Project row ``unfired_pixel_kept`` over both release delays in the fresh-clone ``.ci/run`` of commit b9a2d30. The study "Two-row rule" (``make -C studies/two_row_rule REVISION=6cb897a``) reads unfired_on 0 at each corner with the naive AER, from the 5 ns steps alone, and the lowest COLREQB_B as ROWACK2 rose in its 2 ns steps is 1.26 V, 1.42 V and 1.46 V at TT, SS -40 C and FF 85 C.
 

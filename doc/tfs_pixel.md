@@ -472,7 +472,7 @@ From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit
 - duplicate_events reads 2 at SS -40 C, in the 5 ns steps aimed at -5.5 ns and -4.5 ns. Pixel 1b's column fell below VDD/2 while ROWACK1 fell, and 1b was served again after row 2. At 2 ns no step left a duplicate at any corner.
 - A two-row run took 99 s to 125 s per corner in the same run, one thread each and two at once. The architecture's table of benches sets no budget for it. Each of the 17 transients of the deck, a reference and the steps at each release delay, repeats the same reset and the same first handshake.
 
-The study "Two-row rule" runs the same bench with an AER that grants row 2 as soon as row 1's grant clears, without waiting for the columns. In `make -C studies/two_row_rule REVISION=84e919a`, whose bench is the same, unfired_on reads 0 at each corner from the 5 ns steps, where pixel 2b's PC rose to 1.87 V, 1.85 V and 1.89 V at TT, SS -40 C and FF 85 C, and no 2 ns step powered it off (design review, E4).
+The study "Two-row rule" runs the same bench with an AER that grants row 2 as soon as row 1's grant clears, without waiting for the columns. In `make -C studies/two_row_rule REVISION=6cb897a`, unfired_on reads 0 at each corner from the 5 ns steps, where pixel 2b's PC rose to 1.87 V, 1.85 V and 1.89 V at TT, SS -40 C and FF 85 C, and no 2 ns step powered it off (design review, E4).
 
 ## Fill bench
 

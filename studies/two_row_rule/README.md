@@ -9,7 +9,7 @@ The two-row bench (tfs_pixel design note, Two-row bench) runs the row AER of the
 
 ## Results
 
-From `make REVISION=84e919a`. The two-row bench and `benches/aer.cir` are the same in commit e253839. The project's own figures, with the rule, are in the tfs_pixel design note (Two-row results).
+From `make REVISION=6cb897a`. The run on commit 84e919a, before the AER was built from one row subcircuit, gave the same figures to every printed digit. The project's own figures, with the rule, are in the tfs_pixel design note (Two-row results).
 
 | Corner | unfired_on | Steps in which pixel 2b powered off | Highest PC of 2b after ROWACK2 rose | Lowest COLREQB_B as ROWACK2 rose, 2 ns steps |
 |---|---|---|---|---|
