@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python
 PIXELS := tfs_pixel tfs_pixel_gen1
 MEMORY := sram_bitcell ts_sram8x8
 CELLS := $(PIXELS) $(MEMORY)
+HANDOVER := tfs_pixel
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2') pyproject.toml
 MC_SAMPLES ?= 300
 MC_JOBS ?= $(shell nproc)
@@ -14,11 +15,11 @@ MC_SEED ?=
 SEED := $(if $(MC_SEED),--seed $(MC_SEED))
 SRAM_SAMPLES ?= 40
 
-.PHONY: all layout netlists check-guard test signoff matching dark-current mc sram-mc venv clean
+.PHONY: all layout netlists abstracts views check-guard test signoff matching dark-current mc sram-mc figures venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: layout netlists
+all: layout netlists abstracts
 
 venv: $(VENV)/done
 
@@ -45,6 +46,27 @@ build/spice/%.spice: $(SOURCES) $(VENV)/done
 
 build/spice/ts_sram_pattern.cir: $(SOURCES) $(VENV)/done
 	PYTHONPATH=src $(PYTHON) -m aralia.pattern bench $@
+
+# HAND-OVER VIEWS
+# The committed copies in views/ are renewed by make views, and signoff's rebuilt check fails a copy
+# that differs from the one built here.
+abstracts: $(HANDOVER:%=build/lef/%.lef) $(HANDOVER:%=build/sym/%.sym)
+
+build/lef/%.tcl: $(SOURCES) $(VENV)/done
+	PYTHONPATH=src $(PYTHON) -m aralia abstract $* --out build
+
+build/lef/%.lef: build/lef/%.tcl build/gds/%.gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../lef/$*.tcl </dev/null
+	{ echo "# Written by make abstracts with Magic's lef write -hide from the built layout of $*. Do not edit."; \
+		cat build/lef/$*.magic.lef; } > $@
+	rm build/lef/$*.magic.lef
+
+build/sym/%.sym: $(SOURCES) $(VENV)/done
+	PYTHONPATH=src $(PYTHON) -m aralia symbol $* --out build
+
+views: abstracts
+	mkdir -p views
+	cp $(HANDOVER:%=build/lef/%.lef) $(HANDOVER:%=build/sym/%.sym) views/
 
 check-guard: layout
 	PYTHONPATH=src $(PYTHON) -m aralia.guard $(PIXELS:%=build/gds/%.gds)
@@ -83,5 +105,22 @@ sram-mc: all
 	-signoff sim signoff/ts_sram.toml ncurve --corner tt --samples $(SRAM_SAMPLES) $(SEED) -j $(MC_JOBS) --out build/mc_sram/ncurve
 	PYTHONPATH=src $(PYTHON) -m aralia.mc build/mc_sram --samples $(SRAM_SAMPLES) $(SEED) --figures sram
 
+# DATASHEET FIGURES
+# From the pixel's spec folder of a signoff run and the folders of make mc and make sram-mc. RUN names
+# the runs, and each SVG keeps it.
+SPEC ?= build/signoff/tfs_pixel/spec
+MC_SRAM ?= build/mc_sram
+FIGURES := doc/figures
+RUN ?= the working tree
+figures:
+	mkdir -p $(FIGURES)
+	PYTHONPATH=src $(PYTHON) -m aralia.plots $(SPEC) $(FIGURES)/tfs_pixel_spike_time.svg --note "sweep bench, $(RUN)"
+	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC) --samples $(MC_SAMPLES) $(SEED) --note "make mc, $(RUN)"
+	for figure in spike_t_spike_us standby_ratio standby_i_gen2_pa standby_i_gen1_pa; do \
+		cp $(MC)/$$figure.svg $(FIGURES)/tfs_pixel_mc_$${figure#*_}.svg; done
+	PYTHONPATH=src $(PYTHON) -m aralia.mc $(MC_SRAM) --samples $(SRAM_SAMPLES) $(SEED) --figures sram --note "make sram-mc, $(RUN)"
+	for figure in butterfly_hold_snm_mv butterfly_read_snm_mv ncurve_write_trip_mv; do \
+		cp $(MC_SRAM)/$$figure.svg $(FIGURES)/ts_sram_mc_$${figure#*_}.svg; done
+
 clean:
-	rm -rf build/tcl build/mag build/gds build/spice build/signoff build/mc build/mc_sram
+	rm -rf build/tcl build/mag build/gds build/spice build/lef build/sym build/signoff build/mc build/mc_sram

@@ -1,7 +1,11 @@
 import subprocess
 import sys
 
+import pytest
+
 from aralia.blocks import TfsPixel
+from aralia.lef import block_abstract
+from aralia.symbol import block_symbol
 
 
 def aralia(*arguments: str) -> subprocess.CompletedProcess:
@@ -28,6 +32,32 @@ def test_layout_is_written(tmp_path):
     assert written(tmp_path) == [target]
     assert "cellname rename (UNNAMED) tfs_pixel" in target.read_text()
     assert "port make 8" in target.read_text()
+
+
+def test_symbol_is_written(tmp_path):
+    run = aralia("symbol", "tfs_pixel", "--out", str(tmp_path))
+    assert run.returncode == 0, run.stderr
+    target = tmp_path / "sym/tfs_pixel.sym"
+    assert written(tmp_path) == [target]
+    assert target.read_text() == block_symbol(TfsPixel())
+    assert f"wrote {target}" in run.stdout
+
+
+def test_abstract_script_is_written(tmp_path, kit):
+    run = aralia("abstract", "tfs_pixel", "--out", str(tmp_path))
+    assert run.returncode == 0, run.stderr
+    target = tmp_path / "lef/tfs_pixel.tcl"
+    assert written(tmp_path) == [target]
+    assert target.read_text() == block_abstract(TfsPixel(), kit)
+    assert "lef write ../lef/tfs_pixel.magic.lef -hide" in target.read_text()
+
+
+@pytest.mark.parametrize("view", ["symbol", "abstract"])
+def test_cell_without_pin_directions_stops_the_others(tmp_path, view):
+    run = aralia(view, "tfs_pixel", "sram_bitcell", "--out", str(tmp_path))
+    assert run.returncode == 2
+    assert "aralia: sram_bitcell: its block defines no pin directions" in run.stderr
+    assert written(tmp_path) == []
 
 
 def test_unknown_kit_writes_nothing(tmp_path):

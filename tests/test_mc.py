@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from aralia.matching import sigma_vth, spread
-from aralia.mc import bin_count, histogram, main, svg_histogram
+from aralia.mc import main
 from sample_runs import WINDOW_US, spike_run, sweep_run, write_run
 
 SVG = "{http://www.w3.org/2000/svg}"
@@ -28,35 +28,6 @@ def write_runs(root: Path, spike=SPIKE_TIMES, standby=STANDBY, ratio: float = 1.
     sigma_trip = math.hypot(0.8 * sigma_vth("nfet_01v8", 0.42, 1.0), 0.3 * sigma_vth("pfet_01v8", 1.0, 1.0))
     swing = ratio * sigma_trip / spread(spike).spread
     sweep_run(root / "sweep" / "spec" / "sweep" / "tt", swing, 0.8, 0.3, failed)
-
-
-# HISTOGRAM
-
-def test_known_values_give_known_bin_counts():
-    counts, edges = histogram([1, 1, 2, 3, 3, 3, 4, 5, 5, 5])
-    assert counts == [2, 1, 3, 1, 3]
-    assert edges == pytest.approx([1.0, 1.8, 2.6, 3.4, 4.2, 5.0])
-
-
-@pytest.mark.parametrize("samples, bins", [(2, 5), (40, 6), (300, 17), (10000, 40)])
-def test_bin_count(samples, bins):
-    assert bin_count(samples) == bins
-
-
-@pytest.mark.parametrize("values, tallest", [([1, 1, 1, 2, 3, 4, 5], 0), ([1, 2, 3, 4, 5, 5, 5], 4)])
-def test_tallest_bar_fills_the_plot_in_either_order(values, tallest):
-    svg = ElementTree.fromstring(svg_histogram(values, "spike.t_spike_us"))
-    heights = [float(bar.get("height")) for bar in svg.iter(f"{SVG}rect")]
-    assert len(heights) == 5
-    assert heights.index(max(heights)) == tallest
-    assert max(heights) == pytest.approx(320 - 2 * 56)
-    labels = [text.text for text in svg.iter(f"{SVG}text")]
-    assert "3" in labels and "spike.t_spike_us, 7 samples" in labels
-
-
-def test_equal_values_give_one_full_bar():
-    counts, _ = histogram([2.0, 2.0, 2.0])
-    assert sorted(counts) == [0, 0, 0, 0, 3]
 
 
 # REPORT

@@ -4,11 +4,14 @@ from pathlib import Path
 
 from .blocks import BLOCKS
 from .kit import KitError, RuleError, load_kit
+from .lef import AbstractError, block_abstract
+from .symbol import SymbolError, block_symbol
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="aralia", description="write the Magic Tcl and SPICE schematic of a block")
-    parser.add_argument("view", choices=["layout", "netlist"])
+    parser = argparse.ArgumentParser(prog="aralia", description="write the Magic Tcl, SPICE schematic, xschem symbol "
+                                     "or LEF script of a block")
+    parser.add_argument("view", choices=["layout", "netlist", "symbol", "abstract"])
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build", type=Path)
@@ -23,9 +26,13 @@ def main(argv: list[str] | None = None) -> int:
             block = BLOCKS[cell]()
             if args.view == "layout":
                 written[args.out / "tcl" / f"{cell}.tcl"] = block.tcl(kit)
+            elif args.view == "symbol":
+                written[args.out / "sym" / f"{cell}.sym"] = block_symbol(block)
+            elif args.view == "abstract":
+                written[args.out / "lef" / f"{cell}.tcl"] = block_abstract(block, kit)
             else:
                 written[args.out / "spice" / f"{cell}.spice"] = block.spice(kit)
-    except (KitError, RuleError) as error:
+    except (KitError, RuleError, SymbolError, AbstractError) as error:
         print(f"aralia: {error}", file=sys.stderr)
         return 2
     for path, text in written.items():

@@ -1,12 +1,10 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .kit import KitError
 from .matching import DEFAULT_KIT, Spread, compare, disagreement, samples, statistics
+from .plots import write_histogram
 from .state import ReadingError
 
 FIGURES = {
@@ -40,51 +38,12 @@ def row(figure: str, s: Spread) -> str:
             f"{s.smallest:>11.5g} {s.largest:>11.5g}")
 
 
-# HISTOGRAM
-
-WIDTH, HEIGHT, MARGIN = 480, 320, 56
-
-
-def bin_count(samples: int) -> int:
-    return min(40, max(5, round(math.sqrt(samples))))
-
-
-def histogram(values: list[float]) -> tuple[list[int], list[float]]:
-    counts, edges = np.histogram(values, bins=bin_count(len(values)))
-    return [int(count) for count in counts], [float(edge) for edge in edges]
-
-
-def svg_histogram(values: list[float], figure: str) -> str:
-    counts, edges = histogram(values)
-    plot_width, plot_height = WIDTH - 2 * MARGIN, HEIGHT - 2 * MARGIN
-    bottom, bar, tallest = MARGIN + plot_height, plot_width / len(counts), max(counts)
-    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" '
-             f'font-family="sans-serif" font-size="12">',
-             f'<text x="{WIDTH / 2}" y="{MARGIN / 2}" text-anchor="middle">{figure}, {len(values)} samples</text>']
-    for index, count in enumerate(counts):
-        height = plot_height * count / tallest
-        lines.append(f'<rect x="{MARGIN + index * bar:.2f}" y="{bottom - height:.2f}" width="{bar:.2f}" '
-                     f'height="{height:.2f}" fill="steelblue" stroke="white"/>')
-    lines += [
-        f'<line x1="{MARGIN}" y1="{MARGIN}" x2="{MARGIN}" y2="{bottom}" stroke="black"/>',
-        f'<line x1="{MARGIN}" y1="{bottom}" x2="{MARGIN + plot_width}" y2="{bottom}" stroke="black"/>',
-        f'<text x="{MARGIN}" y="{bottom + 16}" text-anchor="middle">{edges[0]:.5g}</text>',
-        f'<text x="{MARGIN + plot_width}" y="{bottom + 16}" text-anchor="middle">{edges[-1]:.5g}</text>',
-        f'<text x="{WIDTH / 2}" y="{bottom + 36}" text-anchor="middle">{figure}</text>',
-        f'<text x="{MARGIN - 6}" y="{bottom}" text-anchor="end">0</text>',
-        f'<text x="{MARGIN - 6}" y="{MARGIN + 4}" text-anchor="end">{tallest}</text>',
-        f'<text transform="translate({MARGIN / 3} {MARGIN + plot_height / 2}) rotate(-90)" '
-        f'text-anchor="middle">samples in bin</text>',
-        "</svg>"]
-    return "\n".join(lines) + "\n"
-
-
 # REPORT
 # Every figure is reported that can be, and any that cannot fails the report at the end. A plot
 # left from an earlier run is removed first, so that no figure that failed keeps an old histogram.
 
 def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figures: str = "pixel",
-           seed: int | None = None) -> list[str]:
+           seed: int | None = None, note: str | None = None) -> list[str]:
     failures = []
     print(HEADER)
     for bench, names in FIGURES[figures].items():
@@ -99,7 +58,7 @@ def report(root: Path, expected: int | None = None, kit: str = DEFAULT_KIT, figu
                 failures.append(f"{figure}: {error}")
                 continue
             print(row(figure, found))
-            plot.write_text(svg_histogram(values, figure))
+            write_histogram(plot, values, figure, note or f"python -m aralia.mc {root}, {len(values)} samples")
             if not found.defined and figure not in DIFFERENCES:
                 failures.append(f"{figure}: mean {found.mean:.6g} is not positive")
     if figures != "pixel":
@@ -128,11 +87,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--seed", type=int, help="the seed that signoff sim drew the samples with, if not its default")
     parser.add_argument("--figures", choices=sorted(FIGURES), default="pixel",
                         help="pixel: spike, standby and the Pelgrom estimate; sram: butterfly and ncurve")
+    parser.add_argument("--note", help="the run that made the samples, kept in each histogram")
     args = parser.parse_args(argv)
     if not args.root.is_dir():
         print(f"aralia.mc: {args.root}: no such folder", file=sys.stderr)
         return 2
-    failures = report(args.root, args.samples, args.kit, args.figures, args.seed)
+    failures = report(args.root, args.samples, args.kit, args.figures, args.seed, args.note)
     for what in failures:
         print(f"aralia.mc: {what}", file=sys.stderr)
     return 1 if failures else 0

@@ -9,6 +9,9 @@ from ..route import Router, RoutingError, lifted
 from ..spice import render
 
 PORTS = ("VDD", "VSS", "RST", "RSTB", "ROWACK", "ROWACKB", "ROWREQB", "COLREQB")
+# Pin directions of the symbol and the LEF abstract, as in the Ports table of the design note
+DIRECTIONS = {"VDD": "power", "VSS": "ground", "RST": "in", "RSTB": "in", "ROWACK": "in", "ROWACKB": "in",
+              "ROWREQB": "open drain", "COLREQB": "open drain"}
 PROBES = ("N", "VP", "X", "PC")
 
 
@@ -40,6 +43,8 @@ class TfsPixel:
     cell_width: float = 20.0
     cell_height: float = 20.0
 
+    ports = PORTS
+    directions = DIRECTIONS
     probes = PROBES
     order = ("M1A", "M1B", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
              "M15A", "M15B", "M16", "M17A", "M17B", "M18")

@@ -9,8 +9,10 @@ aralia-layout is a Python 3.11 library that draws SKY130 analog and memory cells
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic 8.3 | draws the layouts from the written Tcl and writes GDS |
 | netgen, ngspice 45, KLayout | called by `signoff` |
-| Python 3.11 at `PYTHON_EXE` | with KLayout's Python module; `make venv` adds Jinja2, numpy, pandas and pytest |
+| Python 3.11 at `PYTHON_EXE` | with KLayout's Python module; `make venv` adds Jinja2, numpy, pandas, matplotlib and pytest |
 | the sky130A kit under `PDK_ROOT` | models, Magic technology and DRC decks |
+| xschem 3.4.4 or later | netlists the test schematic of the pixel's symbol in `tests/test_symbol.py` |
+| Icarus Verilog 12 or later | runs the pixel's Verilog model against its testbench in `tests/test_verilog_model.py` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and nothing is released while that list holds a row.
 
@@ -24,11 +26,13 @@ make matching     # spike spread of the last signoff run against its Pelgrom est
 make dark-current # spike spread at SS -40 C and FF 85 C against the prediction of the study "Dark current at N"
 make mc           # mismatch histograms of the spike and standby benches, and the Pelgrom cross-check
 make sram-mc      # bitcell margins over 40 mismatch samples at tt
+make views        # renew the committed LEF abstract and xschem symbol in views/ from the built layout and block
+make figures      # renew the datasheets' figures in doc/figures/ (see Datasheets)
 ```
 
-`make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. It also writes `build/spice/ts_sram_pattern.cir`, the periphery and sources of the pattern bench. `.ci/run` does all of this from a fresh clone and prints the open items.
+`make all` writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic in batch, with its full DRC) and `build/spice/CELL.spice`, the schematic that LVS compares against. It also writes `build/spice/ts_sram_pattern.cir`, the periphery and sources of the pattern bench, and the pixel's LEF abstract `build/lef/tfs_pixel.lef` and xschem symbol `build/sym/tfs_pixel.sym`. signoff's rebuilt check fails when the committed copies in `views/` differ from these, so a change of the layout or the ports is committed with `make views`. `.ci/run` does all of this from a fresh clone and prints the open items.
 
-`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. `MC_SEED=S` draws another set of samples with `signoff sim --seed S`, which numbers them from S x 10000 + 1, and the report reads them under those numbers. `make sram-mc` takes the same setting. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG.
+`make mc` runs the spike and standby benches at tt with `MC_SAMPLES` mismatch samples (300 unless set) on `MC_JOBS` cores, and the sweep bench once for the inverter's threshold sensitivities. CI does not run it. `MC_SEED=S` draws another set of samples with `signoff sim --seed S`, which numbers them from S x 10000 + 1, and the report reads them under those numbers. `make sram-mc` takes the same setting. With 300 samples it took 15.4 minutes with MC_JOBS=6 on this machine, which would be about 46 minutes on two cores. The report prints the count, mean, sigma/mean with its 95 % interval, least and greatest value of each figure, and writes a histogram of each into `build/mc/` as SVG with matplotlib.
 
 | Figure | Bench |
 |---|---|
@@ -57,9 +61,24 @@ The reports read no sample whose own check failed. They fail, naming the sample,
 | `src/aralia/margins.py` | static noise margins, N-curve figures and write trip of the butterfly and ncurve benches |
 | `src/aralia/pattern.py` | the pattern bench's schedule and sources, and the read-back that counts wrong bits |
 | `src/aralia/matching.py`, `src/aralia/mc.py` | spike spread against the Pelgrom estimate, and the `make mc` and `make sram-mc` reports |
+| `src/aralia/symbol.py` | the xschem symbol of a block with pin directions, and the check that xschem netlists it in the subcircuit's port order |
+| `src/aralia/lef.py` | the Magic script that writes a block's LEF abstract from its saved layout |
+| `src/aralia/verilog_model.py` | runs the Verilog model with its testbench under Icarus and holds its spike times to the sweep bench |
+| `src/aralia/plots.py` | the matplotlib histograms and the spike time against photocurrent of the datasheets |
+| `views/` | the pixel's hand-over views: the LEF abstract `tfs_pixel.lef` and the xschem symbol `tfs_pixel.sym`, both written by `make views`, and the behavioural Verilog model `tfs_pixel.v` |
 | `benches/` | ngspice decks that signoff runs on the extracted cells, and the row AER and column buffer models they share |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the datasheets of both blocks with their figures, and the design review table |
 | `studies/` | studies behind the sizes, the set-up, the standby figures, the spike spread, the sizes of the event PMOS and the event delay |
 
 The specification and its limits are in `signoff/*.limits.toml`, copied unchanged from the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+## Datasheets
+
+`doc/tfs_pixel_datasheet.md` and `doc/ts_sram_datasheet.md` name the run behind each figure. `make figures` remakes their plots from the pixel's spec folder of a signoff run (`SPEC`, by default `build/signoff/tfs_pixel/spec`) and from the folders of `make mc` and `make sram-mc` (`MC`, `MC_SRAM`). `RUN` names those runs, and each SVG keeps it in its description. The committed figures come from
+
+```
+make figures SPEC=<clone>/build/signoff/tfs_pixel/spec MC=<tree>/build/mc MC_SRAM=<tree>/build/mc_sram RUN="runs A and B of the datasheet, at commit 3774a00"
+```
+
+with the signoff run of a fresh-clone `.ci/run` and `make mc MC_JOBS=6` and `make sram-mc MC_JOBS=6` at commit 3774a00.

@@ -17,6 +17,8 @@ tfs_pixel is the self power-off time-to-first-spike pixel of "A Second Generatio
 
 N, VP, X and PC are labelled on their met2 tracks for probing.
 
+The directions of this table are `DIRECTIONS` in `src/aralia/blocks/tfs_pixel.py`. The xschem symbol `views/tfs_pixel.sym` and the LEF abstract `views/tfs_pixel.lef` are written from them and from the port order (Hand-over views).
+
 ## Sizes
 
 W/L in um. The long channels come from the schematic study "Standby prototype" (Chosen sizes), which answers the second review's case that a short event PMOS flatters the standby ratio.
@@ -511,6 +513,54 @@ R/C extraction and LVS do not see the photodiode's guard ring, so the project ch
 - It extracts the connectivity from tap through licon, li1, mcon and the metals, names each net by the labels on it, and fails unless the ring is on VSS.
 
 It prints a line for each photodiode and the narrowest ring of all. It exits with 1 when a ring fails, and with 2 on a missing or unreadable GDS or a cell without a photodiode. On the built cells of `.ci/run` both rings are closed, 0.410 um wide and on VSS.
+
+## Hand-over views
+
+Another designer places the pixel from these views, and `doc/tfs_pixel_datasheet.md` is the page to read first.
+
+| View | File | Written by | Checked by |
+|---|---|---|---|
+| symbol | views/tfs_pixel.sym | `python -m aralia symbol tfs_pixel`, from PORTS and DIRECTIONS of the block | `tests/test_symbol.py` netlists `tests/cases/tfs_pixel_symbol.sch` with xschem |
+| LEF abstract | views/tfs_pixel.lef | Magic's `lef write -hide` on the saved layout, through the script of `python -m aralia abstract tfs_pixel` | signoff's lef check, and its rebuilt check against `build/lef/tfs_pixel.lef` |
+| behavioural Verilog | views/tfs_pixel.v | by hand | `tests/test_verilog_model.py` runs `tests/cases/tfs_pixel_tb.v` under Icarus |
+| datasheet | doc/tfs_pixel_datasheet.md | by hand | every figure names its run |
+
+`make views` copies the built symbol and abstract into views/. signoff's rebuilt check compares both committed copies with the ones `make all` has just built, so a change of the layout or the ports that is not committed with its views fails CI. The fault `stale_lef` moves the COLREQB column of the committed LEF by 0.4 um, and the rebuilt check must fail it.
+
+### Symbol
+
+The pins come in the subcircuit's port order, with the inputs on the left, ROWREQB and COLREQB on the right, VDD on top and VSS below. xschem writes an empty `.subckt` line for a symbol with no schematic of its own, and that line lists the pin names in pin order. The test holds both the instance line of x1 and that `.subckt` line to the ports of the netlist view. Copies of the symbol with a pin left out, a pin renamed, two pins swapped in order and two pins moved on the box are planted by the patches in `tests/cases/symbol/`, and each must fail.
+
+### LEF abstract
+
+Magic's `lef write -hide` takes a pin to be the tile under its port label, and our labels are 0.3 um tags at the left end of their tracks (Extraction). The abstract's script therefore stretches each port label over its whole track in Magic's memory before it writes the LEF. The saved layout and its GDS keep the short tags.
+
+| Pin | LEF direction and use | Geometry |
+|---|---|---|
+| VDD | INOUT, POWER | met2, 0 to 20 um across |
+| VSS | INOUT, GROUND | met2, 0 to 20 um across |
+| RST, RSTB, ROWACK, ROWACKB | INPUT, SIGNAL | met2, 0 to 20 um across |
+| ROWREQB | OUTPUT TRISTATE, SIGNAL | met2, 0 to 20 um across |
+| COLREQB | OUTPUT TRISTATE, SIGNAL | met3, 19.3 um to 19.7 um, 0 to 20 um high |
+
+Open drain has no LEF direction of its own, so the shared request buses are OUTPUT TRISTATE. The rest of the cell is obstruction on nwell, li1, met1, met2 and met3. The abstract's size is 20.000 by 20.000 um, the cell's bounding box.
+
+### Verilog model
+
+`views/tfs_pixel.v` models one frame of the pixel with the delays of the TT benches.
+
+| Step | Model |
+|---|---|
+| RST rises | the power gate turns on. A pixel with N low requests its row 90.9 ns later for 16.6 ns (power-off bench). |
+| RST falls | integration of the real photocurrent `photocurrent_pa`, read at this edge |
+| after C dV / (I + I_dark) | ROWREQB falls, while ROWACKB is high (M5) |
+| ROWACK rises | ROWREQB is released and COLREQB pulled low (M9, M10) |
+| COLREQB low and ROWACKB low | `power_off` (PC) rises 3.757 ns after ROWACK (handshake bench), and COLREQB is released |
+| next RST | the pixel stays off until then |
+
+C, dV and I_dark are the TT sweep figures c_n_ff, swing_v and i_dark_pa. The test reads them with the sweep reader from `tests/cases/sweep_tt_run.txt`, whose figures equal those of the TT sweep of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 3774a00 to every printed digit. The test fails unless the model's parameters equal them to the digits written and its spike times at 1 pA, 100 pA and 10 nA lie within 10 % of the bench's.
+
+The testbench runs three frames, at 1 pA, 100 pA and 10 nA, in the order of the handshake bench. Its row AER answers the first request after RST falls 1 ns later and holds ROWACK for 200 ns, and its column buffer restores COLREQB 7 ns after it falls. It fails on a missing event, an event out of order, a reset request not dropped before RST falls, or a second request within 1 us after ROWACK falls. Four patches in `tests/cases/verilog/` plant a power-off at the spike, a column request that never comes, a reset request held until RST falls and a pixel that never fires, and each must fail.
 
 ## Layout faults
 
