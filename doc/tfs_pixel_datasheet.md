@@ -40,7 +40,7 @@ The order is that of the subcircuit, the symbol and the Verilog model. N, VP, X 
 
 | Condition | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
-| VDD | 1.62 | 1.8 | 1.98 | V | signed off at 1.8 V; 1.62 V and 1.98 V in run C only |
+| VDD | 1.62 | 1.8 | 1.98 | V | signed off at 1.8 V, and run at 1.62 V and 1.98 V in run C only |
 | temperature | -40 | 27 | 85 | C | |
 | photocurrent | 1 | | 10000 | pA | the range of the sweep bench |
 | RST high | 1 | | | us | charges N above the threshold from 0 V |
