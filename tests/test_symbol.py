@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from aralia.blocks import SramBitcell, TfsPixel
-from aralia.symbol import (SymbolError, block_symbol, check, check_copy, compare, subckt_ports, symbol,
+from aralia.symbol import (SymbolError, block_symbol, check, compare, subckt_ports, symbol,
                            xschem_netlist)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,21 +95,6 @@ def test_block_without_directions_gets_no_symbol():
 def test_directions_must_match_the_ports(directions, message):
     with pytest.raises(SymbolError, match=message):
         symbol("cell", ("A", "B"), directions)
-
-
-def test_committed_symbol_is_the_generators():
-    assert check_copy(VIEW, block_symbol(TfsPixel()), CELL) == []
-
-
-def test_stale_copy_fails(tmp_path):
-    stale = tmp_path / "tfs_pixel.sym"
-    stale.write_text(VIEW.read_text().replace("T {ROWACK} -95 4", "T {ROWACK} -95 6"))
-    failures = check_copy(stale, block_symbol(TfsPixel()), CELL)
-    assert len(failures) == 1
-    assert "is not what python -m aralia symbol tfs_pixel writes" in failures[0]
-    assert "-T {ROWACK} -95 6 0 0 0.2 0.2 {}\n+T {ROWACK} -95 4 0 0 0.2 0.2 {}" in failures[0]
-    assert check_copy(tmp_path / "none.sym", "", CELL) == [f"{tmp_path / 'none.sym'} is missing; "
-                                                          "python -m aralia symbol tfs_pixel writes it"]
 
 
 # NETLIST CHECK

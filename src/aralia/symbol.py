@@ -1,4 +1,3 @@
-import difflib
 import math
 import os
 import re
@@ -113,17 +112,6 @@ def block_symbol(block) -> str:
         raise SymbolError(f"{block.name}: its block defines no pin directions, so no symbol is written; give it "
                           f"a directions mapping of each port to one of {', '.join(SIDES)}")
     return symbol(block.name, tuple(block.ports), directions)
-
-
-def check_copy(path: Path, text: str, cell: str) -> list[str]:
-    """Failures of a committed copy of the symbol against the text that the generator writes now."""
-    if not path.is_file():
-        return [f"{path} is missing; {command(cell)} writes it"]
-    old = path.read_text()
-    if old == text:
-        return []
-    diff = difflib.unified_diff(old.splitlines(), text.splitlines(), str(path), command(cell), lineterm="", n=0)
-    return [f"{path} is not what {command(cell)} writes:\n" + "\n".join(list(diff)[:20])]
 
 
 # NETLIST CHECK

@@ -520,7 +520,7 @@ Another designer places the pixel from these views, and `doc/tfs_pixel_datasheet
 
 | View | File | Written by | Checked by |
 |---|---|---|---|
-| symbol | views/tfs_pixel.sym | `python -m aralia symbol tfs_pixel`, from PORTS and DIRECTIONS of the block | `tests/test_symbol.py` netlists `tests/cases/tfs_pixel_symbol.sch` with xschem |
+| symbol | views/tfs_pixel.sym | `python -m aralia symbol tfs_pixel`, from PORTS and DIRECTIONS of the block | `tests/test_symbol.py` netlists `tests/cases/tfs_pixel_symbol.sch` with xschem, and signoff's rebuilt check against `build/sym/tfs_pixel.sym` |
 | LEF abstract | views/tfs_pixel.lef | Magic's `lef write -hide` on the saved layout, through the script of `python -m aralia abstract tfs_pixel` | signoff's lef check, and its rebuilt check against `build/lef/tfs_pixel.lef` |
 | behavioural Verilog | views/tfs_pixel.v | by hand | `tests/test_verilog_model.py` runs `tests/cases/tfs_pixel_tb.v` under Icarus |
 | datasheet | doc/tfs_pixel_datasheet.md | by hand | every figure names its run |

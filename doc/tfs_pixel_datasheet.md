@@ -174,7 +174,7 @@ The cell tiles by abutment. Rails and buses run full width on met2, and the colu
 |---|---|---|---|
 | layout | build/gds/tfs_pixel.gds | `make layout` | signoff drc, lvs and pex |
 | schematic | build/spice/tfs_pixel.spice | `make netlists` | signoff lvs |
-| symbol | views/tfs_pixel.sym | `make views` | tests/test_symbol.py |
+| symbol | views/tfs_pixel.sym | `make views` | tests/test_symbol.py, signoff rebuilt |
 | LEF abstract | views/tfs_pixel.lef | `make views` | signoff lef and rebuilt |
 | behavioural Verilog | views/tfs_pixel.v | written by hand | tests/test_verilog_model.py |
 | datasheet | doc/tfs_pixel_datasheet.md | written by hand | |
