@@ -543,19 +543,19 @@ Magic's `lef write -hide` takes a pin to be the tile under its port label, and o
 | ROWREQB | OUTPUT TRISTATE, SIGNAL | met2, 0 to 20 um across |
 | COLREQB | OUTPUT TRISTATE, SIGNAL | met3, 19.3 um to 19.7 um, 0 to 20 um high |
 
-Open drain has no LEF direction of its own, so the shared request buses are OUTPUT TRISTATE. The rest of the cell is obstruction on nwell, li1, met1, met2 and met3. The abstract's size is 20.000 by 20.000 um, the cell's bounding box.
+Open drain has no LEF direction of its own, so the shared request buses are OUTPUT TRISTATE. The rest of the cell is obstruction on nwell, li1, met1, met2 and met3. The abstract's size is 20.000 by 20.000 um, the cell's bounding box, as `make abstracts` at commit bcf160e wrote it.
 
 ### Verilog model
 
-`views/tfs_pixel.v` models one frame of the pixel with the delays of the TT benches.
+`views/tfs_pixel.v` models one frame of the pixel with the TT delays of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 3774a00.
 
 | Step | Model |
 |---|---|
-| RST rises | the power gate turns on. A pixel with N low requests its row 90.9 ns later for 16.6 ns (power-off bench). |
+| RST rises | the power gate turns on. A pixel with N low requests its row 90.9 ns later for 16.6 ns (power-off bench, t_reset_request and t_reset_release). |
 | RST falls | integration of the real photocurrent `photocurrent_pa`, read at this edge |
 | after C dV / (I + I_dark) | ROWREQB falls, while ROWACKB is high (M5) |
 | ROWACK rises | ROWREQB is released and COLREQB pulled low (M9, M10) |
-| COLREQB low and ROWACKB low | `power_off` (PC) rises 3.757 ns after ROWACK (handshake bench), and COLREQB is released |
+| COLREQB low and ROWACKB low | `power_off` (PC) rises 3.757 ns after ROWACK (handshake bench, t_off_ns), and COLREQB is released |
 | next RST | the pixel stays off until then |
 
 C, dV and I_dark are the TT sweep figures c_n_ff, swing_v and i_dark_pa. The test reads them with the sweep reader from `tests/cases/sweep_tt_run.txt`, whose figures equal those of the TT sweep of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 3774a00 to every printed digit. The test fails unless the model's parameters equal them to the digits written and its spike times at 1 pA, 100 pA and 10 nA lie within 10 % of the bench's.
