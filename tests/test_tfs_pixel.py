@@ -23,7 +23,8 @@ MODELS = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
 DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 
 # DEVICE TABLE
-# As in architecture.md, D G S B. A stacked pair shares a free-named inner node.
+# As in architecture.md, with the keeper switch M20 of the design note, D G S B. A stacked pair shares a
+# free-named inner node.
 TABLE = {
     "M1A": ("pfet", "VP", "PC", "VDD", "VDD"),
     "M1B": ("pfet", "VP", "PC", "VDD", "VDD"),
@@ -41,13 +42,14 @@ TABLE = {
     "M14": ("pfet", "P1", "COLREQB", "VDD", "VDD"),
     "M15A": ("nfet", "PC", "RST", "VSS", "VSS"),
     "M15B": ("nfet", "PC", "RST", "VSS", "VSS"),
-    "M16": ("pfet", "PC", "VP", "VDD", "VDD"),
+    "M16": ("pfet", "PC", "VP", "K1", "VDD"),
     "M17A": ("nfet", "PC", "VP", "VSS", "VSS"),
     "M17B": ("nfet", "PC", "VP", "VSS", "VSS"),
     "M18": ("nfet", "VP", "PC", "VSS", "VSS"),
+    "M20": ("pfet", "K1", "RST", "VDD", "VDD"),
 }
 STACKS = [("M1A", "M1B"), ("M15A", "M15B"), ("M17A", "M17B")]
-SERIES = {"F": {"M3", "M4"}, "R1": {"M5", "M11"}, "C1": {"M9", "M10"}, "P1": {"M13", "M14"}}
+SERIES = {"F": {"M3", "M4"}, "R1": {"M5", "M11"}, "C1": {"M9", "M10"}, "P1": {"M13", "M14"}, "K1": {"M16", "M20"}}
 
 
 # NETLIST PARSER
@@ -257,8 +259,10 @@ def tapped_inner_node(text: str) -> str:
     (swapped_ports, "ports are VDD VSS RST RSTB ROWACKB ROWACK"),
     (isolated_stack, "M1A M1B: share no node"),
     (tapped_inner_node, "touches M15A M15B M16"),
+    (lambda t: edited(t, "XM20", 2, "VSS"), "M20: G is VSS, table says RST"),
+    (lambda t: without(t, "XM20"), "M20: missing"),
 ], ids=["m18_gate", "m2_body", "diode_short", "feedback_open", "m12_model", "m12_missing", "port_order",
-        "stack_open", "stack_tapped"])
+        "stack_open", "stack_tapped", "m20_gate", "m20_missing"])
 def test_planted_fault_is_reported(netlist, fault, expected):
     copy = fault(netlist)
     assert copy != netlist

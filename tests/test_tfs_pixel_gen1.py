@@ -21,20 +21,22 @@ TABLE = {
     "M14": ("pfet", "P1", "COLREQB", "VDD", "VDD"),
     "M15A": ("nfet", "S", "RST", "VSS", "VSS"),
     "M15B": ("nfet", "S", "RST", "VSS", "VSS"),
-    "M16": ("pfet", "S", "SB", "VDD", "VDD"),
+    "M16": ("pfet", "S", "SB", "K1", "VDD"),
     "M17A": ("nfet", "S", "SB", "VSS", "VSS"),
     "M17B": ("nfet", "S", "SB", "VSS", "VSS"),
     "M19": ("pfet", "N", "SB", "VDD", "VDD"),
+    "M20": ("pfet", "K1", "RST", "VDD", "VDD"),
     "M21A": ("pfet", "SB", "S", "VDD", "VDD"),
     "M21B": ("pfet", "SB", "S", "VDD", "VDD"),
     "M22": ("nfet", "SB", "S", "VSS", "VSS"),
 }
 STACKS = [("M15A", "M15B"), ("M17A", "M17B"), ("M21A", "M21B")]
-SERIES = {"F": {"M3", "M4"}, "E": {"M4", "M4B"}, "R1": {"M5", "M11"}, "C1": {"M9", "M10"}, "P1": {"M13", "M14"}}
+SERIES = {"F": {"M3", "M4"}, "E": {"M4", "M4B"}, "R1": {"M5", "M11"}, "C1": {"M9", "M10"}, "P1": {"M13", "M14"},
+          "K1": {"M16", "M20"}}
 
 # Devices of the same role in both pixels, gen1 name first
 SHARED = {name: name for name in ("M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
-                                  "M15A", "M15B", "M16", "M17A", "M17B")}
+                                  "M15A", "M15B", "M16", "M17A", "M17B", "M20")}
 SHARED |= {"M21A": "M1A", "M21B": "M1B", "M22": "M18"}
 
 
@@ -79,7 +81,8 @@ def test_self_reset_path_is_long_channel(netlist, reference):
     (lambda t: edited(t, "XM12", 2, "SB"), "M12: G is SB, table says S"),
     (lambda t: edited(t, "XM19", 2, "RSTB"), "M19: G is RSTB, table says SB"),
     (lambda t: edited(t, "XM6", 4, "VSS"), "M6: B is VSS, table says VDD"),
-], ids=["m4b_gate", "m12_gate", "m19_gate", "m6_body"])
+    (lambda t: edited(t, "XM20", 2, "RSTB"), "M20: G is RSTB, table says RST"),
+], ids=["m4b_gate", "m12_gate", "m19_gate", "m6_body", "m20_gate"])
 def test_planted_fault_is_reported(netlist, fault, expected):
     copy = fault(netlist)
     assert copy != netlist

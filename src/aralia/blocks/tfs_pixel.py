@@ -30,6 +30,7 @@ class PixelSizes:
     power_off: tuple[float, float] = (1.5, 0.15)
     pc_reset: tuple[float, float] = (0.42, 3.0)
     keeper_p: tuple[float, float] = (0.42, 2.0)
+    keeper_switch: tuple[float, float] = (0.42, 0.15)
     keeper_n: tuple[float, float] = (0.42, 3.0)
     self_reset: tuple[float, float] = (0.42, 2.0)
     latch_enable: tuple[float, float] = (0.42, 3.0)
@@ -47,7 +48,7 @@ class TfsPixel:
     directions = DIRECTIONS
     probes = PROBES
     order = ("M1A", "M1B", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
-             "M15A", "M15B", "M16", "M17A", "M17B", "M18")
+             "M15A", "M15B", "M16", "M17A", "M17B", "M18", "M20")
     nmos_row = ("feedback_row", "column_row")
     wells = ((("power_off", "keeper"), "VDD"), (("reset", "event"), "VP"))
     beside_photodiode = ("clear", "keeper_n")
@@ -80,7 +81,9 @@ class TfsPixel:
             "power_off": MosStrip(p, s.power_off[0], [
                 Finger("M14", "COLREQB", s.power_off[1], "bottom", flip=True), Finger("M13", "ROWACKB", s.power_off[1], "top", flip=True)],
                 ["VDD", "P1", "PC"], "VDD", [True, False, True]),
-            "keeper": MosStrip(p, s.keeper_p[0], [Finger("M16", "VP", s.keeper_p[1], "top")], ["PC", "VDD"], "VDD"),
+            "keeper": MosStrip(p, s.keeper_p[0], [
+                Finger("M16", "VP", s.keeper_p[1], "top"), Finger("M20", "RST", s.keeper_switch[1], "bottom")],
+                ["PC", "K1", "VDD"], "VDD", [True, False, True]),
             "reset": MosStrip(p, s.reset[0], [Finger("M2", "RSTB", s.reset[1], "bottom")], ["N", "VP"], "VP"),
             "event": MosStrip(p, s.event_p[0], [Finger("M6", "N", s.event_p[1], "top", flip=True)], ["VP", "X"], "VP"),
         }
@@ -156,22 +159,7 @@ class TfsPixel:
         nmos_y = ring_top + 250
         place_row(nmos, margin + 300, lambda d: nmos_y, PIN_PITCH, pd.pins)
 
-        # Place the PMOS row under the VDD rail
-        vdd_y = height - 250
-        top_pad = vdd_y - 420
-
-        def pmos_y(d: Drawn) -> int:
-            return top_pad - max(p.y for p in d.pins) + d.bbox().y0
-
-        first_pmos = len(pins)
-        x = margin + r["nwell_pdiff_enclosure"]
-        for names, body in self.wells:
-            pieces = [replace(strips[n], spread=met3_pitch).draw(kit) for n in names] + [Tap("n", 0.65, body).draw(kit)]
-            x = well(place_row(pieces, x, pmos_y, met3_pitch)).x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"]
-        pins[first_pmos:] = [lifted(p) for p in pins[first_pmos:]]
-        pmos_bottom = min(p.y for p in pins[first_pmos:])
-
-        # Place the long-channel stacks beside the photodiode
+        # Fit the long-channel stacks beside the photodiode
         # Their met1 stubs run straight up into the band, so no two of their pins may share a column.
         def mirrored(strip: MosStrip) -> MosStrip:
             return replace(strip, nodes=strip.nodes[::-1], fingers=strip.fingers[::-1], contacted=strip.contacted[::-1])
@@ -201,6 +189,26 @@ class TfsPixel:
                 break
         else:
             raise RoutingError(f"{self.name}: the long-channel stacks find no free pin columns beside the photodiode")
+        climbing = [replace(p, x=p.x + x - piece.bbox().x0) for piece, x in zip(region, xs) for p in piece.pins
+                    if p.net == "VDD"]
+
+        # Place the PMOS row under the VDD rail
+        # The VDD stubs of the stacks climb through the row to the rail, so no PMOS pin takes their columns.
+        vdd_y = height - 250
+        top_pad = vdd_y - 420
+
+        def pmos_y(d: Drawn) -> int:
+            return top_pad - max(p.y for p in d.pins) + d.bbox().y0
+
+        first_pmos = len(pins)
+        x = margin + r["nwell_pdiff_enclosure"]
+        for names, body in self.wells:
+            pieces = [replace(strips[n], spread=met3_pitch).draw(kit) for n in names] + [Tap("n", 0.65, body).draw(kit)]
+            x = well(place_row(pieces, x, pmos_y, met3_pitch, climbing)).x1 + r["nwell_space"] + r["nwell_pdiff_enclosure"]
+        pins[first_pmos:] = [lifted(p) for p in pins[first_pmos:]]
+        pmos_bottom = min(p.y for p in pins[first_pmos:])
+
+        # Place the long-channel stacks beside the photodiode
         y = ring_top - 300
         for piece, x in zip(region, xs):
             placed = place(piece, x, y - piece.bbox().height)

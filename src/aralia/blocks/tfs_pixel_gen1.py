@@ -13,7 +13,7 @@ class TfsPixelGen1(TfsPixel):
 
     probes = ("N", "X", "S", "SB")
     order = ("M2", "M3", "M4", "M4B", "M5", "M6", "M7", "M9", "M10", "M11", "M12", "M13", "M14",
-             "M15A", "M15B", "M16", "M17A", "M17B", "M19", "M21A", "M21B", "M22")
+             "M15A", "M15B", "M16", "M17A", "M17B", "M19", "M20", "M21A", "M21B", "M22")
     nmos_row = ("feedback_row", "request_row", "column_row")
     wells = ((("power_off", "keeper", "reset", "event"), "VDD"),)
     beside_photodiode = ("clear", "keeper_n", "enable")
@@ -51,7 +51,9 @@ class TfsPixelGen1(TfsPixel):
             "power_off": MosStrip(p, s.power_off[0], [
                 Finger("M14", "COLREQB", s.power_off[1], "bottom", flip=True), Finger("M13", "ROWACKB", s.power_off[1], "top", flip=True)],
                 ["VDD", "P1", "S"], "VDD", [True, False, True]),
-            "keeper": MosStrip(p, s.keeper_p[0], [Finger("M16", "SB", s.keeper_p[1], "top")], ["S", "VDD"], "VDD"),
+            "keeper": MosStrip(p, s.keeper_p[0], [
+                Finger("M16", "SB", s.keeper_p[1], "top"), Finger("M20", "RST", s.keeper_switch[1], "bottom")],
+                ["S", "K1", "VDD"], "VDD", [True, False, True]),
             "reset": MosStrip(p, s.reset[0], [
                 Finger("M2", "RSTB", s.reset[1], "bottom", flip=True), Finger("M19", "SB", s.self_reset[1], "top")],
                 ["VDD", "N", "VDD"], "VDD"),
