@@ -74,27 +74,47 @@ foreach current 1p 10n
   * latch halfway at FF 85 C and 1 pA. The AER stays closed until the pixel has requested for 1 ms or
   * 1 us, because its flags latch on Newton iterates in long steps, and then opens with a corner
   * every nanosecond for 50 ns.
+  * Steps of 1 us across the firing at 1 pA can still land the latch in its set state with no
+  * acknowledge, which leaves ROWREQB high as the AER opens. The run is then repeated once from the
+  * first run's plot with a corner every thousandth of a step.
+  set attempts = 0
   if fired gt 0
-    let opening = fired + waiting
-    let spacing = max_step / 100
-    let fine_corners = 300
-    let open_corners = 50
-    let waveform = vector(2 * (fine_corners + open_corners) + 4) * 0
-    let corner = 0
-    while corner lt fine_corners
-      let waveform[2 * corner + 2] = fired + (corner - fine_corners / 2) * spacing
-      let corner = corner + 1
+    set firing = $curplot
+    set attempts = 1
+    set divisions = 100
+    repeat 2
+      if $divisions gt 0
+        setplot $firing
+        let opening = fired + waiting
+        let spacing = max_step / $divisions
+        let fine_corners = 3 * $divisions
+        let open_corners = 50
+        let waveform = vector(2 * (fine_corners + open_corners) + 4) * 0
+        let corner = 0
+        while corner lt fine_corners
+          let waveform[2 * corner + 2] = fired + (corner - fine_corners / 2) * spacing
+          let corner = corner + 1
+        end
+        let waveform[2 * fine_corners + 2] = opening
+        let corner = 0
+        while corner lt open_corners
+          let waveform[2 * (fine_corners + corner) + 4] = opening + (corner + 1) * 1n
+          let waveform[2 * (fine_corners + corner) + 5] = supply
+          let corner = corner + 1
+        end
+        alter @vframe[pwl] = waveform
+        let finish = opening + 2u
+        tran 1n $&finish 0 $&max_step
+        let opening_level = v(vdd)[0] / 2
+        meas tran rowreqb_opening_v find v(rowreqb) when v(frame)=$&opening_level rise=1
+        if ($divisions eq 100) and (rowreqb_opening_v gt opening_level)
+          set attempts = 2
+          set divisions = 1000
+        else
+          set divisions = 0
+        end
+      end
     end
-    let waveform[2 * fine_corners + 2] = opening
-    let corner = 0
-    while corner lt open_corners
-      let waveform[2 * (fine_corners + corner) + 4] = opening + (corner + 1) * 1n
-      let waveform[2 * (fine_corners + corner) + 5] = supply
-      let corner = corner + 1
-    end
-    alter @vframe[pwl] = waveform
-    let finish = opening + 2u
-    tran 1n $&finish 0 $&max_step
   end
   let supply_v = v(vdd)[0]
   let half = supply_v / 2
@@ -125,7 +145,8 @@ foreach current 1p 10n
   end
 
   print supply_v rowreqb_open_{$current}a_v t_acknowledge_{$current}a t_release_{$current}a t_gate_off_{$current}a
-  print pc_after_{$current}a_v vp_after_{$current}a_v rowreqb_min_{$current}a_v
+  let attempts_{$current}a = $attempts
+  print pc_after_{$current}a_v vp_after_{$current}a_v rowreqb_min_{$current}a_v attempts_{$current}a
 end
 .endc
 .end

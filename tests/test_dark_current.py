@@ -332,6 +332,8 @@ def test_deck_shifts_and_senses_each_device(tmp_path):
     assert "Vshift_m3 X m3_shifted_gate 0" in text
     assert "Vm7_gate N m7_gate 0" in text and "Vshift_m7 m7_gate m7_shifted_gate 0" in text
     assert "alter v.xdut.vshift_m3 dc = 0.002" in text and "alter v.xdut.vshift_m2 dc = -0.002" in text
+    (diode,) = [line for line in text.splitlines() if "sky130_fd_pr__diode_pw2nd_05v5" in line.split()]
+    assert diode.endswith(" rs_int=0")
 
 
 def test_deck_without_a_shifted_device_fails(tmp_path):

@@ -22,6 +22,7 @@ from aralia.matching import (TOLERANCE, Spread, agrees, checked_readings, sample
 from aralia.state import ReadingError  # noqa: E402
 
 CELL = "tfs_pixel"
+PHOTODIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 CONFIG = ROOT / "signoff/tfs_pixel.toml"
 SUPPLY = 1.8
 PHOTOCURRENT = 100e-12
@@ -76,6 +77,14 @@ def control(output: Path, senses: list[str], polarity: dict[str, str]) -> str:
     return "\n".join(out) + "\n"
 
 
+# The kit's photodiode has a series resistance of about 1 nanoohm, so its inner node hangs on 1e9 S. A
+# rounding error of 1e-17 V there read as 13 nA out of N at one point of a DC sweep at SS -40 C, so the
+# deck draws the photodiode without it.
+def without_series_resistance(text: str) -> str:
+    lines = [line + " rs_int=0" if PHOTODIODE in line.split() else line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
 def deck(corner: str, extracted: Path, schematic: Path, output: Path) -> tuple[str, list[str]]:
     model, temperature, _ = CORNERS[corner]
     layout = read_subcircuit(extracted, CELL)
@@ -85,6 +94,7 @@ def deck(corner: str, extracted: Path, schematic: Path, output: Path) -> tuple[s
     if missing:
         raise MappingError(f"{extracted}: no device {', '.join(missing)} to shift")
     text, found = sensed_netlist(layout, mapped, sensed=("n",), shifted=SHIFTED)
+    text = without_series_resistance(text)
     senses = [s.name for s in found]
     if not any(s.role == "cathode" for s in found):
         raise MappingError(f"{extracted}: no photodiode on N")
