@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks, D1 to D5 from a second reading of the readers, and E1 to E4 from the pixel's benches at the corner crossings and the two-row bench. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
+We keep here every finding of the reviews of the plan, with the fix that the design carries and the test or run that covers it. Findings R1 to R8 come from the first review, S1 and S2 from the second, H1 to H3 from a transient of the extracted pixel kept outside the project, H4 from a probe of the event PMOS outside the project, and H5 from mismatch runs of the extracted pixel outside the project. B1 to B3 are bench cases that the same probe of the event PMOS found. C1 to C8 come from a reading of the SRAM readers and the layout checks, D1 to D5 from a second reading of the readers, and E1 to E5 from the pixel's benches at the corner crossings and the two-row bench. Where the part that covers a finding is not built yet, the last column names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -278,4 +278,8 @@ A run of the pixel's benches outside the project found the pixel working at ever
      - medium
      - The two-row bench runs both release delays of the second review, 2 ns and 5 ns. At 5 ns the naive AER powers the unfired pixel off.
      - Project row ``unfired_pixel_kept`` over both release delays in the fresh-clone ``.ci/run`` of commit b9a2d30. The study "Two-row rule" (``make -C studies/two_row_rule REVISION=6cb897a``) reads unfired_on 0 at each corner with the naive AER, from the 5 ns steps alone, and the lowest COLREQB_B as ROWACK2 rose in its 2 ns steps is 1.26 V, 1.42 V and 1.46 V at TT, SS -40 C and FF 85 C.
-
+   * - E5
+     - A fired pixel kept its fired state through RST in mismatch samples at 85 C above 1.8 V.
+     - high
+     - Keeper switch M20, gate RST, opens M16 during RST.
+     - Row ``crossing_reset_state``, fault ``keeper_switch_missing``.

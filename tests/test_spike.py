@@ -166,13 +166,13 @@ def test_sweep_log_of_the_tt_run():
     figures, failures = sweep_figures(found)
     assert failures == []
     assert figures["monotonic"] == 1
-    assert figures["t_1pa_us"] == pytest.approx(92025.54, abs=0.01)
-    assert figures["t_10na_us"] == pytest.approx(12.378, abs=1e-3)
-    assert figures["sensitivity_p"] == pytest.approx(0.29096, abs=1e-5)
+    assert figures["t_1pa_us"] == pytest.approx(92075.45, abs=0.01)
+    assert figures["t_10na_us"] == pytest.approx(12.389, abs=1e-3)
+    assert figures["sensitivity_p"] == pytest.approx(0.29095, abs=1e-5)
     assert figures["sensitivity_n"] == pytest.approx(0.74458, abs=1e-5)
     assert figures["dark_fired"] == 1
-    assert figures["event_delay_1pa_ns"] == pytest.approx(31.90, abs=0.01)
-    assert figures["event_delay_10na_ns"] == pytest.approx(39.98, abs=0.01)
+    assert figures["event_delay_1pa_ns"] == pytest.approx(33.00, abs=0.01)
+    assert figures["event_delay_10na_ns"] == pytest.approx(40.85, abs=0.01)
 
 
 def test_transfer_error_against_a_hand_figure():

@@ -128,7 +128,7 @@ def test_pass_without_a_spike_time_fails():
 
 # SPIKE TIMES AGAINST THE BENCH
 
-BENCH_US = {"t_1pa_us": 92025.53947, "t_100pa_us": 1219.984475, "t_10na_us": 12.378435}
+BENCH_US = {"t_1pa_us": 92075.449475, "t_100pa_us": 1220.767475, "t_10na_us": 12.388845}
 
 
 @pytest.mark.parametrize("figure", SPIKE_FIGURES)
@@ -171,9 +171,9 @@ def test_sweep_log_with_a_missing_point_fails(tmp_path):
 
 # MODEL PARAMETERS
 
-@pytest.mark.parametrize("parameter, written, wrong", [("C_N_FF", "104.2783802", "104.2783803"),
-                                                       ("SWING_V", "1.1352168", "1.1352167"),
-                                                       ("I_DARK_PA", "0.3073543406", "0.3073543416")])
+@pytest.mark.parametrize("parameter, written, wrong", [("C_N_FF", "104.5488087", "104.5488088"),
+                                                       ("SWING_V", "1.1352167", "1.1352166"),
+                                                       ("I_DARK_PA", "0.3080073591", "0.3080073601")])
 def test_parameter_off_in_its_last_digit_fails(bench, parameter, written, wrong):
     text = MODEL.read_text()
     assert f"parameter real {parameter} = {written};" in text
@@ -182,7 +182,7 @@ def test_parameter_off_in_its_last_digit_fails(bench, parameter, written, wrong)
 
 
 def test_parameter_rounded_to_fewer_digits_holds(bench):
-    text = MODEL.read_text().replace("C_N_FF = 104.2783802;", "C_N_FF = 104.28;")
+    text = MODEL.read_text().replace("C_N_FF = 104.5488087;", "C_N_FF = 104.55;")
     assert parameter_failures(text, bench) == []
 
 

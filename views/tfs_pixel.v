@@ -9,12 +9,12 @@ module tfs_pixel (VDD, VSS, RST, RSTB, ROWACK, ROWACKB, ROWREQB, COLREQB);
   // The model reads RST and not RSTB. VDD and VSS only keep the subcircuit's port order.
 
   // TT FIGURES
-  parameter real C_N_FF = 104.2783802;      // sweep bench c_n_ff
-  parameter real SWING_V = 1.1352168;       // sweep bench swing_v
-  parameter real I_DARK_PA = 0.3073543406;  // sweep bench i_dark_pa
-  parameter real T_RESET_REQUEST_NS = 90.9; // power_off bench t_reset_request 190.9 ns, RST rising at 100 ns
-  parameter real T_RESET_RELEASE_NS = 16.6; // power_off bench t_reset_release 207.5 ns less t_reset_request
-  parameter real T_OFF_NS = 3.757;          // handshake bench t_off_ns
+  parameter real C_N_FF = 104.5488087;      // sweep bench c_n_ff
+  parameter real SWING_V = 1.1352167;       // sweep bench swing_v
+  parameter real I_DARK_PA = 0.3080073591;  // sweep bench i_dark_pa
+  parameter real T_RESET_REQUEST_NS = 66.7; // power_off bench t_reset_request 166.7 ns, RST rising at 100 ns
+  parameter real T_RESET_RELEASE_NS = 16.6; // power_off bench t_reset_release 183.2 ns less t_reset_request
+  parameter real T_OFF_NS = 3.764;          // handshake bench t_off_ns
 
   // PHOTOCURRENT
   // A testbench may set photocurrent_pa between frames, and each fall of RST reads it.

@@ -75,10 +75,10 @@ The specification and its limits are in `signoff/*.limits.toml`, copied unchange
 
 ## Datasheets
 
-`doc/tfs_pixel_datasheet.md` and `doc/ts_sram_datasheet.md` name the run behind each figure. `make figures` remakes their plots from the pixel's spec folder of a signoff run (`SPEC`, by default `build/signoff/tfs_pixel/spec`) and from the folders of `make mc` and `make sram-mc` (`MC`, `MC_SRAM`). `RUN` names those runs, and each SVG keeps it in its description. The committed figures come from
+`doc/tfs_pixel_datasheet.md` and `doc/ts_sram_datasheet.md` name the run behind each figure. `make figures` remakes their plots from the pixel's spec folder of a signoff run (`SPEC`, by default `build/signoff/tfs_pixel/spec`) and from the folders of `make mc` and `make sram-mc` (`MC`, `MC_SRAM`). `RUN` names those runs, and each SVG keeps it in its description. The pixel's committed figures come from
 
 ```
-make figures SPEC=<clone>/build/signoff/tfs_pixel/spec MC=<tree>/build/mc MC_SRAM=<tree>/build/mc_sram RUN="runs A and B of the datasheet, at commit 3774a00"
+make figures SPEC=<clone>/build/signoff/tfs_pixel/spec MC=<tree>/build/mc MC_SRAM=<tree>/build/mc_sram RUN="runs A and B of the datasheet, at commits df7ebef and 15e30ab"
 ```
 
-with the signoff run of a fresh-clone `.ci/run` and `make mc MC_JOBS=6` and `make sram-mc MC_JOBS=6` at commit 3774a00.
+with the signoff run of a fresh-clone `.ci/run` at commit df7ebef and `make mc MC_JOBS=6` at commit 15e30ab, which has the same layout. The SRAM's come from the same command with `RUN="runs A and B of the datasheet, at commit 3774a00"`, after the signoff run of a fresh-clone `.ci/run` and `make mc MC_JOBS=6` and `make sram-mc MC_JOBS=6` at commit 3774a00. The SRAM has not changed since.

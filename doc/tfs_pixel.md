@@ -2,7 +2,7 @@
 
 ## Design
 
-tfs_pixel is the self power-off time-to-first-spike pixel of "A Second Generation Time-to-First-Spike Pixel with Asynchronous Self Power-off" (Section II), with the static PC latch, the stacked power gate and the VP n-well of the project's architecture. It has 20 transistors and one photodiode in a 20 um x 20 um cell that tiles by abutment.
+tfs_pixel is the self power-off time-to-first-spike pixel of "A Second Generation Time-to-First-Spike Pixel with Asynchronous Self Power-off" (Section II), with the static PC latch, the stacked power gate and the VP n-well of the project's architecture. It has 21 transistors and one photodiode in a 20 um x 20 um cell that tiles by abutment. The 21st is the keeper switch M20, which opens the latch's keeper while RST is high (Reset of the latch).
 
 ## Ports
 
@@ -31,25 +31,34 @@ W/L in um. The long channels come from the schematic study "Standby prototype" (
 | M4, M5 | 0.42/0.15 | M16 | 0.42/2 |
 | M6 | 1/1 | M17A, M17B | 0.42/3 |
 | M7 | 0.42/1 | M18 | 0.42/0.15 |
-| D1 | 10 um x 10 um | | |
+| D1 | 10 um x 10 um | M20 | 0.42/0.15 |
 
 The kit's pfet_01v8 GIDL follows the fit of each model bin, so the power gate sits at 0.6/3.5, away from the edges of its bin. A change of W or L there must be rerun through the study before layout.
 
 M3, the current-feedback device, leaks from N through M4 while the pixel integrates. At 0.42/0.15 its threshold sigma is 55 mV, and at FF 85 C its leakage made the spike spread 12.9 %. At 0.42/1 its sigma is 9.6 mV and the spread is about 1 % (study "Dark current at N", design review H5). M4 stays at 0.42/0.15, because it is on while the pixel integrates. tfs_pixel_gen1 has the same sizes.
 
+### Reset of the latch
+
+M20 and M16 run in series from VDD to PC. M20's gate is RST, so the keeper is open while RST is high and the M15 stack pulls PC to ground with nothing against it. A pixel that fired enters RST with VP at 0 V, where M16 is fully on. Without M20 the long M15 stack cannot pull PC below M18's threshold against M16 at 85 C above 1.8 V. M18 then holds VP near 0 V against the power gate, M16 stays on, and the latch keeps its fired state through RST, so the pixel never integrates again.
+
+- In standby and while the pixel integrates RST is low, and M20 is on with no field across its gate. It adds no off device to the standby path, and it passes the keeper current of M16.
+- The M15 stack stays narrow and long, because with the M17 stack it carries most of the standby current at TT.
+- The self-reset reference has the same latch and the same keeper switch (tfs_pixel_gen1 design note).
+- The row crossing_reset_state holds the reset at 1.98 V and 85 C over mismatch (Power-off bench), and the fault `keeper_switch_missing` draws the pixel without M20.
+
 ## Floorplan
 
 - The photodiode takes the lower left corner, one n+ diffusion of 10 um x 10 um in a closed p+ ring tied to VSS. Its one contact sits at the top right corner, and its met1 stub leaves straight up.
-- The NMOS row sits above the ring, the PMOS row under the VDD rail, with the VDD n-well on the left and the VP n-well (M2 and M6) on the right.
-- The power gate and the M15 and M17 stacks are too long for the rows. They sit beside the photodiode, each a single strip with its gates joined in poly.
+- The NMOS row sits above the ring, the PMOS row under the VDD rail, with the VDD n-well (M13, M14, M16, M20) on the left and the VP n-well (M2 and M6) on the right.
+- The power gate and the M15 and M17 stacks are too long for the rows. They sit beside the photodiode, each a single strip with its gates joined in poly. They are fitted before the PMOS row, and the PMOS row keeps its pins out of the columns of their VDD stubs, which climb through it to the rail.
 - Every pin is joined to one met2 track per net. NMOS pins and the stacks beside the photodiode climb on met1, PMOS pins drop on met3, so the two rows never compete for a column.
 - Port and probe labels sit at the left end of their tracks (see Extraction).
 
 ## Extraction
 
-signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 57.7 fF of wiring capacitance and 127 resistors (pex of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959).
+signoff extracts the pixel with Magic's resistance and capacitance (`parasitics = "rc"` in `signoff/tfs_pixel.toml`), as the specification asks. The netlist has 59.0 fF of wiring capacitance and 131 resistors (pex of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef).
 
-The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC, which give steps of 0.7 fA. The project row wire_resistance holds the smallest resistor of the extraction at 0.25 ohm or more, where the steps are 0.9 fA. `python -m aralia.wiring` reads it from the netlist that signoff simulates. The fault `probe_labels_centred` puts the labels back over their whole tracks, and its copy fails the row with 5.3 milliohm.
+The probe labels of N, VP, X and PC first sat over the middle of their tracks. Magic's extraction then joined the PC and X labels to their wires through 5.3 milliohm and 7.7 milliohm resistors. A node near 1.8 V is resolved to 2.2e-16 V in double precision, so such a resistor carries current only in steps of about 40 fA, and the standby current read 59 fA high at every corner (study "Power-off transient", Results). With the labels at the left end of their tracks the smallest resistors are 0.32 ohm on VDD and 0.33 ohm on PC in the same run, which give steps of 0.7 fA. The project row wire_resistance holds the smallest resistor of the extraction at 0.25 ohm or more, where the steps are 0.9 fA. `python -m aralia.wiring` reads it from the netlist that signoff simulates. The fault `probe_labels_centred` puts the labels back over their whole tracks, and its copy fails the row with 5.3 milliohm.
 
 ## Simulation set-up
 
@@ -79,6 +88,10 @@ The standby figure is a DC operating point in the state that the handshake trans
 | reset_ok | as RST falls, PC is below 0.1 VDD, VP and N are above 0.9 VDD, and ROWREQB and COLREQB are above 0.9 VDD | reset_state |
 | state_ok | the row request was latched and acknowledged and ROWACK fell, and 1 us later PC is above 0.9 VDD, VP below 0.1 V, and ROWREQB never fell below 0.9 VDD after ROWACK fell | power_off_state |
 
+The deck runs twice. The first run ends as RST falls and gives the reset state. The second runs the whole frame, and only when VP came up above VDD/2 during reset. A pixel that keeps its fired state through RST has N near 0 V, where the flash would drive the photodiode into forward bias and stop ngspice ("Timestep too small"). Its run then keeps the failing values of the handshake, and reset_ok and state_ok print 0.
+
+The project row crossing_reset_state holds reset_ok in every one of 40 mismatch samples at FF 1.98 V 85 C and TT 1.98 V 85 C. These are the two project corners of `signoff/tfs_pixel.toml`, at the highest supply and temperature of the datasheet, where the reset of a fired pixel has its least margin (Reset of the latch). Every other row is judged there as well. The fault `keeper_switch_missing` draws the pixel without M20 and must fail the row.
+
 The fault `vp_pulldown_off` puts M18's gate on VSS. In `signoff sim` on a copy with its patch, power_off_state fails at every corner: at TT and SS -40 C the latch falls back (PC near 0 V, VP at 1.8 V, ROWREQB low again), and at FF 85 C VP stalls at 0.50 V (design review, R1 and R2).
 
 ## Handshake bench
@@ -107,6 +120,7 @@ The bench therefore runs each current twice.
 - The first run takes steps of up to 100 us at 1 pA and 100 ns at 10 nA. It stops once N is below 0.5 V and gives the time at which N fell through 0.6 V.
 - The second run repeats the first with a frame corner every hundredth of a step, from one and a half steps before that time to one and a half after. ngspice lands on each corner, so the firing edge is crossed in steps of 1 us or 1 ns at most.
 - The AER stays closed until the pixel has requested for 1 ms (1 pA) or 1 us (10 nA). Its frame then opens with a corner every nanosecond for 50 ns, which carries the handshake.
+- When ROWREQB is still above VDD/2 as the AER opens, the second run is repeated once from the first run's plot with a corner every thousandth of a step. With 1 us steps at 1 pA the solver can land the latch in its set state across the firing, with PC at 1.8 V and no acknowledge. The deck prints the runs it took as attempts_1pa and attempts_10na. A pixel that never requests takes two runs and still fails (`tests/test_handshake_deck.py`).
 
 ROWACK thus rises 1 ns after the frame opens, with X settled, and not 1 ns after ROWREQB falls as in the power-off bench. With the AER open from the fall of RST and 1 ns steps, X was at 1.49 V when ROWACK rose, and t_off read 3.91 ns at TT and 10 nA, 0.15 ns more than the bench.
 
@@ -128,19 +142,25 @@ The bench clamps N at -50 mV through 500 ohm. The clamp carries no current while
 
 ### Handshake results
 
-The figures come from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1.
+The figures come from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef. Every run took one attempt.
 
 | Corner | Pixel fires at 1 pA | t_off_1pa_ns | t_off_10na_ns | t_off_ns | state_1pa, state_10na, state_ok |
 |---|---|---|---|---|---|
-| TT 27 C | 92.0 ms | 3.757 | 3.752 | 3.757 | 1, 1, 1 |
-| SS -40 C | 132.9 ms | 4.697 | 4.694 | 4.697 | 1, 1, 1 |
-| FF 85 C | 1.68 ms | 3.018 | 3.017 | 3.018 | 1, 1, 1 |
+| TT 27 C | 92.0 ms | 3.764 | 3.763 | 3.764 | 1, 1, 1 |
+| SS -40 C | 133.0 ms | 4.703 | 4.695 | 4.703 | 1, 1, 1 |
+| FF 85 C | 1.75 ms | 3.023 | 3.024 | 3.024 | 1, 1, 1 |
+| FF 1.98 V 85 C | 1.79 ms | 2.673 | 2.673 | 2.673 | 1, 1, 1 |
+| TT 1.98 V 85 C | 2.05 ms | 3.241 | 3.241 | 3.241 | 1, 1, 1 |
 
 | Corner | PC and VP 1 us after ROWACK falls, 1 pA | The same, 10 nA | Lowest ROWREQB after ROWACK falls |
 |---|---|---|---|
 | TT 27 C | 1.79999 V, 0.40 uV | 1.79999 V, 0.46 uV | 1.79 V |
-| SS -40 C | 1.79999 V, 0.48 uV | 1.79999 V, 0.57 uV | 1.79 V |
+| SS -40 C | 1.79999 V, 0.48 uV | 1.79999 V, 0.58 uV | 1.79 V |
 | FF 85 C | 1.79999 V, 0.34 uV | 1.79999 V, 0.37 uV | 1.79 V |
+| FF 1.98 V 85 C | 1.97999 V, 0.33 uV | 1.97999 V, 0.36 uV | 1.97 V |
+| TT 1.98 V 85 C | 1.97999 V, 0.38 uV | 1.97999 V, 0.43 uV | 1.97 V |
+
+At fs 1.8 V -40 C the first 1 pA run landed the latch in its set state with no acknowledge, and its repeat handshook with t_off 3.958 ns (study "Corner crossings" at commit df7ebef).
 
 The fastest of five repeats of one run took 3.1 s at TT, 3.8 s at SS -40 C and 2.4 s at FF 85 C (`ngspice -b run.sp` in the run folders of that run, one thread), and the slowest up to 5.5 s, against the 3 s of the architecture. Most of it goes to the two runs at 1 pA, whose steps stay at 100 us until the pixel fires.
 
@@ -168,25 +188,27 @@ Gear stepped across the 100 nA flash in a few long steps, the 200 ns hold of the
 
 ### Standby results
 
-From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench standby, with M3 at 0.42/1 in both pixels. Currents in pA.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, bench standby. Currents in pA.
 
 | Corner | i_gen2_pa | i_gen1_pa | ratio | state_ok | tolerance_shift | Hold shift, gen2 and gen1 | tran_gen2_pa, tran_gen1_pa |
 |---|---|---|---|---|---|---|---|
-| TT 27 C | 0.0707 | 0.461 | 6.52 | 1 | 0.0078 | 0.15 %, 0.008 % | 0.091, 0.593 |
-| SS -40 C | 0.0168 | 0.184 | 11.0 | 1 | 0.0199 | 0.76 %, 0.07 % | 0.055, 0.337 |
-| FF 85 C | 2.864 | 63.44 | 22.1 | 1 | 0.00002 | 0.001 %, 0.0001 % | 2.864, 63.44 |
+| TT 27 C | 0.0693 | 0.462 | 6.67 | 1 | 0.0032 | 0.20 %, 0.014 % | 0.086, 0.597 |
+| SS -40 C | 0.0152 | 0.186 | 12.2 | 1 | 0.0365 | 0.52 %, 0.03 % | 0.055, 0.341 |
+| FF 85 C | 2.863 | 63.44 | 22.2 | 1 | 0.0003 | 0.001 %, below 0.0001 % | 2.863, 63.44 |
+| FF 1.98 V 85 C | 2.972 | 63.82 | 21.5 | 1 | 0.00007 | 0.0006 %, 0.0001 % | 2.972, 63.82 |
+| TT 1.98 V 85 C | 2.164 | 62.60 | 28.9 | 1 | 0.0002 | 0.002 %, below 0.0001 % | 2.164, 62.60 |
 
-The TT run at ten times lower gmin and abstol reads 0.0702 pA and 0.460 pA, a shift of 0.78 % and 0.29 %. The tfs_pixel datasheet is not written yet, so the figure is recorded here.
+At SS -40 C the operating point at ten times lower gmin and abstol reads 0.01466 pA against 0.01521 pA, the shift of 3.65 % that sets tolerance_shift.
 
-Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 5.79 (sample 32) to 7.25 (sample 39), with a mean of 6.57. i_gen2_pa runs from 0.0638 to 0.0778 and i_gen1_pa from 0.450 to 0.471.
+Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 6.07 (sample 32) to 7.31 (sample 39), with a mean of 6.75. i_gen2_pa runs from 0.0631 to 0.0767 and i_gen1_pa from 0.453 to 0.471.
 
-The specification judges the same ratio over 40 samples at SS -40 C and FF 85 C as well (row standby_ratio_mismatch_extremes, design review H5). In the same run every sample holds its state. The ratio runs from 10.71 (sample 14) to 11.15 at SS -40 C (mean 10.93) and from 20.33 (sample 32) to 24.09 at FF 85 C (mean 22.32).
+The specification judges the same ratio over 40 samples at SS -40 C and FF 85 C as well (row standby_ratio_mismatch_extremes, design review H5). In the same run every sample holds its state. The ratio runs from 12.03 (sample 13) to 12.47 at SS -40 C (mean 12.21) and from 20.31 (sample 32) to 23.76 at FF 85 C (mean 22.36).
 
-In some samples the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state, so tolerance_shift reads far above 0.05. In the same run that happens at SS -40 C in samples 28 and 32 (9.0e5 and 154), and sample 14 reads 0.058. No TT or FF 85 C sample reads above 0.05. The samples' figures at 1e-16 are in their state, and the row standby_tolerance is judged at the three corners only. With M3 at 0.42/0.15 it was TT sample 17 that read 69.
+In some samples the operating point at gmin and abstol 1e-17 does not converge on its nodesets. ngspice falls back to gmin stepping, which ignores them, and lands in another state, so tolerance_shift reads far above 0.05. In the same run that happens at SS -40 C in samples 28 and 1 (8.2e6 and 168), and samples 2, 7, 13 and 34 read 0.050 to 0.051. No TT or FF 85 C sample reads above 0.05. The samples' figures at 1e-16 are in their state, and the row standby_tolerance is judged without samples, at the corners of the configuration.
 
 ### Where the current flows
 
-The study "Standby contributors" traces both currents device by device on the same R/C extractions, as an operating point in the same state with a sense source in every terminal on VDD or VSS. Its totals agree with the bench within 2.1 %.
+The study "Standby contributors" traced both currents device by device on the R/C extractions of commit 3c3680e, which have no keeper switch M20, as an operating point in the same state with a sense source in every terminal on VDD or VSS. Its totals agreed with the bench of that layout within 2.1 %. In standby M20 is on in series with M16, and the table's current through M16 flows through both.
 
 | Corner | tfs_pixel | tfs_pixel_gen1 |
 |---|---|---|
@@ -194,13 +216,13 @@ The study "Standby contributors" traces both currents device by device on the sa
 | SS -40 C | GIDL of M1A (96 %) | GIDL of M6 (91 %), GIDL of M21A (8.7 %) |
 | FF 85 C | the M15 and M17 stacks, subthreshold (63 %) and junction (25 %), M1A mostly junction (12 %) | photodiode dark current (91 %) |
 
-At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 0.168 / 0.0158 = 11.6, against 11.4 at the pins. M1A is the power-gate device with its drain at VP, and M21A is the same device at the same bias in the reference.
+At SS -40 C the ratio is close to one plus the GIDL of M6 over that of M1A, 1 + 0.168 / 0.0158 = 11.6, against 11.4 at the pins in that study. M1A is the power-gate device with its drain at VP, and M21A is the same device at the same bias in the reference.
 
 ### Hazards
 
 - M6 at 1/1 sits where four pfet_01v8 model bins meet. Its GIDL at SS -40 C reads 0.158 pA to 0.196 pA, depending on the bin ngspice takes, which depends only on how W and L are written. The extracted netlist takes 0.168 pA. Over that span the SS ratio would run from about 10.6 to 12.9. A size inside one bin would make the figure independent of number formatting, but M6 also sets the inverter threshold, which is settled with the spike_time nominal.
 - With M6 undersized to 0.42/4.2, the fault of the spike_time rows, the first transient stops at the power-off edge in 6 of 40 samples at TT and in the nominal run at SS -40 C ("Timestep too small"). M6's larger gate drives N to -0.1 V there, and Newton does not converge with gmin and abstol both at 1e-16. The power-off bench stops the same way at SS -40 C. We have not found a bench mend, and the case stays open (design review, B2). M6 at 0.42/1 and at 0.42/0.15 runs every sample (study "Event PMOS sizes").
-- At SS 1.62 V -40 C, a corner crossing outside the specification's corners, tfs_pixel draws about 4 fA. The operating point at 1e-16 then moves by 11 % in its rerun at 1e-17, and standby_tolerance is missed there. The 0.32 ohm VDD wire also passes current only in steps of about 0.6 fA. An operating point at 1e-17 read through a 1 kohm sense resistor moves by 0.38 % at abstol 1e-18, but its rerun at gmin 1e-18 lands in the fired state, and at SS -40 C the rerun at 1e-17 already failed in samples 28 and 32 (study "Corner crossings", Standby tolerance, design review E2). The bench keeps 1e-16.
+- At SS 1.62 V -40 C, a corner crossing outside the specification's corners, tfs_pixel draws about 3 fA. The operating point at 1e-16 then moves by 19 % in its rerun at 1e-17, and standby_tolerance is missed there. The 0.32 ohm VDD wire also passes current only in steps of about 0.6 fA. An operating point at 1e-17 read through a 1 kohm sense resistor moves by 1.35 % at abstol 1e-18, but its rerun at gmin 1e-18 lands in the fired state, and at SS -40 C the rerun at 1e-17 already failed in samples 1 and 28 (study "Corner crossings", Standby tolerance, design review E2). The bench keeps 1e-16.
 - The schematic study "Standby prototype" gave its photodiode `pj=40`, which the kit's diode does not take, so its perimeter stayed at 1 um. The drawn diode has its 40 um, and its dark current at FF 85 C is 58.2 pA, not the 42.6 pA of that study.
 
 ## Spike bench
@@ -241,52 +263,54 @@ N does not fall slowly through that threshold. As X rises, the current feedback 
 
 | Corner | event_delay_ns | Widest step | 40 samples, least to greatest | Before, commit 5e1b959 |
 |---|---|---|---|---|
-| TT 27 C | 32.96 | 6.41 ns | 30.31 to 35.68 | 12 |
-| SS -40 C | 64.01 | 7.39 ns | 54.78 to 74.37 | 32 |
-| FF 85 C | 22.78 | 2.80 ns | 21.21 to 23.94 | 15.8 |
+| TT 27 C | 33.74 | 6.94 ns | 31.63 to 35.77 | 12 |
+| SS -40 C | 65.12 | 7.06 ns | 58.21 to 73.08 | 32 |
+| FF 85 C | 23.10 | 2.48 ns | 22.09 to 24.12 | 15.8 |
+| FF 1.98 V 85 C | 15.13 | 1.33 ns | | |
+| TT 1.98 V 85 C | 18.35 | 2.19 ns | | |
 
-The figures are from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 2d16ee1. Each nominal run counted its delay in its first spike run. Of all 123 spike runs, 19 mismatch samples needed the repeat (9 at TT, 6 at SS -40 C and 4 at FF 85 C), and every run counted its delay. The before column took the delay as the difference of two printed times, and the spike deck of that commit spans the event with steps wider than the delay (study "Event delay").
+The figures are from `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef. Each nominal run counted its delay in its first spike run. Of all 125 spike runs, 16 mismatch samples needed the repeat (9 at TT, 1 at SS -40 C and 6 at FF 85 C), and every run counted its delay. The before column took the delay as the difference of two printed times, and the spike deck of that commit spans the event with steps wider than the delay (study "Event delay").
 
-The study "Event delay" reruns each nominal run with its steps held to a tenth of the bench's widest step, and reads 33.38, 64.52 and 22.91 ns. The bench reads 1.26 %, 0.78 % and 0.61 % short of it (`make -C studies/event_delay REVISION=2d16ee1`), where the study's check allows 10 %. The delay is below 0.005 % of the spike time at every corner.
+The study "Event delay" reruns each nominal run with its steps held to a tenth of the bench's widest step. On the layout of commit 2d16ee1 it read 33.38, 64.52 and 22.91 ns, and the bench of that commit read 1.26 %, 0.78 % and 0.61 % short of it (`make -C studies/event_delay REVISION=2d16ee1`), where the study's check allows 10 %. We have not rerun it on the layout with M20. The delay is below 0.005 % of the spike time at every corner.
 
 ### Spike results
 
-From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench spike, with M3 at 0.42/1.
+The rows' nominals are the spike times of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, with M3 at 0.42/1. The layout with the keeper switch M20 reads the last column, in the fresh-clone `.ci/run` of commit df7ebef.
 
-| Corner | t_spike_us | Row | Limits | M3 at 0.42/0.15 (commit 79bf74e) |
-|---|---|---|---|---|
-| TT 27 C | 1219.77 | spike_time_tt | 1158.8 to 1280.7 | 1225.26 |
-| SS -40 C | 1336.66 | spike_time_ss_cold | 1269.9 to 1403.4 | 1343.59 |
-| FF 85 C | 667.58 | spike_time_ff_hot | 634.3 to 700.9 | 652.22 |
+| Corner | Nominal t_spike_us | Row | Limits | M3 at 0.42/0.15 (commit 79bf74e) | With M20 (commit df7ebef) |
+|---|---|---|---|---|---|
+| TT 27 C | 1219.77 | spike_time_tt | 1158.8 to 1280.7 | 1225.26 | 1220.74 (+0.080 %) |
+| SS -40 C | 1336.66 | spike_time_ss_cold | 1269.9 to 1403.4 | 1343.59 | 1337.98 (+0.099 %) |
+| FF 85 C | 667.58 | spike_time_ff_hot | 634.3 to 700.9 | 652.22 | 668.24 (+0.099 %) |
 
-The three nominals are these figures, and the rows allow 5 % either way, rounded inward to 0.1 us (design review, H4). The spike time at 100 pA sets the conversion gain that the imager's timestamp counter is sized for. 5 % is about six times the per-pixel sigma of the 300-sample run of `make mc` (0.80 %) and more than ten times the sweep's numerical tolerance, so a layout change that moves the conversion gain by more is seen. The bands were 10 % until the undersized event PMOS was found to move the TT spike time by 7.8 % only. They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The nominals of `signoff sim signoff/tfs_pixel.toml spike --corner tt,ss_cold,ff_hot --samples 0` on that layout are the same to the printed digit.
-
-The spike run of commit 2d16ee1, with trtol 1 and the repeat for the event delay, reads 1220.02, 1337.02 and 667.70 us, 0.021 %, 0.027 % and 0.017 % above the nominals, and spreads of 0.727 %, 0.653 % and 1.128 % over the same samples (`signoff run` in the fresh-clone `.ci/run` of commit 2d16ee1). The nominals stay, because the layout has not changed and a nominal changes only with a new layout.
+The rows allow 5 % either way, rounded inward to 0.1 us (design review, H4). The spike time at 100 pA sets the conversion gain that the imager's timestamp counter is sized for. 5 % is about seven times the per-pixel sigma of the 300-sample run of `make mc` (0.70 %, below) and more than ten times the sweep's numerical tolerance, so a layout change that moves the conversion gain by more is seen. The bands were 10 % until the undersized event PMOS was found to move the TT spike time by 7.8 % only. They stand in `signoff/tfs_pixel.toml` and move into the lock unchanged once the floorplan is final. They moved with the layout that lengthened M3, by -0.45 %, -0.52 % and +2.35 %. The layout with M20 moves the spike times by a tenth of a percent, a seventh of the per-pixel sigma, and the nominals stay.
 
 | Row, 40 samples | Corner | Mean (us) | sigma/mean | 95 % interval | Least, greatest (us) | M3 at 0.42/0.15 (commit 79bf74e) |
 |---|---|---|---|---|---|---|
-| spike_spread | TT 27 C | 1220.4 | 0.727 % | 0.595 % to 0.933 % | 1207.2, 1242.6 | 0.638 % |
-| spike_spread_extremes | SS -40 C | 1337.7 | 0.654 % | 0.536 % to 0.840 % | 1324.8, 1359.4 | 0.503 % |
-| spike_spread_extremes | FF 85 C | 667.1 | 1.125 % | 0.922 % to 1.445 % | 654.0, 686.2 | 12.92 % (359.0 to 696.7 us) |
+| spike_spread | TT 27 C | 1220.9 | 0.724 % | 0.593 % to 0.929 % | 1207.8, 1245.6 | 0.638 % |
+| spike_spread_extremes | SS -40 C | 1338.2 | 0.651 % | 0.533 % to 0.836 % | 1324.2, 1363.4 | 0.503 % |
+| spike_spread_extremes | FF 85 C | 667.4 | 1.124 % | 0.921 % to 1.443 % | 656.3, 684.9 | 12.92 % (359.0 to 696.7 us) |
+
+The samples are those of the same run of commit df7ebef.
 
 With M3 at 0.42/0.15 the dark current at N was about 40 % of the 100 pA signal at FF 85 C, and the subthreshold leakage of M3 set most of its spread, with a threshold sigma of 55 mV (design review H5). The study "Dark current at N" traces each path into and out of N and predicts the spread from each device's sensitivity to its own threshold. `make dark-current` holds the prediction against the measured spread of the last signoff run, and CI runs it.
 
 | Corner | Predicted | Measured | Measured over predicted |
 |---|---|---|---|
 | FF 85 C, M3 at 0.42/0.15 | 9.95 % | 12.92 % | 1.30 |
-| FF 85 C, M3 at 0.42/1 | 0.96 % | 1.125 % | 1.18 |
-| SS -40 C, M3 at 0.42/1 | 0.67 % | 0.654 % | 0.97 |
+| FF 85 C, M3 at 0.42/1 | 0.957 % | 1.124 % | 1.17 |
+| SS -40 C, M3 at 0.42/1 | 0.674 % | 0.651 % | 0.97 |
 
-The 0.42/0.15 row is the study's run on the extraction of commit def3825 against the samples of commit 79bf74e, which has the same layout. The others come from `make dark-current` in the fresh-clone `.ci/run` of commit 5e1b959.
+The 0.42/0.15 row is the study's run on the extraction of commit def3825 against the samples of commit 79bf74e, which has the same layout. The others come from `make dark-current` in the fresh-clone `.ci/run` of commit df7ebef.
 
-`make mc` ran the same bench on 300 samples at TT, with M3 at 0.42/0.15 (MC_JOBS=6, 15.4 minutes with the standby samples). The mean is 1224.8 us and sigma/mean is 0.799 %, with a 95 % interval of 0.739 % to 0.868 %, and the samples run from 1190.4 us to 1253.9 us. The 0.638 % of the 40 samples of that layout's signoff run lies below that interval, and 0.799 % lies inside theirs. The report's sigma/mean of those 40 samples equals the figure that signoff printed for spike_spread, 0.006378. We have not rerun `make mc` with M3 at 0.42/1.
+`make mc` ran the spike and standby benches on 300 samples at TT at commit 15e30ab, which has the layout of df7ebef (MC_JOBS=6). The 0.724 % of the 40 samples of the signoff run lies inside the 300 samples' interval, and their 0.702 % inside the interval of the 40.
 
 | make mc, 300 samples at TT | mean | sigma/mean | 95 % interval | least | greatest |
 |---|---|---|---|---|---|
-| t_spike_us | 1224.8 | 0.799 % | 0.739 % to 0.868 % | 1190.4 | 1253.9 |
-| standby ratio | 6.440 | 4.69 % | 4.34 % to 5.09 % | 5.691 | 7.258 |
-| i_gen2_pa | 0.07024 | 4.17 % | 3.86 % to 4.54 % | 0.06339 | 0.07816 |
-| i_gen1_pa | 0.4516 | 2.38 % | 2.21 % to 2.59 % | 0.4298 | 0.4826 |
+| t_spike_us | 1220.6 | 0.702 % | 0.650 % to 0.763 % | 1200.9 | 1245.6 |
+| standby ratio | 6.722 | 3.95 % | 3.66 % to 4.30 % | 6.048 | 7.469 |
+| i_gen2_pa | 0.06885 | 3.91 % | 3.62 % to 4.26 % | 0.06217 | 0.07705 |
+| i_gen1_pa | 0.4621 | 0.883 % | 0.818 % to 0.960 % | 0.4521 | 0.4743 |
 
 ### Matching cross-check
 
@@ -302,10 +326,10 @@ The constants come from the models that signoff simulates, the kit's continuous 
 | threshold sigma | 7.34 mV |
 | swing VDD - v_trip | 1.135 V |
 | estimate | 0.646 % |
-| measured, 40 samples, M3 at 0.42/1 | 0.727 % (0.595 % to 0.933 %) |
-| measured over estimate | 1.124, against 0.987 with M3 at 0.42/0.15 and 1.235 for the 300 samples of make mc on that layout |
+| measured, 40 samples, M3 at 0.42/1 | 0.724 % (0.593 % to 0.929 %), fresh-clone `.ci/run` of commit df7ebef |
+| measured over estimate | 1.119 (`make matching` in the same `.ci/run`), and 1.086 for the 300 samples of `make mc` at commit 15e30ab, against 0.987 with M3 at 0.42/0.15 and 1.235 for the 300 samples of make mc on that layout |
 
-The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.96 below the measurement of 0.727 % and outside the check. The scaling in the continuous models accounts for the whole gap.
+The check fails beyond a factor of 1.5 either way. The architecture's figure of about 0.4 % uses the bare constants. With 5.18 mV for M7, as the binned models give, the estimate would be 0.371 %, a factor of 1.95 below the measurement of 0.724 % and outside the check. The scaling in the continuous models accounts for the whole gap.
 
 ### Undersized event PMOS
 
@@ -362,7 +386,7 @@ The sweep bench takes the capacitance halfway through the swing only, and with t
 The runs of the pixel's benches at the corner crossings (study "Corner crossings") found two faults of this bench, and neither of the pixel (design review, E1 and E2).
 
 - The AER opened at 3 % of the crossing time after the crossing. At SS 1.62 V -40 C and 10 nA that is 402 ns, and ROWREQB fell 432 ns after the crossing, so the point was printed as its window and monotonic read 0. The AER now opens 3 % after the crossing and no sooner than 2 us after it, more than twice the longest delay of any crossing (693 ns, SS 1.62 V -40 C at 2 nA).
-- The second run has a corner every 1/3000 of the crossing time near the event, 31 us at 1 pA at TT, against an event delay of about 33 ns. Each current now prints event_delay_<current>_ns with the widest step across it, and the reader counts a delay only on the spike bench's terms (Event delay). When the delay spans fewer than four steps, the run is repeated, at most twice, with 4000 pacing corners, 2 ns apart or wider, from one fine spacing and 0.2 us before the crossing to one fine spacing and 0.6 us after ROWREQB fell. At low currents the crossing of the repeat can move by microseconds from that of the first run, so the window reaches one spacing of the fine corners either way. In `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, 10, 10 and 9 of the 13 currents at TT, SS -40 C and FF 85 C took a second run, TT 1 pA a third, and every delay counted.
+- The second run has a corner every 1/3000 of the crossing time near the event, 31 us at 1 pA at TT, against an event delay of about 33 ns. Each current now prints event_delay_<current>_ns with the widest step across it, and the reader counts a delay only on the spike bench's terms (Event delay). When the delay spans fewer than four steps, the run is repeated, at most twice, with 4000 pacing corners, 2 ns apart or wider, from one fine spacing and 0.2 us before the crossing to one fine spacing and 0.6 us after ROWREQB fell. At low currents the crossing of the repeat can move by microseconds from that of the first run, so the window reaches one spacing of the fine corners either way. In `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, 11, 8 and 9 of the 13 currents at TT, SS -40 C and FF 85 C took a second run, SS 1 pA and FF 200 pA a third, and every delay counted.
 - The spike bench's truncation error factor of 1 stopped handshakes from 1 pA to 20 pA in a trial of this bench ("Timestep too small" at the flags of the AER and the column buffer), so the factor stays at ngspice's 7 and the pacing bounds the step.
 - A delay that does not count prints the window and leaves the spike time standing, as in the spike bench. It does not change monotonic.
 
@@ -370,62 +394,62 @@ The runs of the pixel's benches at the corner crossings (study "Corner crossings
 
 The model time at each current is C (VDD - v_trip) / (I + I_dark), with C = c_n_ff. I_dark is the charge C (VDD - v_trip) over the dark run's spike time (design review, R7). When the dark run does not fire in its 10 s, I_dark lies between zero and the charge over 10 s, and the error is taken at the worse end. The project row transfer_model holds the largest error at 0.2. A factor of 2 reads 0.5 or 1, and leaving out the dark current at FF 85 C reads 0.985 at 1 pA (test).
 
-We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction puts 9.5 fF of wiring on N. The remaining 8.1 fF of the 104.3 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires. The spike bench's own 20 mV sweep puts the threshold at 0.6689 V at TT, 4 mV above the sweep bench's 0.2 mV sweep. The dark current at TT, 0.307 pA averaged over the swing, is close to the 0.2 pA at 1.8 V of the architecture's known hazards. With M3 at 0.42/0.15 it read 0.232 pA. The study "Dark current at N" did not run at TT, so we have not split that rise by path.
+We checked C by hand at TT. The kit's pw2nd diode has cj = 1.340 fF/um2, mj = 0.44 and pb = 0.729 V, so 100 um2 at 1.232 V reverse give 86.7 fF. Its sidewall term is below 0.01 fF. The extraction of commit df7ebef puts 9.8 fF of wiring on N. The remaining 8.1 fF of the 104.5 fF that the AC analysis gives are the gates of M6 and M7, with at most 11.8 fF of oxide (1.42 um2 at 8.3 fF/um2), and the junctions of the drains of M2 and M3. The two sensitivities add up to 1.04, 1.02 and 1.05 at the three corners, close to the 1 that a common shift of both thresholds requires. The spike bench's own 20 mV sweep puts the threshold at 0.6689 V at TT, 4 mV above the sweep bench's 0.2 mV sweep. The dark current at TT, 0.308 pA averaged over the swing, is close to the 0.2 pA at 1.8 V of the architecture's known hazards. With M3 at 0.42/0.15 it read 0.232 pA. The study "Dark current at N" did not run at TT, so we have not split that rise by path.
 
 ### Sweep results
 
-From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench sweep, with M3 at 0.42/1. Spike times in us.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, bench sweep. Spike times in us.
 
 | Current | TT 27 C | SS -40 C | FF 85 C |
 |---|---|---|---|
-| 1 pA | 92022 | 133035 | 1704.8 |
-| 2 pA | 52365 | 66579 | 1678.2 |
-| 5 pA | 22874 | 26657 | 1603.9 |
-| 10 pA | 11808 | 13338 | 1493.5 |
-| 20 pA | 6004.6 | 6673.4 | 1312.5 |
-| 50 pA | 2429.0 | 2671.8 | 963.2 |
-| 100 pA | 1219.9 | 1337.0 | 667.7 |
-| 200 pA | 611.6 | 668.9 | 413.9 |
-| 500 pA | 245.3 | 267.9 | 193.7 |
-| 1 nA | 122.84 | 134.14 | 102.76 |
-| 2 nA | 61.53 | 67.18 | 53.05 |
-| 5 nA | 24.68 | 26.96 | 21.69 |
-| 10 nA | 12.38 | 13.53 | 10.94 |
+| 1 pA | 92075 | 133135 | 1706.1 |
+| 2 pA | 52402 | 66624 | 1679.7 |
+| 5 pA | 22889 | 26677 | 1605.1 |
+| 10 pA | 11816 | 13348 | 1494.5 |
+| 20 pA | 6009.5 | 6678.6 | 1313.7 |
+| 50 pA | 2430.9 | 2674.0 | 964.1 |
+| 100 pA | 1220.8 | 1338.0 | 668.2 |
+| 200 pA | 612.1 | 669.5 | 414.3 |
+| 500 pA | 245.5 | 268.2 | 193.9 |
+| 1 nA | 122.9 | 134.2 | 102.8 |
+| 2 nA | 61.58 | 67.23 | 53.10 |
+| 5 nA | 24.70 | 26.98 | 21.71 |
+| 10 nA | 12.39 | 13.54 | 10.96 |
 
 | Figure | TT 27 C | SS -40 C | FF 85 C |
 |---|---|---|---|
 | monotonic | 1 | 1 | 1 |
-| worst_step | 0.569 | 0.502 | 0.984 |
+| worst_step | 0.569 | 0.502 | 0.985 |
 | v_trip_v | 0.6648 | 0.6748 | 0.6450 |
 | sensitivity_n, sensitivity_p | 0.745, 0.291 | 0.648, 0.367 | 0.793, 0.258 |
-| c_n_ff | 104.3 | 114.7 | 91.6 |
-| i_dark_pa | 0.307 (fired at 0.385 s) | below 0.0129 (no spike in 10 s) | 61.1 (fired at 1.73 ms) |
-| transfer_error, at | 0.046, 10 nA | 0.049, 10 nA | 0.041, 10 nA |
-| tolerance_shift | 0.00014 | 0 | 0.0015 |
+| c_n_ff | 104.5 | 115.0 | 91.8 |
+| i_dark_pa | 0.308 (fired at 0.385 s) | below 0.0129 (no spike in 10 s) | 61.2 (fired at 1.73 ms) |
+| transfer_error, at | 0.044, 10 nA | 0.047, 10 nA | 0.039, 10 nA |
+| tolerance_shift | 0.00092 | 0.00023 | 0.0016 |
 
-At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.6 %. At SS -40 C both 1 pA crossings print as 132.7873 ms, so tolerance_shift reads 0 to the seven digits that the deck prints. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA.
+At FF 85 C the dark current carries the pixel below 20 pA, and 1 pA and 2 pA differ by 1.6 %. The model errors grow with the current because the inverter's last rise and the request take about 0.5 us, which is 4 % of 12 us at 10 nA. At FF and TT 1.98 V 85 C the sweep is monotonic as well, from 1843.4 us and 2158.8 us at 1 pA to 11.97 us and 13.63 us at 10 nA, with transfer errors of 0.034 and 0.033.
 
-A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim), against the 60 s of the architecture. Most of it goes to the fine corners of the second runs.
+A sweep run took 50 s to 63 s per corner with three corners at once on eight cores (signoff sim of commit 5e1b959, before the paced repeats), and 80 s at FF 85 C to 185 s at TT in the fresh-clone `.ci/run` of commit b9a2d30, one thread each and two at once, most of it in the paced repeats. The architecture allows 60 s.
 
-The spike times of the bench with the later opening and the paced repeats, in `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, differ from the table above by at most 0.03 %, and monotonic, transfer_error and tolerance_shift hold as before (0.046, 0.049 and 0.041, and at most 0.0019). Its event delays are below, in ns, with the attempts and the widest step across the event in ns. A sweep run took 80 s at FF 85 C to 185 s at TT in that run, one thread each and two at once, most of it in the paced repeats.
+The event delays of the same run of commit df7ebef are below, in ns, with the attempts and the widest step across the event in ns.
 
 | Current | TT 27 C | SS -40 C | FF 85 C |
 |---|---|---|---|
-| 1 pA | 31.9 (3, 5.98) | 62.1 (2, 10.13) | 22.7 (2, 1.05) |
-| 2 pA | 32.4 (2, 4.60) | 63.1 (2, 5.63) | 22.8 (2, 1.02) |
-| 5 pA | 32.9 (2, 2.02) | 64.0 (2, 2.38) | 22.7 (2, 1.02) |
-| 10 pA | 33.2 (2, 1.08) | 64.2 (2, 1.32) | 22.8 (2, 1.01) |
-| 20 pA | 33.2 (2, 1.02) | 64.3 (2, 1.06) | 22.8 (2, 1.01) |
-| 50 pA | 33.2 (2, 1.02) | 64.3 (2, 1.03) | 22.8 (2, 1.02) |
-| 100 pA | 33.2 (2, 1.07) | 64.4 (2, 1.03) | 22.8 (2, 1.02) |
-| 200 pA | 33.3 (2, 1.02) | 64.6 (2, 1.02) | 22.8 (2, 1.02) |
-| 500 pA | 32.3 (1, 6.60) | 65.3 (2, 1.06) | 22.9 (2, 1.00) |
-| 1 nA | 33.7 (2, 1.02) | 66.5 (2, 1.02) | 22.1 (1, 4.25) |
-| 2 nA | 34.1 (2, 1.02) | 67.7 (1, 10.80) | 22.5 (1, 4.56) |
-| 5 nA | 34.9 (1, 4.32) | 90.9 (1, 4.77) | 23.0 (1, 3.88) |
-| 10 nA | 40.0 (1, 2.37) | 149.5 (1, 2.48) | 24.5 (1, 2.06) |
+| 1 pA | 33.0 (2, 8.05) | 62.8 (3, 11.66) | 23.2 (2, 1.02) |
+| 2 pA | 32.9 (2, 4.31) | 64.1 (2, 5.79) | 23.2 (2, 1.02) |
+| 5 pA | 33.6 (2, 2.03) | 65.0 (2, 2.39) | 23.2 (2, 1.05) |
+| 10 pA | 33.8 (2, 1.12) | 65.3 (2, 1.25) | 23.2 (2, 1.02) |
+| 20 pA | 33.8 (2, 1.02) | 65.4 (2, 1.02) | 23.2 (2, 0.98) |
+| 50 pA | 33.8 (2, 1.02) | 65.5 (2, 1.03) | 23.2 (2, 1.02) |
+| 100 pA | 33.9 (2, 1.02) | 65.6 (2, 1.05) | 23.2 (2, 1.03) |
+| 200 pA | 33.9 (2, 1.02) | 63.5 (1, 14.44) | 23.2 (3, 1.03) |
+| 500 pA | 34.1 (2, 1.03) | 66.4 (2, 1.05) | 23.3 (2, 1.02) |
+| 1 nA | 34.3 (2, 1.02) | 65.3 (1, 16.27) | 22.5 (1, 3.29) |
+| 2 nA | 34.7 (2, 1.03) | 69.1 (1, 11.91) | 22.9 (1, 5.73) |
+| 5 nA | 35.7 (1, 4.25) | 92.3 (1, 4.78) | 23.5 (1, 3.88) |
+| 10 nA | 40.9 (1, 2.20) | 152.9 (1, 2.47) | 24.9 (1, 2.02) |
 
-- At 100 pA the sweep reads 33.2, 64.4 and 22.8 ns, against 32.96, 64.01 and 22.78 ns of the spike bench in the same run and 33.38, 64.52 and 22.91 ns of the study "Event delay". The two benches step differently across the event, and agree within 0.8 %.
+- At 100 pA the sweep reads 33.9, 65.6 and 23.2 ns, against 33.74, 65.12 and 23.10 ns of the spike bench in the same run. The two benches step differently across the event, and agree within 0.7 %.
 - The delay is flat up to 1 nA and grows at 5 nA and 10 nA, most at SS -40 C. We have not traced that rise.
 
 ## Two-row bench
@@ -462,17 +486,19 @@ The rule leaves the late pixel fired and not powered off, and it requests row 1 
 
 ### Two-row results
 
-From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, bench two_row.
+From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, bench two_row.
 
 | Corner | unfired_on | duplicate_events, 2 ns | duplicate_events, 5 ns | Highest PC of 2b | Lowest VP of 2b | Largest miss of an aim |
 |---|---|---|---|---|---|---|
-| TT 27 C | 1 | 0 | 0 | 33.7 mV | 1.762 V | 0.20 ns |
-| SS -40 C | 1 | 0 | 2 | 32.4 mV | 1.763 V | 0.07 ns |
-| FF 85 C | 1 | 0 | 0 | 36.6 mV | 1.764 V | 0.15 ns |
+| TT 27 C | 1 | 0 | 1 | 33.8 mV | 1.762 V | 0.15 ns |
+| SS -40 C | 1 | 0 | 1 | 32.6 mV | 1.763 V | 0.14 ns |
+| FF 85 C | 1 | 0 | 0 | 36.6 mV | 1.764 V | 0.26 ns |
+| FF 1.98 V 85 C | 1 | 0 | 0 | 40.2 mV | 1.942 V | 0.09 ns |
+| TT 1.98 V 85 C | 1 | 0 | 0 | 39.0 mV | 1.942 V | 0.10 ns |
 
-- unfired_pixel_kept is met at each corner. Pixel 2b's PC rises by at most 37 mV, as ROWACK2 falls, and its VP dips to 1.76 V, as pixel 1b powers off on the same supply.
-- duplicate_events reads 2 at SS -40 C, in the 5 ns steps aimed at -5.5 ns and -4.5 ns. Pixel 1b's column fell below VDD/2 while ROWACK1 fell, and 1b was served again after row 2. At 2 ns no step left a duplicate at any corner.
-- A two-row run took 99 s to 125 s per corner in the same run, one thread each and two at once. The architecture's table of benches sets no budget for it. Each of the 17 transients of the deck, a reference and the steps at each release delay, repeats the same reset and the same first handshake.
+- unfired_pixel_kept is met at each corner. Pixel 2b's PC rises by at most 41 mV, as ROWACK2 falls, and its VP dips by 38 mV, as pixel 1b powers off on the same supply.
+- duplicate_events reads 1 at TT, in the 5 ns step aimed at -4 ns, and 1 at SS -40 C, in the one aimed at -5.5 ns. Pixel 1b's column fell below VDD/2 while ROWACK1 fell, and 1b was served again after row 2. At 2 ns no step left a duplicate at any corner.
+- A two-row run took 99 s to 125 s per corner in the fresh-clone `.ci/run` of commit b9a2d30, one thread each and two at once. The architecture's table of benches sets no budget for it. Each of the 17 transients of the deck, a reference and the steps at each release delay, repeats the same reset and the same first handshake.
 
 The study "Two-row rule" runs the same bench with an AER that grants row 2 as soon as row 1's grant clears, without waiting for the columns. In `make -C studies/two_row_rule REVISION=6cb897a`, unfired_on reads 0 at each corner from the 5 ns steps, where pixel 2b's PC rose to 1.87 V, 1.85 V and 1.89 V at TT, SS -40 C and FF 85 C, and no 2 ns step powered it off (design review, E4).
 
@@ -543,22 +569,22 @@ Magic's `lef write -hide` takes a pin to be the tile under its port label, and o
 | ROWREQB | OUTPUT TRISTATE, SIGNAL | met2, 0 to 20 um across |
 | COLREQB | OUTPUT TRISTATE, SIGNAL | met3, 19.3 um to 19.7 um, 0 to 20 um high |
 
-Open drain has no LEF direction of its own, so the shared request buses are OUTPUT TRISTATE. The rest of the cell is obstruction on nwell, li1, met1, met2 and met3. The abstract's size is 20.000 by 20.000 um, the cell's bounding box, as `make abstracts` at commit bcf160e wrote it.
+Open drain has no LEF direction of its own, so the shared request buses are OUTPUT TRISTATE. The rest of the cell is obstruction on nwell, li1, met1, met2 and met3. The abstract's size is 20.000 by 20.000 um, the cell's bounding box, as `make abstracts` at commit df7ebef wrote it.
 
 ### Verilog model
 
-`views/tfs_pixel.v` models one frame of the pixel with the TT delays of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 3774a00.
+`views/tfs_pixel.v` models one frame of the pixel with the TT delays of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef.
 
 | Step | Model |
 |---|---|
-| RST rises | the power gate turns on. A pixel with N low requests its row 90.9 ns later for 16.6 ns (power-off bench, t_reset_request and t_reset_release). |
+| RST rises | the power gate turns on. A pixel with N low requests its row 66.7 ns later for 16.6 ns (power-off bench, t_reset_request and t_reset_release). |
 | RST falls | integration of the real photocurrent `photocurrent_pa`, read at this edge |
 | after C dV / (I + I_dark) | ROWREQB falls, while ROWACKB is high (M5) |
 | ROWACK rises | ROWREQB is released and COLREQB pulled low (M9, M10) |
-| COLREQB low and ROWACKB low | `power_off` (PC) rises 3.757 ns after ROWACK (handshake bench, t_off_ns), and COLREQB is released |
+| COLREQB low and ROWACKB low | `power_off` (PC) rises 3.764 ns after ROWACK (handshake bench, t_off_ns), and COLREQB is released |
 | next RST | the pixel stays off until then |
 
-C, dV and I_dark are the TT sweep figures c_n_ff, swing_v and i_dark_pa. The test reads them with the sweep reader from `tests/cases/sweep_tt_run.txt`, whose figures equal those of the TT sweep of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 3774a00 to every printed digit. The test fails unless the model's parameters equal them to the digits written and its spike times at 1 pA, 100 pA and 10 nA lie within 10 % of the bench's.
+C, dV and I_dark are the TT sweep figures c_n_ff, swing_v and i_dark_pa. The test reads them with the sweep reader from `tests/cases/sweep_tt_run.txt`, the log of the TT sweep of `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef without its node tables. The test fails unless the model's parameters equal them to the digits written and its spike times at 1 pA, 100 pA and 10 nA lie within 10 % of the bench's.
 
 The testbench runs three frames, at 1 pA, 100 pA and 10 nA, in the order of the handshake bench. Its row AER answers the first request after RST falls 1 ns later and holds ROWACK for 200 ns, and its column buffer restores COLREQB 7 ns after it falls. It fails on a missing event, an event out of order, a reset request not dropped before RST falls, or a second request within 1 us after ROWACK falls. Four patches in `tests/cases/verilog/` plant a power-off at the spike, a column request that never comes, a reset request held until RST falls and a pixel that never fires, and each must fail.
 
@@ -576,38 +602,38 @@ The testbench runs three frames, at 1 pA, 100 pA and 10 nA, in the order of the 
 
 | Figure | Value | Run |
 |---|---|---|
-| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, figures pixel_width and pixel_height |
-| drc, lvs, pex | pass, pex with 57.7 fF and 127 resistors of wiring | the same run |
-| reset_state, power_off_state | 1 at TT, SS -40 C and FF 85 C | the same run, bench power_off |
+| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, figures pixel_width and pixel_height |
+| drc, lvs, pex | pass, pex with 59.0 fF and 131 resistors of wiring | the same run |
+| reset_state, power_off_state | 1 at TT, SS -40 C, FF 85 C and FF and TT 1.98 V 85 C | the same run, bench power_off |
+| crossing_reset_state | 1 in every one of 40 samples at FF 1.98 V 85 C and at TT 1.98 V 85 C | the same run |
 | wire_resistance | 0.324 ohm, on VDD | the same run, bench wiring |
-| PC and VP 1 us after ROWACK falls | 1.79999 V and 0.47 uV at TT, 1.79999 V and 0.58 uV at SS -40 C, 1.79998 V and 0.38 uV at FF 85 C | the same run, bench power_off |
-| ack_to_gate_off | 3.757 ns at TT, 4.697 ns at SS -40 C, 3.018 ns at FF 85 C, state_ok 1 at each | the same run, bench handshake |
-| standby_ratio | 6.52 at TT, 11.0 at SS -40 C, 22.1 at FF 85 C | the same run, bench standby |
-| standby_ratio_mismatch | 5.79 to 7.25 over 40 samples at TT | the same run |
-| standby_ratio_mismatch_extremes | 10.71 to 11.15 at SS -40 C and 20.33 to 24.09 at FF 85 C, 40 samples each | the same run |
-| standby_current (stretch), reference_standby | 0.0707, 0.0168 and 2.864 pA for tfs_pixel, 0.461, 0.184 and 63.44 pA for tfs_pixel_gen1 | the same run |
-| standby_tolerance | 0.0199 at SS -40 C, the largest | the same run |
-| faults short_power_gate, open_rowreq_handshake, open_rowreq_lvs | each caught | the same run, check faults |
-| spike_time_tt, _ss_cold, _ff_hot | 1219.77, 1336.66 and 667.58 us, each its own nominal, within bands of 5 % | the same run, bench spike, and the fresh-clone `.ci/run` of commit 50c0412 |
-| spike_spread | 0.727 % over 40 samples at TT, 95 % interval 0.595 % to 0.933 % | the same run |
-| spike_spread_extremes | 0.654 % at SS -40 C, 1.125 % at FF 85 C | the same run |
+| PC and VP 1 us after ROWACK falls | 1.79998 V and 0.47 uV at TT, 1.79998 V and 0.58 uV at SS -40 C, 1.79998 V and 0.38 uV at FF 85 C | the same run, bench power_off |
+| ack_to_gate_off | 3.764 ns at TT, 4.703 ns at SS -40 C, 3.024 ns at FF 85 C, 2.673 ns and 3.241 ns at FF and TT 1.98 V 85 C, state_ok 1 at each | the same run, bench handshake |
+| standby_ratio | 6.67 at TT, 12.2 at SS -40 C, 22.2 at FF 85 C, 21.5 and 28.9 at FF and TT 1.98 V 85 C | the same run, bench standby |
+| standby_ratio_mismatch | 6.07 to 7.31 over 40 samples at TT | the same run |
+| standby_ratio_mismatch_extremes | 12.03 to 12.47 at SS -40 C and 20.31 to 23.76 at FF 85 C, 40 samples each | the same run |
+| standby_current (stretch), reference_standby | 0.0693, 0.0152 and 2.863 pA for tfs_pixel, 0.462, 0.186 and 63.44 pA for tfs_pixel_gen1, at TT, SS -40 C and FF 85 C. At FF 1.98 V 85 C, the highest, 2.972 pA and 63.82 pA | the same run |
+| standby_tolerance | 0.0365 at SS -40 C, the largest | the same run |
+| spike_time_tt, _ss_cold, _ff_hot | 1220.74, 1337.98 and 668.24 us, within the bands of 5 % about the nominals 1219.77, 1336.66 and 667.58 us | the same run, bench spike |
+| spike_spread | 0.724 % over 40 samples at TT, 95 % interval 0.593 % to 0.929 % | the same run |
+| spike_spread_extremes | 0.651 % at SS -40 C, 1.124 % at FF 85 C | the same run |
 | spike_monotonic | 1 at each corner | the same run, bench sweep |
-| transfer_model | 0.049 at SS -40 C, the largest | the same run |
-| sweep_tolerance | 0.0015 at FF 85 C, the largest | the same run |
-| Pelgrom estimate of the spread | 0.646 %, measured over estimate 1.124 | `make matching` after the same run |
-| dark-current prediction of the spread | 0.67 % at SS -40 C and 0.96 % at FF 85 C, measured over predicted 0.97 and 1.18 | `make dark-current` after the same run |
-| faults undersized_event_pmos_tt, _ff_hot, _minimum | each caught, with 1314.6 us at TT, 737.2 us at FF 85 C and 1105.2 us at TT against the 5 % bands | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 50c0412, check faults, and the Undersized event PMOS section |
+| transfer_model | 0.047 at SS -40 C, the largest | the same run |
+| sweep_tolerance | 0.0032 at FF 1.98 V 85 C, the largest | the same run |
+| event_delay_ns | 33.74, 65.12 and 23.10 ns at TT, SS -40 C and FF 85 C, each spanning at least four steps | the same run, bench spike |
+| event_delay_resolved | 1 at each corner | the same run |
+| unfired_pixel_kept | 1 at each corner over nine steps at a 2 ns release delay and six at 5 ns, with pixel 2b's PC at most 40.2 mV | the same run, bench two_row |
+| duplicate_events, no row | 1 at TT and 1 at SS -40 C, both at the 5 ns release delay, and 0 elsewhere | the same run |
+| event delay at each current of the sweep | every current counts at each corner, 32.9 ns to 40.9 ns at TT, 62.8 ns to 152.9 ns at SS -40 C and 22.5 ns to 24.9 ns at FF 85 C | the same run, bench sweep |
 | fill_factor | 0.249781, with 99.9125 um2 of open junction; 0.249781 by hand | the same run, bench fill, and the Fill bench section |
+| faults | all 12 caught, keeper_switch_missing among them | the same run, check faults |
+| undersized event PMOS | 1314.6 us at TT, 737.2 us at FF 85 C and 1105.2 us at TT against the 5 % bands | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 50c0412, and the Undersized event PMOS section |
+| Pelgrom estimate of the spread | 0.646 %, measured over estimate 1.119 | `make matching` in the fresh-clone `.ci/run` of commit df7ebef |
+| dark-current prediction of the spread | 0.674 % at SS -40 C and 0.957 % at FF 85 C, measured over predicted 0.97 and 1.17 | `make dark-current` in the same `.ci/run` |
 | guard ring | closed, 0.410 um wide and on VSS around the photodiode of each pixel | `make check-guard` in the same `.ci/run` |
-| faults missing_guard_ring, cut_implant_spacing | each caught | `signoff run signoff/tfs_pixel.toml` in the same `.ci/run`, check faults |
-| event_delay_ns | 32.96, 64.01 and 22.78 ns, each spanning at least four steps, within 1.3 % of a rerun at a tenth of the step | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 2d16ee1, bench spike, and the study "Event delay" |
-| event_delay_resolved | 1 at each corner | the same run of commit 2d16ee1 |
-| unfired_pixel_kept | 1 at TT, SS -40 C and FF 85 C over nine steps at a 2 ns release delay and six at 5 ns, with pixel 2b's PC at most 36.6 mV | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit b9a2d30, bench two_row |
-| duplicate_events, no row | 0 at TT and FF 85 C, 2 at SS -40 C, both at the 5 ns release delay | the same run |
-| event delay at each current of the sweep | every current counts at each corner, 31.9 ns to 40.0 ns at TT, 62.1 ns to 149.5 ns at SS -40 C and 22.1 ns to 24.5 ns at FF 85 C | the same run, bench sweep |
-| corner crossings | the pixel holds its state, resets, powers off and is monotonic at each of nine crossings, and standby_tolerance reads 0.114 at SS 1.62 V -40 C | `make -C studies/crossings REVISION=b9a2d30`, study "Corner crossings" |
+| corner crossings | the pixel holds its state, resets, powers off and is monotonic at each of nine crossings, and standby_tolerance reads 0.192 at SS 1.62 V -40 C | `make -C studies/crossings REVISION=df7ebef`, study "Corner crossings" |
 
-Every row of the specification has its bench. The hand-over views and the datasheet are not written yet, and stand in `signoff/pending`.
+Every row of the specification has its bench, and `signoff/pending` holds no row of the pixel.
 
 ## Row AER rule
 
@@ -623,16 +649,16 @@ The rule leaves the late pixel fired and requesting its row again. Where its col
 
 ### Requests during reset
 
-The later finding H2 is a row request during global reset. RST pulls PC low through the M15 stack, VP comes up through the power gate, and M6 lifts X before M2 has charged N past the inverter threshold. X then falls again as N rises. The power-off bench starts from standby with N at 0 V, the case in which this happens, and shows it at every corner (`signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, bench power_off, figures t_reset_request, t_reset_release and reset_rowreqb_min_v, with M3 at 0.42/1):
+The later finding H2 is a row request during global reset. RST pulls PC low through the M15 stack, VP comes up through the power gate, and M6 lifts X before M2 has charged N past the inverter threshold. X then falls again as N rises. The power-off bench starts from standby with N at 0 V, the case in which this happens (`signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, bench power_off, figures t_reset_request, t_reset_release and reset_rowreqb_min_v):
 
 | Corner | ROWREQB below VDD/2 after RST rises | For | Lowest ROWREQB, one pixel on a 20 kohm pull-up | reset_ok |
 |---|---|---|---|---|
-| TT 27 C | 91 ns | 16.6 ns | 0.82 V | 1 |
-| SS -40 C | 101 ns | 21.1 ns | 0.78 V | 1 |
-| FF 85 C | 83 ns | 14.5 ns | 0.82 V | 1 |
+| TT 27 C | 66.7 ns | 16.6 ns | 0.82 V | 1 |
+| SS -40 C | 79.7 ns | 20.6 ns | 0.78 V | 1 |
+| FF 85 C | 53.2 ns | 14.6 ns | 0.82 V | 1 |
+| FF 1.98 V 85 C | 38.6 ns | 15.3 ns | 0.84 V | 1 |
+| TT 1.98 V 85 C | none | | 1.03 V | 1 |
 
-With M3 at 0.42/0.15 the request lasted 12.9 ns, 17.2 ns and 13.7 ns, down to 0.85 V, 0.83 V and 0.84 V.
-
-The request is over within 125 ns of the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
+The request is over about 100 ns after RST rises, early in the 1 us reset, and when RST falls the pixel is in its reset state at every corner. We chose the AER rule. The architecture already has the periphery ignore requests during RST, while a pixel that cannot request during reset needs one more device in its request path and a new layout. With ROWACK held low, M13 is off and the request cannot set PC. In an array every pixel of a row that fired in the last frame requests at once, so ROWREQB falls further than with one pixel. We did not simulate that, and the rule drops the request however deep it is.
 
 The spike bench checks the same reset state when RST falls and prints its window as the spike time when it fails. The power-off bench does so with reset_state.

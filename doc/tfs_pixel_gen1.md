@@ -2,10 +2,10 @@
 
 ## Design
 
-tfs_pixel_gen1 is the self-reset reference against which the specification's row standby_ratio measures tfs_pixel. It follows the self-reset pixel of "A novel low power Pulse Width Modulation vision sensor with handshaking read-out strategy" (Section II.A), drawn with the project's primitives and with the sizes of tfs_pixel wherever the two pixels share a device. It has 22 transistors and one photodiode in a 20 um x 20 um cell with the ports of tfs_pixel, in the same order.
+tfs_pixel_gen1 is the self-reset reference against which the specification's row standby_ratio measures tfs_pixel. It follows the self-reset pixel of "A novel low power Pulse Width Modulation vision sensor with handshaking read-out strategy" (Section II.A), drawn with the project's primitives and with the sizes of tfs_pixel wherever the two pixels share a device. It has 23 transistors and one photodiode in a 20 um x 20 um cell with the ports of tfs_pixel, in the same order.
 
 - The event inverter M6/M7 runs from VDD. There is no power gate and no VP well.
-- The self-reset latch S/SB takes the place of the PC latch. M13/M14 set it when the pixel sees ROWACK and its own column request, and the M15 stack clears it on RST. M16 and the M17 stack keep it, and M21A/M21B with M22 form its inverter.
+- The self-reset latch S/SB takes the place of the PC latch. M13/M14 set it when the pixel sees ROWACK and its own column request, and the M15 stack clears it on RST. M16 and the M17 stack keep it, and M21A/M21B with M22 form its inverter. The keeper switch M20 (gate RST) opens M16 while RST is high, as in tfs_pixel (tfs_pixel design note, Reset of the latch).
 - The self-reset PMOS M19 (gate SB) holds N at VDD once the latch is set.
 - M4B in series with M4 (gate SB) turns the current feedback off while the latch is set, and M12 (gate S) holds X low. With both, the reference cannot stick with N near 0.1 V and the feedback drawing microamps (design review, R3).
 
@@ -28,6 +28,7 @@ W/L in um. Every device of the same role as in tfs_pixel has its size, as `test_
 | M13, M14 | 1.5/0.15 | the same |
 | M15A, M15B, M17A, M17B | 0.42/3 | the same |
 | M16 | 0.42/2 | M16 |
+| M20 | 0.42/0.15 | M20 |
 | D1 | 10 um x 10 um | D1 |
 
 The long channels of M19 and M4B, and the stacks, keep the reference from leaking more than a careful design would. The schematic study "Standby prototype" (Chosen sizes) explains each.
@@ -46,8 +47,8 @@ The cell is drawn by the layout step of tfs_pixel with a different set of strips
 
 | Figure | Value | Run |
 |---|---|---|
-| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit 5e1b959, M3 at 0.42/1, figure tfs_pixel_gen1.area_um2 |
+| width x height | 20 um x 20 um | `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit df7ebef, figure tfs_pixel_gen1.area_um2 |
 | drc, lvs | pass | the same run |
-| wiring | 62.7 fF, 138 resistors, the smallest 0.333 ohm | pex of the same run, and `python -m aralia.wiring build/signoff/tfs_pixel/netlists/tfs_pixel_gen1.spice` after it |
+| wiring | 64.0 fF, 142 resistors, the smallest 0.225 ohm on VDD | pex of the same run, and `python -m aralia.wiring build/signoff/tfs_pixel/netlists/tfs_pixel_gen1.spice` after it |
 
-The standby figures of both pixels are in the tfs_pixel design note (Standby bench).
+The standby figures of both pixels are in the tfs_pixel design note (Standby bench). The project row wire_resistance holds tfs_pixel alone. At 1.8 V the reference's 0.225 ohm passes current in steps of about 1 fA, half a percent of its 0.186 pA at SS -40 C.

@@ -11,6 +11,7 @@ Why does the spike spread read 12.92 % at FF 85 C where it reads 0.64 % at TT an
 - The extraction is that of `signoff extract signoff/tfs_pixel.toml` (`parasitics = "rc"`), and the device names come from the schematic `build/spice/tfs_pixel.spice`. Two layouts were run, the one of commit def3825 with M3 at 0.42/0.15 ("before") and the one that lengthens M3 to 0.42/1 ("after").
 - `integration.cir` holds the pixel in its integrating state. RST is low, RSTB and ROWACKB are high and ROWACK is low. The bus pull-ups are 100 kohm from their own supply.
 - An ideal source forces N, so the feedback through M3 cannot pull it, and every point of a sweep is the integrating state at that voltage.
+- The photodiode is drawn without the kit's series resistance of 981e-12 ohm (`rs_int=0` on its line). Its inner node hangs on 1e9 S, and a rounding error of 1.3e-17 V there read as 13 nA out of N at one point of a sweep at SS -40 C, on the extraction of commit 15e30ab. The runs of commits def3825 and 5e1b959 in Results kept the resistance.
 - PC is held at 0 V through 1 ohm. Without it the SS -40 C sweep fell back to gmin stepping at one point, and the PC latch landed in standby (PC at 1.8 V, VP at 0.21 V at N = 1.445 V). The state check below caught it.
 
 ## Method
