@@ -145,8 +145,8 @@ The same run puts the spike spread at 1.09 times a Pelgrom estimate of 0.646 % f
 | 3 | ROWREQB falls after the spike time of the tables above | | | | | |
 | 3a | N crossing the threshold to ROWREQB falling, at 100 pA (event delay) | 33.7 | 65.1 | 23.1 | ns | A, spike |
 | 4 | ROWACK rises. The pixel releases ROWREQB and pulls COLREQB low. | | | | | |
-| 5 | ROWACK rising to the power gate off (PC at 0.9 VDD), worst of 1 pA and 10 nA | 3.76 | 4.70 | 3.02 | ns | A, handshake |
-| 6 | The column buffer restores COLREQB, and ROWACK may fall. The pixel stays off until the next RST. | | | | | |
+| 5 | ROWACK rising to the power gate off (PC at 0.9 VDD), ROWACK driven through 200 ohm into 100 fF, worst of 1 pA and 10 nA. A slower ROWACK edge lengthens it. | 3.76 | 4.70 | 3.02 | ns | A, handshake |
+| 6 | The column buffer restores COLREQB, and ROWACK may fall. The pixel stays off until the next RST. The column buffer must keep COLREQB low until the power gate is off (step 5, up to 5.94 ns at SS 1.62 V -40 C in run C). The benches restore it about 7 ns after it falls. | | | | | |
 
 The specification's row ack_to_gate_off allows 20 ns for step 5. Over the 13 currents of the sweep the event delay runs from 32.9 ns to 40.9 ns at TT, 62.8 ns to 152.9 ns at SS -40 C and 22.5 ns to 24.9 ns at FF 85 C (run A, sweep).
 
