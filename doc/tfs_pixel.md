@@ -39,7 +39,7 @@ M3, the current-feedback device, leaks from N through M4 while the pixel integra
 
 ### Reset of the latch
 
-M20 and M16 run in series from VDD to PC. M20's gate is RST, so the keeper is open while RST is high and the M15 stack pulls PC to ground with nothing against it. A pixel that fired enters RST with VP at 0 V, where M16 is fully on. Without M20 the long M15 stack cannot pull PC below M18's threshold against M16 at 85 C above 1.8 V. M18 then holds VP near 0 V against the power gate, M16 stays on, and the latch keeps its fired state through RST, so the pixel never integrates again.
+M20 and M16 run in series from VDD to PC. M20's gate is RST, so the keeper is open while RST is high and the M15 stack pulls PC to ground with nothing against it. A pixel that fired enters RST with VP at 0 V, where M16 is fully on. Without M20 the long M15 stack does not always pull PC below M18's threshold against M16. At 85 C above 1.8 V it failed in mismatch samples, and at fs 1.98 V 85 C in the nominal pixel. M18 then holds VP near 0 V against the power gate, M16 stays on, and the latch keeps its fired state through RST, so the pixel never integrates again.
 
 - In standby and while the pixel integrates RST is low, and M20 is on with no field across its gate. It adds no off device to the standby path, and it passes the keeper current of M16.
 - The M15 stack stays narrow and long, because with the M17 stack it carries most of the standby current at TT.
