@@ -26,8 +26,7 @@ def run_deck(kit, directory: Path, netlist: str) -> str:
 
 
 def attempts(log: str) -> dict[str, float]:
-    return {current: float(re.search(rf"^attempts_{current}a = (\S+)$", log, re.MULTILINE).group(1))
-            for current in ("1p", "10n")}
+    return readings(log, ["attempts_1pa", "attempts_10na"])
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +40,7 @@ def test_built_pixel_hands_over_in_one_run(kit, netlist, tmp_path):
     assert failures == []
     assert figures["state_ok"] == 1
     assert 2 < figures["t_off_ns"] < 6
-    assert attempts(log) == {"1p": 1, "10n": 1}
+    assert attempts(log) == {"attempts_1pa": 1, "attempts_10na": 1}
 
 
 def test_cut_row_request_is_repeated_and_still_fails(kit, netlist, tmp_path):
@@ -53,4 +52,4 @@ def test_cut_row_request_is_repeated_and_still_fails(kit, netlist, tmp_path):
     assert figures["state_ok"] == 0
     assert figures["t_off_ns"] == 1000
     assert any("ROWREQB low as the AER opens" in failure for failure in failures)
-    assert attempts(log) == {"1p": 2, "10n": 2}
+    assert attempts(log) == {"attempts_1pa": 2, "attempts_10na": 2}

@@ -15,14 +15,15 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from contributors import MappingError, map_devices, read_subcircuit, sensed_netlist  # noqa: E402
 
-from aralia.kit import KitError  # noqa: E402
+from aralia.devices import Photodiode  # noqa: E402
+from aralia.kit import DIODE_DEVICES, KitError  # noqa: E402
 from aralia.margins import MarginError, read_wrdata  # noqa: E402
 from aralia.matching import (TOLERANCE, Spread, agrees, checked_readings, samples, sigma_vth,  # noqa: E402
                             spread, spread_samples)
 from aralia.state import ReadingError  # noqa: E402
 
 CELL = "tfs_pixel"
-PHOTODIODE = "sky130_fd_pr__diode_pw2nd_05v5"
+PHOTODIODE = DIODE_DEVICES[Photodiode.device]["subckt"]
 CONFIG = ROOT / "signoff/tfs_pixel.toml"
 SUPPLY = 1.8
 PHOTOCURRENT = 100e-12
