@@ -198,7 +198,7 @@ From `signoff run signoff/tfs_pixel.toml` in the fresh-clone `.ci/run` of commit
 | FF 1.98 V 85 C | 2.972 | 63.82 | 21.5 | 1 | 0.00007 | 0.0006 %, 0.0001 % | 2.972, 63.82 |
 | TT 1.98 V 85 C | 2.164 | 62.60 | 28.9 | 1 | 0.0002 | 0.002 %, below 0.0001 % | 2.164, 62.60 |
 
-At SS -40 C the operating point at ten times lower gmin and abstol reads 0.01466 pA against 0.01521 pA, the shift of 3.65 % that sets tolerance_shift.
+At SS -40 C in the same run the operating point at ten times lower gmin and abstol reads 0.01466 pA against 0.01521 pA, the shift of 3.65 % that sets tolerance_shift.
 
 Over 40 mismatch samples at TT (same run, row standby_ratio_mismatch) every sample is in its standby state. The ratio runs from 6.07 (sample 32) to 7.31 (sample 39), with a mean of 6.75. i_gen2_pa runs from 0.0631 to 0.0767 and i_gen1_pa from 0.453 to 0.471.
 

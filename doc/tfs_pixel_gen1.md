@@ -51,4 +51,4 @@ The cell is drawn by the layout step of tfs_pixel with a different set of strips
 | drc, lvs | pass | the same run |
 | wiring | 64.0 fF, 142 resistors, the smallest 0.225 ohm on VDD | pex of the same run, and `python -m aralia.wiring build/signoff/tfs_pixel/netlists/tfs_pixel_gen1.spice` after it |
 
-The standby figures of both pixels are in the tfs_pixel design note (Standby bench). The project row wire_resistance holds tfs_pixel alone. At 1.8 V the reference's 0.225 ohm passes current in steps of about 1 fA, half a percent of its 0.186 pA at SS -40 C.
+The standby figures of both pixels are in the tfs_pixel design note (Standby bench). The project row wire_resistance holds tfs_pixel alone. At 1.8 V the reference's 0.225 ohm passes current in steps of about 1 fA, half a percent of its 0.186 pA at SS -40 C in the same run.
